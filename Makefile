@@ -1,0 +1,84 @@
+# ----------------------------------------------------------------------
+# Makefile  builds the heida views and runs the tests
+# ----------------------------------------------------------------------
+
+SHELL       := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+
+PDK_ROOT ?= /opt/pdk
+PYTHON   ?= python3
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+BUILD    := build
+
+PRIM_CELLS   := prim_mim_cc prim_mim_full
+PRIM_SOURCES := $(wildcard prim/*.tcl prim/params/*.tcl)
+CONFIGS      := signoff/heida_prims.toml
+
+GDS   := $(PRIM_CELLS:%=$(BUILD)/gds/%.gds)
+LEF   := $(PRIM_CELLS:%=$(BUILD)/lef/%.lef)
+SPICE := $(PRIM_CELLS:%=$(BUILD)/spice/%.spice)
+
+.PHONY: all views netlists check-sizes test unit-tests signoff hand-checks clean
+.DELETE_ON_ERROR:
+
+all: views netlists
+
+views: $(GDS) $(LEF)
+
+netlists: $(SPICE)
+
+# ---------------------------------------------------------------- layout
+# Magic is fed from /dev/null so that a script error ends the run
+# instead of waiting at its prompt.
+
+$(BUILD)/mag/%/.drawn: $(PRIM_SOURCES)
+	@rm -rf $(@D) && mkdir -p $(BUILD)/log $(@D)
+	CELL=$* MAGDIR=$(@D) $(MAGIC) prim/build.tcl < /dev/null > $(BUILD)/log/$*.draw.log 2>&1
+	@test -s $(@D)/$*.mag || { echo "no layout for $*, see $(BUILD)/log/$*.draw.log"; exit 1; }
+	@touch $@
+
+$(BUILD)/gds/%.gds $(BUILD)/lef/%.lef &: $(BUILD)/mag/%/.drawn prim/views.tcl
+	@rm -f $(BUILD)/gds/$*.gds $(BUILD)/lef/$*.lef
+	CELL=$* MAGDIR=$(BUILD)/mag/$* GDS=$(BUILD)/gds/$*.gds LEF=$(BUILD)/lef/$*.lef \
+	    $(MAGIC) prim/views.tcl < /dev/null > $(BUILD)/log/$*.views.log 2>&1
+	@test -s $(BUILD)/gds/$*.gds && test -s $(BUILD)/lef/$*.lef \
+	    || { echo "no GDS or LEF for $*, see $(BUILD)/log/$*.views.log"; exit 1; }
+
+# ---------------------------------------------------------------- netlists
+
+$(BUILD)/spice/%.spice: $(PRIM_SOURCES)
+	@mkdir -p $(@D)
+	tclsh prim/netlist.tcl $* $@
+
+# ---------------------------------------------------------------- checks
+
+check-sizes: views netlists
+	$(PYTHON) check/sizes.py $(GDS) $(LEF) $(SPICE)
+
+unit-tests:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+# ---------------------------------------------------------------- sign-off
+# Each configuration is run whole and timed. The times are kept for
+# .ci/run, which prints them.
+
+signoff: views netlists
+	@mkdir -p $(BUILD)
+	@: > $(BUILD)/signoff-times.txt
+	@for config in $(CONFIGS); do \
+	    start=$$(date +%s); \
+	    status=0; signoff run $$config || status=$$?; \
+	    printf '%-32s %5d s  exit %d\n' $$config $$(( $$(date +%s) - start )) $$status \
+	        >> $(BUILD)/signoff-times.txt; \
+	    test $$status -eq 0 || exit $$status; \
+	done
+
+hand-checks: signoff
+	$(PYTHON) check/mim_hand.py --report $(BUILD)/signoff/heida_prims/report.json \
+	    --models $(PDK_ROOT)/sky130A/libs.tech/combined/continuous
+
+test: check-sizes unit-tests signoff hand-checks
+
+clean:
+	rm -rf $(BUILD)

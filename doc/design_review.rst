@@ -1,0 +1,257 @@
+=============================
+heida design-review findings
+=============================
+
+This document records the findings of two reviews of the heida plan. Each
+row gives the failing case, the fix adopted in the plan, the test, bench,
+fault or run that must cover it, and its status.
+
+1 Design review findings
+========================
+
+Rows 1 to 10 come from the first review. Its cases were backed by the probes
+it names: small ngspice decks on the sky130 models, Magic DRC probes, GDS
+writes and Python loops. Rows 11 to 14 are cases 1 to 4 of the second review
+(issue 6). They were found by reading the plan only and were not simulated.
+All four hold for the plan as written, and they concern parts that are not
+built yet. Section numbers refer to the plan. Step numbers refer to its
+release plan.
+
+The table below lists every finding with its coverage and status.
+
+.. list-table:: Design-review findings
+   :header-rows: 1
+   :widths: 4 14 7 27 22 16 10
+
+   * - No.
+     - Title
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - Sampling-switch well forward-biased in hold
+     - high
+     - With the isolated p-well tied to the input side, the input stays at
+       its 1.70 V peak (tt, -1 dBFS) while the top plate falls to about
+       0.9 V during conversion. The drain junction then conducts about
+       0.2 mA. At ss_hot half an LSB is lost above about -10 dBFS, and a
+       loop with this leakage reached only 23.6 dB SNDR. The behavioural
+       sndr row does not model it.
+     - The well is tied to the input only while SAMPLE is high and to VSS
+       while it is low (section 4.4).
+     - The hold bench (droop at the -1 dBFS peak at every corner), the
+       record bench and dnl_carry (steps 6 and 10).
+     - Not built yet. Open in ``signoff/pending`` as
+       ``plan:cell:heida_bss``.
+   * - 2
+     - Inject order stored the input on Cser
+     - high
+     - Cser reached the top plate while node A was still held at 0.9 V, so
+       Cser charged to VCM - x. For x = +0.5 V the first decision saw 0 V
+       instead of about 0.37 V, and the later decisions saw only the DAC
+       steps.
+     - Cf shares onto Cser with A held and the B side of Cser floating.
+       Then Cf is disconnected, A is released, and Cser is connected to B
+       last, with non-overlapping controls (sections 4.5 and 4.6).
+     - The injection-gain deck of the sndr bench, which also prints the
+       signal at A for a known x, and the record bench (steps 7 and 10).
+     - Not built yet. Open in ``signoff/pending`` as
+       ``plan:cell:heida_ef``.
+   * - 3
+     - Centroid rule for single units could not be met
+     - high
+     - The CDAC has eight single-unit groups, but only four or five grid
+       positions lie within one pitch of the array centre. The check would
+       reject a correct CDAC and break CI.
+     - The single-unit groups form one point-symmetric set in the central
+       block. The set's centroid must lie within 0.01 um of the array's,
+       and each unit within 1.6 pitches (sections 4.2 and 6.3).
+     - The layout check's tests with a CDAC-like placement, and the check
+       on heida_cdac (steps 2 and 5).
+     - Not built yet. Open in ``signoff/pending`` as
+       ``plan:check:centroids``.
+   * - 4
+     - Ring rule failed correct layouts
+     - high
+     - A rule that every ring encloses all devices of its cell rejects the
+       comparator, whose PMOS n-well ring leaves out the NMOS. It also
+       rejects the sampling switch, whose deep-n-well ring holds only the
+       switch device.
+     - Each ring's dictionary names the devices it guards, and the ring
+       must enclose those (sections 3 and 6.3).
+     - The layout check's tests, including a ring around part of a cell
+       (step 2).
+     - Not built yet. Open in ``signoff/pending`` as
+       ``plan:check:rings``.
+   * - 5
+     - MiM spacing fault could not fail DRC
+     - high
+     - Units of different groups sit on separate met3 plates and need
+       1.48 um from capm to capm (KLayout capm.2b, Magic capm.11). A patch
+       from 0.84 um to 0.80 um moves no drawn edge of a legal array. An
+       array drawn at 0.84 um fails DRC before any fault is applied.
+     - prim_mim_cc is drawn at 1.48 um, the patch cuts it to 1.40 um, and
+       the fault's test confirms that the GDS changed (section 6.5). See
+       the note in section 2.
+     - The fault mim_spacing_cut: the drawn spacing of prim_mim_cc is cut
+       from 1.48 um to 1.40 um and must fail drc, and a test confirms that
+       the GDS changed (step 1).
+     - Built in this step.
+   * - 6
+     - Flat arrays broke the 50 KB file limit
+     - high
+     - A flat 612-unit MiM array wrote 157 KB to 800 KB of GDS and a flat
+       LEF of 81 KB. Placed by reference, the same array wrote 37 KB of
+       GDS.
+     - Every repeated element is a subcell placed by reference. GDS is
+       written with ``gds contacts yes`` and LEF with ``lef write -hide``.
+       The CDAC has 128 units and a half unit per side instead of 256
+       (sections 3, 4.2 and 4.8).
+     - The output-size check (every built GDS, LEF and SPICE file at most
+       50,000 bytes), and prim_mim_full, which shows the array's size
+       (step 1).
+     - Built in this step.
+   * - 7
+     - The sndr bench relied on other benches
+     - high
+     - The sndr command read the comparator offset and noise from the
+       offset and noise benches. A fault row runs alone, so under
+       ef_sign_inverted those inputs were missing and the run was void. A
+       crash does not count as a catch.
+     - The sndr command measures the weights and the signed injection gain
+       on its own extracted netlist. It takes the noise at the
+       specification's 300 uV rms and no offset (section 6.2).
+     - The fault ef_sign_inverted with fails = "spec:sndr", where the bench
+       prints a negative ef_gain (step 9).
+     - Not built yet. Open in ``signoff/pending`` as
+       ``plan:heida_adc:sndr``.
+   * - 8
+     - CI run time did not close
+     - high
+     - Every Monte Carlo sample is a separate ngspice process that spends
+       about 4 s loading models, and two faults rerun 240 samples. The
+       planned 84 CPU minutes were really 106 to 122, which is more than
+       60 minutes on 2 cores.
+     - Per-run budgets (5 s per sample including loading, 2.2 s per
+       extracted conversion). Each bench is timed when it is written, and
+       the weights bench runs on the capacitance-only heida_cdac. The new
+       total is about 102 CPU minutes (section 7).
+     - CI prints each configuration's time, checked at steps 4, 5, 8 and
+       10.
+     - Not built yet. Open in ``signoff/pending`` as
+       ``plan:ci:time_budget``.
+   * - 9
+     - Injection gain outside its range
+     - medium
+     - With the buffer tail biased from a plain resistor, G went from 0.67
+       at ss_hot to 1.44 at ff_cold. Then a spans 0.64 to 1.37 and the
+       ideal SQNR drops to 66 to 67 dB. A single Cf across the outputs
+       shares 0.75 instead of 2 alpha = 1.2.
+     - A constant-gm bias on the same res_xhigh_po, node A pre-charged
+       above VDD/2, and one Cf per side (section 4.5).
+     - ef_gain printed by the sndr bench at every corner (steps 7 and 9).
+     - Not built yet. Open in ``signoff/pending`` as
+       ``plan:cell:heida_ef``.
+   * - 10
+     - Weight errors hidden by the DNL row and the tone
+     - medium
+     - With the tone in bin 3, an MSB error of 0.1 LSB alone gives 65 dB
+       SNDR and 0.5 LSB gives 52.6 dB. The DNL row still passes up to
+       0.5 LSB, and a tone in bin 13 reads 70.9 dB with the same error.
+     - Each half group's weight must lie within 0.03 LSB, printed by the
+       weights bench. The tone is in bin 3 for the loop and the record
+       (sections 4.2 and 6.2).
+     - The weights bench and the sndr bench (steps 5 and 9).
+     - Not built yet. Open in ``signoff/pending`` as
+       ``plan:cell:heida_cdac``.
+   * - 11
+     - Switch well forward-biased towards VSS in track
+     - high
+     - Both well-tie NMOS sit in the switch's own isolated p-well, and the
+       pull-down has its n+ source at VSS. In track the well follows the
+       input (0.9 V at rest, 1.7 V at -1 dBFS), so that junction conducts
+       whenever the input is above about 0.6 V. Current flows from the
+       input to VSS in every track phase, and the parasitic npn draws more
+       from the deep n-well. No planned row sees it: the inputs are ideal
+       sources, the current row counts supply current only, the hold bench
+       covers hold only, and extraction has no npn.
+     - Move the NMOS that pulls the well to VSS out of the isolated well.
+       Rule for the built part: the well's pull-down NMOS sits in the
+       p-substrate with its bulk at VSS, and the DC input current in track
+       is limited over the full input range (section 4.4).
+     - A limit on the DC input current in track over the full input range
+       on heida_bss, to be added with the sampling switch (step 6).
+     - Not built yet. Open in ``signoff/pending`` as
+       ``plan:review2:well_tie``.
+   * - 12
+     - Bootstrap circuit exceeds the 1.98 V device limit unchecked
+     - high
+     - At ff_cold (VDD = 1.98 V), with the input near the top rail in
+       track, the boosted switch gate reaches about 3.8 V. The NMOS that
+       discharges this node has its gate at VDD. With the device below it
+       off, its source sits near VDD - Vt (about 1.3 V), so Vds is about
+       2.5 V and Vdb 3.8 V. The models do not break down, so every row
+       passes, and the device-voltage check is planned as "a later step"
+       that none of the 12 release steps contains.
+     - Use the kit's 5 V NMOS for each substrate device that touches a
+       node boosted above VDD. Rule for the built part: no terminal pair of
+       a 1.8 V device above 1.98 V over the full input range at ff_cold,
+       thick-oxide devices wherever a node is boosted above VDD, checked in
+       release step 6 (sections 4.4, 6.3 and 8).
+     - The device-voltage check on heida_bss over the full input range at
+       ff_cold, in release step 6.
+     - Not built yet. Open in ``signoff/pending`` as
+       ``plan:review2:bootstrap_voltage``.
+   * - 13
+     - Logic has no time reference for its intervals
+     - high
+     - The logic sees only the sample clock edges and the comparator's
+       valid edges, yet it must make the non-overlapping inject steps
+       within 15 ns, a 40 ns capture pulse and a 280 ns time-out. Verilog
+       delays let the benches pass, but synthesis drops them. In silicon
+       PRE_A, EF_SHARE and EF_CONN could then switch together, and Cser
+       could meet B while A is held (the failure of row 2).
+     - A real time reference: a fast clock input, or delay cells laid out
+       in the block with their own ports. Rule for the built part: the
+       time reference has its own port, and the inject, capture and
+       time-out intervals are derived from it in synthesisable RTL
+       (sections 4.6 and 4.7).
+     - The record bench driven through the time reference, with the
+       synthesisable RTL in d_cosim.
+     - Not built yet. Open in ``signoff/pending`` as
+       ``plan:rtl:time_reference``.
+   * - 14
+     - Attenuator AC bench passes a path that cannot settle
+     - high
+     - About 100 kOhm of ladder and transmission gate into 2.5 pF gives a
+       250 ns time constant against a 125 ns track phase. The sampled gain
+       at 100 kHz is then about 1.4 dB low, while the AC loss is only
+       0.11 dB, so gain_error passes.
+     - Rule for the built part: gain_error and step_error are measured
+       from the sampled top-plate voltages of a 2 MS/s transient with the
+       real 125 ns track phase and driver resets (sections 5 and 6.2).
+     - The step bench as that transient, and one ADC record taken through
+       the -6 dB setting (step 11).
+     - Not built yet. Open in ``signoff/pending`` as
+       ``plan:review2:atten_settling``.
+
+The severities of rows 11 to 14 were assigned here from the case text; the
+second review did not give them.
+
+2 Status
+========
+
+The status below is as of the current step. The project has built its
+skeleton and the mim_array primitive with the cells prim_mim_cc and
+prim_mim_full, their DRC, LVS, PEX and LEF sign-off, the mim bench, the
+output-size check and the fault mim_spacing_cut. Rows 5 and 6 are covered by
+these. Every other row stays open through the named row in
+``signoff/pending`` until its part is built and its coverage runs.
+
+Note on row 5. The 1.48 um capm-to-capm spacing holds in one direction
+only. Where a via2 strip sits on one side of each unit, the strip sets the
+pitch in that direction. The spacing there is 1.745 um capm to capm (Magic
+capm.8, via2 to capm 0.1 um on the contact area, plus capm.11, 1.34 um). The
+1.48 um spacing holds in the other direction.

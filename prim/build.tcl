@@ -1,0 +1,38 @@
+# ----------------------------------------------------------------------
+# build.tcl  draws one reference instance into Magic cells
+# ----------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root prim lib.tcl]
+foreach file [glob -directory [file join $root prim] *.tcl] {
+    if {[file tail $file] ni {lib.tcl netlist.tcl build.tcl views.tcl}} {
+        source $file
+    }
+}
+heida::load_params [file join $root prim params]
+
+if {[catch {
+    set cell $::env(CELL)
+    set folder [file normalize $::env(MAGDIR)]
+    file mkdir $folder
+    cd $folder
+
+    # A cell left on disk would be loaded with its old instances.
+    foreach stale [glob -nocomplain *.mag] {
+        file delete $stale
+    }
+
+    units internal
+    snap internal
+    drc off
+    lassign [heida::cell_params $cell] primitive params
+    ${primitive}::draw $cell $params
+
+    magic::load $cell
+    cellname delete (UNNAMED)
+    writeall force
+} message]} {
+    puts stderr "magic: $message"
+    exit 1
+}
+quit -noprompt

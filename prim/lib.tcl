@@ -1,0 +1,143 @@
+# ----------------------------------------------------------------------
+# lib.tcl  shared drawing helpers and layout rules
+# ----------------------------------------------------------------------
+
+namespace eval heida {
+    variable grid 0.005
+    variable rule
+    variable params [dict create]
+
+    # ------------------------------------------------------------ rules
+    # Contact sizes are Magic contact areas (cut plus its metal overlap),
+    # so the spacings to capm below are measured from those areas.
+    array set rule {
+        capm_width       1.000
+        capm_m3_encl     0.140
+        capm_cc_encl     0.080
+        capm_via3_space  0.080
+        capm_via2_space  0.100
+        capm_m3_space    1.340
+        plate_space      1.200
+
+        via1_size        0.260
+        via1_metal_ext   0.030
+        via2_size        0.280
+        via2_m2_ext      0.045
+        via2_m3_encl     0.025
+        via3_size        0.320
+        via3_m4_encl     0.005
+        mimcc_size       0.320
+        via4_size        1.180
+        via4_m5_encl     0.120
+
+        m1_width         0.140
+        m1_space         0.140
+        m2_width         0.140
+        m2_space         0.140
+        m3_width         0.300
+        m4_width         0.300
+        m4_space         0.300
+        m5_width         1.600
+        m5_space         1.600
+    }
+    # capm.1 capm.3 capm.4 capm.5 capm.8 capm.11 capm.2b
+    # via.1a/via.4a via2.1a/via2.4a/met3.4 via3.1/met4.3 via4.1/met5.3
+    # met1.1/2 met2.1/2 met3.1 met4.1/2 met5.1/2
+}
+
+# ---------------------------------------------------------------- numbers
+
+proc heida::r {name} {
+    variable rule
+    if {![info exists rule($name)]} {
+        error "heida: no rule named $name"
+    }
+    return $rule($name)
+}
+
+proc heida::on_grid {x} {
+    variable grid
+    return [expr {round($x / $grid) * $grid}]
+}
+
+proc heida::internal {x} {
+    variable grid
+    return [expr {round($x / $grid)}]
+}
+
+# Magic centres contact cuts in their area, so an area that is an odd
+# number of grid steps puts the cuts off grid.
+proc heida::cut_span {length} {
+    variable grid
+    return [expr {floor($length / (2 * $grid) + 1e-9) * 2 * $grid}]
+}
+
+proc heida::fmt {x} {
+    return [format %.3f [on_grid $x]]
+}
+
+# ---------------------------------------------------------------- parameters
+
+proc heida::load_params {folder} {
+    variable params
+    foreach file [lsort [glob -directory $folder *.tcl]] {
+        source $file
+    }
+    return $params
+}
+
+proc heida::cell_params {cell} {
+    variable params
+    foreach primitive [dict keys $params] {
+        if {[dict exists $params $primitive $cell]} {
+            return [list $primitive [dict get $params $primitive $cell]]
+        }
+    }
+    error "heida: no reference instance named $cell"
+}
+
+# ---------------------------------------------------------------- drawing
+# These procedures run inside Magic and take micrometres.
+
+proc heida::box_um {x0 y0 x1 y1} {
+    box values [internal $x0] [internal $y0] [internal $x1] [internal $y1]
+}
+
+proc heida::rect {layer x0 y0 x1 y1} {
+    box_um $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+proc heida::new_cell {name} {
+    magic::load $name -quiet
+    select top cell
+    erase *
+    select clear
+    box values 0 0 0 0
+}
+
+proc heida::place {cell instance x y {orient ""}} {
+    box_um $x $y $x $y
+    getcell $cell child 0 0
+    identify $instance
+    if {$orient ne ""} {
+        $orient
+    }
+    select clear
+}
+
+proc heida::place_array {cell instance x y columns rows pitch_x pitch_y} {
+    place $cell $instance $x $y
+    select cell $instance
+    box_um $x $y [expr {$x + $pitch_x}] [expr {$y + $pitch_y}]
+    array $columns $rows
+    select clear
+}
+
+proc heida::pin {name layer x0 y0 x1 y1 index {use signal}} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make $index
+    port class inout
+    port use $use
+}
