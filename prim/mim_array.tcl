@@ -365,15 +365,12 @@ proc mim_array::draw_unit {name geometry size kind slot} {
     set via4 [heida::r via4_size]
     set m5 [heida::r m5_width]
     set gap [heida::r m4_space]
+    lassign [via4_origin $size] v4_x0 v4_y0 stacked
     heida::rect m4 0 0 $width $length
-    if {$length >= $via4 + $gap + [heida::r mimcc_size] + 2 * $cc} {
-        set v4_y0 [expr {$length - $cc - $via4}]
-        set v4_x0 [expr {($width - $via4) / 2.0}]
+    if {$stacked} {
         heida::rect mimcc $cc $cc [expr {$cc + [heida::cut_span [expr {$width - 2 * $cc}]]}] \
             [expr {$cc + [heida::cut_span [expr {$v4_y0 - $gap - $cc}]]}]
     } else {
-        set v4_y0 $cc
-        set v4_x0 [expr {($width - $via4) / 2.0}]
         set side [heida::cut_span [expr {$v4_x0 - $gap - $cc}]]
         set height [heida::cut_span [expr {$length - 2 * $cc}]]
         heida::rect mimcc $cc $cc [expr {$cc + $side}] [expr {$cc + $height}]
@@ -381,21 +378,28 @@ proc mim_array::draw_unit {name geometry size kind slot} {
             [expr {$width - $cc}] [expr {$cc + $height}]
     }
     heida::rect via4 $v4_x0 $v4_y0 [expr {$v4_x0 + $via4}] [expr {$v4_y0 + $via4}]
-    set centre_y [expr {$v4_y0 + $via4 / 2.0}]
-    heida::rect m5 [expr {$width / 2.0 - $m5 / 2.0}] [expr {$centre_y - $m5 / 2.0}] \
-        [expr {$width / 2.0 + $m5 / 2.0}] [expr {$centre_y + $m5 / 2.0}]
+    set bottom [m5_bottom $size]
+    heida::rect m5 [expr {($width - $m5) / 2.0}] $bottom \
+        [expr {($width + $m5) / 2.0}] [expr {$bottom + $m5}]
 }
 
-proc mim_array::m5_bottom {size} {
+# A unit long enough holds its top-plate contact below the via4, and a
+# short one (the half unit) holds it on both sides of the via4.
+proc mim_array::via4_origin {size} {
     lassign $size width length
     set cc [heida::r capm_cc_encl]
     set via4 [heida::r via4_size]
+    set x0 [expr {($width - $via4) / 2.0}]
     if {$length >= $via4 + [heida::r m4_space] + [heida::r mimcc_size] + 2 * $cc} {
-        set v4_y0 [expr {$length - $cc - $via4}]
-    } else {
-        set v4_y0 $cc
+        return [list $x0 [expr {$length - $cc - $via4}] 1]
     }
-    return [expr {$v4_y0 + $via4 / 2.0 - [heida::r m5_width] / 2.0}]
+    return [list $x0 $cc 0]
+}
+
+proc mim_array::m5_bottom {size} {
+    set via4 [heida::r via4_size]
+    set y0 [lindex [via4_origin $size] 1]
+    return [expr {$y0 + ($via4 - [heida::r m5_width]) / 2.0}]
 }
 
 proc mim_array::draw_via1 {name} {

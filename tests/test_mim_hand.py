@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------
 import json
 import math
+import os
 import subprocess
 import sys
 import tempfile
@@ -13,7 +14,7 @@ from pathlib import Path
 ROOT   = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "check" / "mim_hand.py"
 CASES  = ROOT / "tests" / "cases" / "mim_hand"
-KIT    = Path("/opt/pdk/sky130A/libs.tech/combined/continuous")
+KIT    = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/continuous"
 
 # kit's sw_mm_cmim over a 3.15 um unit, 8 against 1 units
 HAND = 100 * 4.7e-3 / 3.15 * math.sqrt(1 / 8 + 1)
