@@ -2,16 +2,11 @@
 # build.tcl  draws one reference instance into Magic cells
 # ----------------------------------------------------------------------
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root prim lib.tcl]
-foreach file [glob -directory [file join $root prim] *.tcl] {
-    if {[file tail $file] ni {lib.tcl netlist.tcl build.tcl views.tcl}} {
-        source $file
-    }
-}
-heida::load_params [file join $root prim params]
-
 if {[catch {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    source [file join $root prim lib.tcl]
+    heida::load_library [file join $root prim]
+
     set cell $::env(CELL)
     set folder [file normalize $::env(MAGDIR)]
     file mkdir $folder

@@ -78,10 +78,16 @@ proc heida::fmt {x} {
 
 # ---------------------------------------------------------------- parameters
 
-proc heida::load_params {folder} {
+# Every Tcl file in prim/ but this one and the drivers is a primitive.
+proc heida::load_library {folder} {
     variable params
     foreach file [lsort [glob -directory $folder *.tcl]] {
-        source $file
+        if {[file tail $file] ni {lib.tcl build.tcl views.tcl netlist.tcl}} {
+            uplevel #0 [list source $file]
+        }
+    }
+    foreach file [lsort [glob -directory [file join $folder params] *.tcl]] {
+        uplevel #0 [list source $file]
     }
     return $params
 }

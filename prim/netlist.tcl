@@ -4,12 +4,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root prim lib.tcl]
-foreach file [glob -directory [file join $root prim] *.tcl] {
-    if {[file tail $file] ni {lib.tcl netlist.tcl build.tcl views.tcl}} {
-        source $file
-    }
-}
-heida::load_params [file join $root prim params]
+heida::load_library [file join $root prim]
 
 lassign $argv cell output
 lassign [heida::cell_params $cell] primitive params
