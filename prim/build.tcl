@@ -12,11 +12,6 @@ if {[catch {
     file mkdir $folder
     cd $folder
 
-    # A cell left on disk would be loaded with its old instances.
-    foreach stale [glob -nocomplain *.mag] {
-        file delete $stale
-    }
-
     units internal
     snap internal
     drc off

@@ -114,10 +114,13 @@ proc heida::rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# A cell of that name already on disk is loaded, so its paint and its
+# instances are both cleared.
 proc heida::new_cell {name} {
     magic::load $name -quiet
     select top cell
-    erase *
+    select area
+    delete
     select clear
     box values 0 0 0 0
 }
