@@ -7,19 +7,21 @@ SHELL       := /bin/bash
 
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 BUILD    := build
 
-PRIM_CELLS   := prim_mim_cc prim_mim_full
+PRIM_CELLS   := prim_mim_cc prim_mim_full prim_pair_n prim_pair_p prim_ring_ptap prim_ring_dnw
 PRIM_SOURCES := $(wildcard prim/*.tcl prim/params/*.tcl)
 CONFIGS      := signoff/heida_prims.toml
 
 GDS   := $(PRIM_CELLS:%=$(BUILD)/gds/%.gds)
 LEF   := $(PRIM_CELLS:%=$(BUILD)/lef/%.lef)
 SPICE := $(PRIM_CELLS:%=$(BUILD)/spice/%.spice)
+DESCRIPTORS := $(PRIM_CELLS:%=$(BUILD)/describe/%.json)
 
-.PHONY: all views netlists check-sizes test unit-tests signoff hand-checks clean
+.PHONY: all views netlists descriptors check-sizes check-layout test unit-tests signoff hand-checks clean
 .DELETE_ON_ERROR:
 
 all: views netlists
@@ -51,10 +53,29 @@ $(BUILD)/spice/%.spice: $(PRIM_SOURCES)
 	@mkdir -p $(@D)
 	tclsh prim/netlist.tcl $* $@
 
+# ---------------------------------------------------------------- descriptors
+# What the layout check expects of each cell: its arrays, groups and rings
+
+descriptors: $(DESCRIPTORS)
+
+$(BUILD)/describe/%.json: $(PRIM_SOURCES)
+	@mkdir -p $(@D)
+	tclsh prim/describe.tcl $* $@
+
 # ---------------------------------------------------------------- checks
 
 check-sizes: views netlists
 	$(PYTHON) check/sizes.py $(GDS) $(LEF) $(SPICE)
+
+# Every cell is checked before the verdict, so one report names every
+# failing cell.
+check-layout: views descriptors
+	@status=0; \
+	for cell in $(PRIM_CELLS); do \
+	    $(KLAYOUT_PYTHON) check/layout.py $$cell --gds $(BUILD)/gds/$$cell.gds \
+	        --describe $(BUILD)/describe/$$cell.json || status=1; \
+	done; \
+	exit $$status
 
 unit-tests:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
@@ -77,8 +98,11 @@ signoff: views netlists
 hand-checks: signoff
 	$(PYTHON) check/mim_hand.py --report $(BUILD)/signoff/heida_prims/report.json \
 	    --models $(PDK_ROOT)/sky130A/libs.tech/combined/continuous
+	$(PYTHON) check/pair_hand.py --report $(BUILD)/signoff/heida_prims/report.json \
+	    --models $(PDK_ROOT)/sky130A/libs.tech/combined/continuous \
+	    --device nfet_01v8 --finger 2.0 0.5 --fingers 8
 
-test: check-sizes unit-tests signoff hand-checks
+test: check-sizes check-layout unit-tests signoff hand-checks
 
 clean:
 	rm -rf $(BUILD)

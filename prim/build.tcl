@@ -23,6 +23,7 @@ if {[catch {
     writeall force
 } message]} {
     puts stderr "magic: $message"
+    puts stderr $::errorInfo
     exit 1
 }
 quit -noprompt

@@ -39,10 +39,25 @@ namespace eval heida {
         m4_space         0.300
         m5_width         1.600
         m5_space         1.600
+
+        licon_size       0.170
+        licon_gate_space 0.055
+        diff_licon_encl  0.060
+        poly_endcap      0.130
+        poly_space       0.210
+        poly_pc_encl     0.050
+        poly_pc_end      0.080
+        li_width         0.170
+        li_space         0.170
+        li_licon_ext     0.080
+        mcon_size        0.170
+        m1_mcon_end      0.060
     }
     # capm.1 capm.3 capm.4 capm.5 capm.8 capm.11 capm.2b
     # via.1a/via.4a via2.1a/via2.4a/met3.4 via3.1/met4.3 via4.1/met5.3
     # met1.1/2 met2.1/2 met3.1 met4.1/2 met5.1/2
+    # licon.1 licon.11 licon.5c poly.8 poly.2 licon.14 licon.8 licon.8a
+    # li.1 li.3 li.5 ct.1 m1.5
 }
 
 # ---------------------------------------------------------------- numbers
@@ -82,7 +97,7 @@ proc heida::fmt {x} {
 proc heida::load_library {folder} {
     variable params
     foreach file [lsort [glob -directory $folder *.tcl]] {
-        if {[file tail $file] ni {lib.tcl build.tcl views.tcl netlist.tcl}} {
+        if {[file tail $file] ni {lib.tcl build.tcl views.tcl netlist.tcl describe.tcl}} {
             uplevel #0 [list source $file]
         }
     }

@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# test_mos_row.py  finger nets and netlist of the MOS row generator
+# ------------------------------------------------------------------
+import subprocess
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+PAIR = """
+    device nfet_01v8 w 2.0 l 0.5 pattern dABBAd
+    devices {A {d DA g GA s S} B {d DB g GB s S}}
+    dummy VSS bulk VSS ports {DA DB GA GB S VSS}
+"""
+
+
+# tclsh reading its script from stdin exits 0 after an error, so the
+# script runs inside a catch that sets the exit code.
+def tcl(script):
+    prelude = (f"source {ROOT / 'prim' / 'lib.tcl'}\n"
+               f"source {ROOT / 'prim' / 'ring.tcl'}\n"
+               f"source {ROOT / 'prim' / 'mos_row.tcl'}\n")
+    wrapped = f"if {{[catch {{\n{prelude}{script}\n}} message]}} {{ puts stderr $message; exit 1 }}\n"
+    return subprocess.run(["tclsh"], input=wrapped, capture_output=True,
+                          text=True, timeout=30)
+
+
+def diffusions(params):
+    result = tcl(f"""
+        set fingers [mos_row::fingers {{{params}}}]
+        set nets [list [dict get [lindex $fingers 0] left]]
+        foreach finger $fingers {{ lappend nets [dict get $finger right] }}
+        puts $nets
+    """)
+    return result
+
+
+class FingerNets(unittest.TestCase):
+
+    def test_abba_shares_source(self):
+        result = diffusions(PAIR)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(result.stdout.split(), ["DA", "DA", "S", "DB", "S", "DA", "DA"])
+
+    def test_dummy_between_devices_is_shorted(self):
+        result = diffusions("pattern AdB devices {A {d X g G s S} B {d Y g G s S}} dummy VSS")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(result.stdout.split(), ["X", "S", "S", "Y"])
+
+    def test_no_shared_net_needs_break(self):
+        result = diffusions("pattern AB devices {A {d X g G s Y} B {d Z g G s W}} dummy VSS")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("needs a diffusion break before finger 1", result.stderr)
+
+    def test_unknown_letter(self):
+        result = diffusions("pattern dACd devices {A {d X g G s Y}} dummy VSS")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("pattern letter C names no device", result.stderr)
+
+    def test_only_dummies(self):
+        result = diffusions("pattern dd devices {A {d X g G s Y}} dummy VSS")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("holds no device", result.stderr)
+
+
+class Netlist(unittest.TestCase):
+
+    def test_pair_netlist(self):
+        result = tcl(f"puts [mos_row::netlist prim_pair_n {{{PAIR}}}]")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        lines = result.stdout.splitlines()
+        self.assertIn(".subckt prim_pair_n DA DB GA GB S VSS", lines)
+        devices = [line.split() for line in lines if line.startswith("X")]
+        self.assertEqual(len(devices), 6)
+        for name, drain, gate, source, bulk, model, width, length in devices:
+            self.assertEqual(model, "sky130_fd_pr__nfet_01v8")
+            self.assertEqual((width, length, bulk), ("w=2.000", "l=0.500", "VSS"))
+        count = {letter: sum(1 for row in devices if row[0][1] == letter) for letter in "ABD"}
+        self.assertEqual(count, {"A": 2, "B": 2, "D": 2})
+        for row in devices:
+            if row[0][1] == "D":
+                self.assertEqual((row[1], row[2], row[3]), ("DA", "VSS", "DA"))
+
+    def test_unknown_device_type(self):
+        result = tcl(f"puts [mos_row::netlist x {{{PAIR} device nokit_fet}}]")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("no device type nokit_fet", result.stderr)
+
+    def test_descriptor_groups(self):
+        result = tcl(f"""
+            foreach group [mos_row::groups {{{PAIR}}}] {{
+                puts "[dict get $group name] [dict get $group units] [dict get $group matched]"
+            }}
+        """)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(result.stdout.splitlines(), ["A 2 1", "B 2 1", "dummy0 2 0"])
+
+
+if __name__ == "__main__":
+    unittest.main()
