@@ -326,6 +326,32 @@ proc mim_array::netlist {cell params} {
     return "[join $lines \n]\n"
 }
 
+# ================================================================ descriptor
+# Groups as the layout check sees them, by top and bottom plate nets
+
+proc mim_array::describe {cell params} {
+    variable device
+    set model [string map {sky130_fd_pr__ ""} $device]
+    set groups {}
+    foreach group [dict get $params groups] {
+        set name [dict get $group name]
+        lappend groups [dict create name $name device $model \
+            nets [dict create top [dict get $group top] bottom $name] \
+            units [dict get $group units] matched [group_field $group matched 1]]
+    }
+    set dummies 0
+    dict for {position name} [place $params] {
+        if {$name eq ""} {
+            incr dummies
+        }
+    }
+    set dummy [dict get $params dummy]
+    lappend groups [dict create name dummy device $model \
+        nets [dict create top $dummy bottom $dummy] units $dummies matched 0]
+    set array [dict create name array kind mim groups $groups]
+    return [dict create cell $cell arrays [list $array] rings {}]
+}
+
 # ================================================================ drawing
 
 proc mim_array::draw_unit {name geometry size kind slot} {

@@ -1,0 +1,698 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# layout.py  guard ring and common-centroid check
+# ------------------------------------------------------------------
+import argparse
+import json
+import math
+import statistics
+import sys
+import traceback
+from pathlib import Path
+
+# A missing klayout must still end in the FAIL line.
+try:
+    import klayout.db as db
+except ImportError as error:
+    db = None
+    IMPORT_ERROR = error
+
+CENTROID_LIMIT = 0.01     # um
+PITCH_LIMIT    = 1.6      # pitches
+TOLERANCE      = 1e-6     # added to every limit
+PITCH_GRID     = 0.005    # um
+
+LAYERS = {
+    "diff":   (65, 20),
+    "tap":    (65, 44),
+    "poly":   (66, 20),
+    "licon":  (66, 44),
+    "li":     (67, 20),
+    "mcon":   (67, 44),
+    "met1":   (68, 20),
+    "via1":   (68, 44),
+    "met2":   (69, 20),
+    "via2":   (69, 44),
+    "met3":   (70, 20),
+    "via3":   (70, 44),
+    "met4":   (71, 20),
+    "via4":   (71, 44),
+    "met5":   (72, 20),
+    "capm":   (89, 44),
+    "dnwell": (64, 18),
+    "nsdm":   (93, 44),
+    "psdm":   (94, 20),
+}
+
+LABEL_LAYERS    = {"li": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71, "met5": 72}
+LABEL_DATATYPES = (5, 16)
+
+# via3 over capm reaches the top plate, elsewhere it joins met3 to met4
+CONDUCTORS  = ["sd", "poly", "tap", "licon", "li", "mcon", "met1", "via1", "met2", "via2",
+               "met3", "via3_plate", "capm", "via3_capm", "met4", "via4", "met5"]
+CONNECTIONS = [
+    ("sd",         "licon"),
+    ("poly",       "licon"),
+    ("tap",        "licon"),
+    ("licon",      "li"),
+    ("li",         "mcon"),
+    ("mcon",       "met1"),
+    ("met1",       "via1"),
+    ("via1",       "met2"),
+    ("met2",       "via2"),
+    ("via2",       "met3"),
+    ("met3",       "via3_plate"),
+    ("via3_plate", "met4"),
+    ("capm",       "via3_capm"),
+    ("via3_capm",  "met4"),
+    ("met4",       "via4"),
+    ("via4",       "met5"),
+]
+
+TERMINALS    = {"mos": ("d", "g", "s"), "mim": ("top", "bottom")}
+RING_IMPLANT = {"ptap": "psdm", "ntap": "nsdm"}
+IMPLANTS     = {"n": "nsdm", "p": "psdm"}
+MIM_DEVICE   = "cap_mim_m3_1"
+
+
+class ArgumentFailure(Exception):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise ArgumentFailure(message)
+
+
+# ================================================================ descriptor
+
+class Group:
+    def __init__(self, array, kind, record, device_type):
+        self.array     = array
+        self.kind      = kind
+        self.name      = record["name"]
+        self.full      = f"{array}.{self.name}"
+        self.nets      = record["nets"]
+        self.units     = record["units"]
+        self.matched   = record["matched"]
+        self.signature = signature(kind, device_type, self.nets)
+        self.devices   = []
+
+
+class Array:
+    def __init__(self, name, kind, groups):
+        self.name   = name
+        self.kind   = kind
+        self.groups = groups
+
+
+class Ring:
+    def __init__(self, record, guards):
+        self.name   = record["name"]
+        self.kind   = record["kind"]
+        self.net    = record["net"]
+        self.dnwell = record["dnwell"]
+        self.guards = guards
+
+
+def signature(kind, device_type, nets):
+    if kind == "mos":
+        ends = tuple(sorted((nets["d"], nets["s"]), key=lambda net: (net is None, net or "")))
+        return ("mos", device_type, nets["g"], ends)
+    return ("mim", nets["top"], nets["bottom"])
+
+
+class DescriptorReader:
+    def __init__(self, path):
+        self.path   = path
+        self.faults = []
+
+    def fault(self, text):
+        self.faults.append(f"descriptor {self.path}: {text}")
+
+    def field(self, record, key, shape, where):
+        if key not in record:
+            self.fault(f"{where} has no key {key}")
+            return None
+        value = record[key]
+        checks = {
+            "text":   lambda v: isinstance(v, str) and v.strip() != "",
+            "list":   lambda v: isinstance(v, list),
+            "object": lambda v: isinstance(v, dict),
+            "flag":   lambda v: isinstance(v, bool),
+            "count":  lambda v: isinstance(v, int) and not isinstance(v, bool) and v > 0,
+        }
+        wording = {
+            "text":   "a non-empty string",
+            "list":   "a list",
+            "object": "an object",
+            "flag":   "true or false",
+            "count":  "a positive integer",
+        }
+        if not checks[shape](value):
+            self.fault(f"{where}.{key} is not {wording[shape]} ({json.dumps(value)})")
+            return None
+        return value
+
+    def read(self, data, cell):
+        if not isinstance(data, dict):
+            self.fault("not a JSON object")
+            return None
+
+        name = self.field(data, "cell", "text", "top level")
+        if name is not None and name != cell:
+            self.fault(f"cell is {name}, not {cell}")
+        arrays = self.read_arrays(self.field(data, "arrays", "list", "top level"))
+        rings  = self.field(data, "rings", "list", "top level")
+        if arrays is None or rings is None or self.faults:
+            return None
+
+        groups = {group.full: group for array in arrays for group in array.groups}
+        rings  = self.read_rings(rings, groups)
+        if self.faults:
+            return None
+        return arrays, rings
+
+    def read_arrays(self, records):
+        if records is None:
+            return None
+        if not records:
+            self.fault("arrays is empty, so there is nothing to check")
+        arrays = []
+        names = set()
+        for index, record in enumerate(records):
+            where = f"arrays[{index}]"
+            if not isinstance(record, dict):
+                self.fault(f"{where} is not an object")
+                continue
+            name   = self.field(record, "name", "text", where)
+            kind   = self.field(record, "kind", "text", where)
+            groups = self.field(record, "groups", "list", where)
+            if kind is not None and kind not in TERMINALS:
+                self.fault(f"{where}.kind is {json.dumps(kind)}, not mos or mim")
+                kind = None
+            if name is not None and name in names:
+                self.fault(f"array {name} is given twice")
+            names.add(name)
+            if groups is not None and not groups:
+                self.fault(f"{where}.groups is empty")
+            if name is None or kind is None or groups is None:
+                continue
+            arrays.append(Array(name, kind, self.read_groups(name, kind, groups, where)))
+        return arrays
+
+    def read_groups(self, array, kind, records, where_array):
+        groups = []
+        for index, record in enumerate(records):
+            where = f"{where_array}.groups[{index}]"
+            if not isinstance(record, dict):
+                self.fault(f"{where} is not an object")
+                continue
+            name    = self.field(record, "name", "text", where)
+            device  = self.field(record, "device", "text", where)
+            nets    = self.field(record, "nets", "object", where)
+            units   = self.field(record, "units", "count", where)
+            matched = self.field(record, "matched", "flag", where)
+
+            device_type = None
+            if device is not None:
+                device_type = self.device_type(kind, device, where)
+            if nets is not None:
+                nets = self.read_nets(kind, nets, where)
+            if None in (name, device_type, nets, units, matched):
+                continue
+
+            group = Group(array, kind, record, device_type)
+            for other in groups:
+                if other.name == group.name:
+                    self.fault(f"group {group.full} is given twice")
+                elif other.signature == group.signature:
+                    self.fault(f"groups {other.full} and {group.full} have the same device and nets")
+            groups.append(group)
+        return groups
+
+    def device_type(self, kind, device, where):
+        if kind == "mim":
+            if device != MIM_DEVICE:
+                self.fault(f"{where}.device is {device}, not {MIM_DEVICE}")
+                return None
+            return "cap"
+        for prefix, device_type in (("nfet", "n"), ("pfet", "p")):
+            if device.startswith(prefix):
+                return device_type
+        self.fault(f"{where}.device {device} starts with neither nfet nor pfet")
+        return None
+
+    def read_nets(self, kind, nets, where):
+        terminals = TERMINALS[kind]
+        good = True
+        for terminal in terminals:
+            if self.field(nets, terminal, "text", f"{where}.nets") is None:
+                good = False
+        for terminal in nets:
+            if terminal not in terminals:
+                self.fault(f"{where}.nets has terminal {terminal}, not one of {', '.join(terminals)}")
+                good = False
+        return nets if good else None
+
+    def read_rings(self, records, groups):
+        rings = []
+        names = set()
+        for index, record in enumerate(records):
+            where = f"rings[{index}]"
+            if not isinstance(record, dict):
+                self.fault(f"{where} is not an object")
+                continue
+            name   = self.field(record, "name", "text", where)
+            kind   = self.field(record, "kind", "text", where)
+            net    = self.field(record, "net", "text", where)
+            dnwell = self.field(record, "dnwell", "flag", where)
+            guards = self.field(record, "guards", "list", where)
+            if kind is not None and kind not in RING_IMPLANT:
+                self.fault(f"{where}.kind is {json.dumps(kind)}, not ptap or ntap")
+                kind = None
+            if name is not None and name in names:
+                self.fault(f"ring {name} is given twice")
+            names.add(name)
+            if guards is not None and not guards:
+                self.fault(f"{where}.guards is empty")
+
+            guarded = []
+            for entry in guards or []:
+                if not isinstance(entry, str) or entry not in groups:
+                    self.fault(f"{where}.guards names {json.dumps(entry)}, which is no ARRAY.GROUP of the descriptor")
+                else:
+                    guarded.append(groups[entry])
+            if None in (name, kind, net, dnwell, guards):
+                continue
+            rings.append(Ring(record, guarded))
+        return rings
+
+
+def read_descriptor(path, cell, problems):
+    if not path.is_file():
+        problems.append(f"no descriptor at {path}")
+        return None
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        problems.append(f"cannot read descriptor {path} ({first_line(error)})")
+        return None
+    reader = DescriptorReader(path)
+    result = reader.read(data, cell)
+    problems.extend(reader.faults)
+    return result
+
+
+# ================================================================ layout
+
+def first_line(error):
+    text = str(error).strip().splitlines()
+    return text[0] if text else type(error).__name__
+
+
+def read_gds(path, cell, problems):
+    if not path.is_file():
+        problems.append(f"no GDS at {path}")
+        return None
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        problems.append(f"cannot read GDS {path} ({first_line(error)})")
+        return None
+    tops = [top.name for top in layout.top_cells()]
+    if not tops:
+        problems.append(f"cannot read GDS {path} (no cells)")
+        return None
+    if tops != [cell]:
+        problems.append(f"top cell of {path} is {', '.join(tops)}, not {cell}")
+        return None
+    return layout
+
+
+def inside_point(polygon, dbu):
+    # The vertex mean of a convex piece is strictly inside it.
+    piece = polygon.decompose_convex()[0]
+    points = list(piece.each_point())
+    x = sum(point.x for point in points) / len(points)
+    y = sum(point.y for point in points) / len(points)
+    return db.DPoint(x * dbu, y * dbu)
+
+
+class Device:
+    def __init__(self, polygon, dbu):
+        self.signature = None
+        self.polygon   = polygon
+        self.box       = polygon.bbox()
+        self.x         = (self.box.left + self.box.right) / 2 * dbu
+        self.y         = (self.box.bottom + self.box.top) / 2 * dbu
+        self.groups    = []
+
+    def where(self):
+        return f"({self.x:.3f}, {self.y:.3f}) um"
+
+
+class Geometry:
+    def __init__(self, layout):
+        self.dbu      = layout.dbu
+        self.problems = []
+        top = layout.top_cell()
+
+        # flat layers
+        self.regions = {}
+        for name, (number, datatype) in LAYERS.items():
+            index = layout.find_layer(number, datatype)
+            region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+            self.regions[name] = region.merged()
+        regions = self.regions
+        regions["gate"]       = (regions["poly"] & regions["diff"]).merged()
+        regions["sd"]         = (regions["diff"] - regions["poly"]).merged()
+        regions["via3_capm"]  = regions["via3"] & regions["capm"]
+        regions["via3_plate"] = regions["via3"] - regions["capm"]
+
+        # connectivity
+        self.l2n = db.LayoutToNetlist(top.name, self.dbu)
+        for name in CONDUCTORS:
+            self.l2n.register(regions[name], name)
+            self.l2n.connect(regions[name])
+        for lower, upper in CONNECTIONS:
+            self.l2n.connect(regions[lower], regions[upper])
+
+        # top-cell labels only
+        self.labels = []
+        for name, number in LABEL_LAYERS.items():
+            texts = db.Texts()
+            for datatype in LABEL_DATATYPES:
+                index = layout.find_layer(number, datatype)
+                if index is None:
+                    continue
+                for shape in top.shapes(index).each():
+                    if shape.is_text():
+                        texts.insert(shape.text)
+            index = self.l2n.register(texts, f"{name}_label")
+            self.l2n.connect(regions[name], texts)
+            self.labels.append((name, texts, index))
+
+        self.l2n.extract_netlist()
+        self.name_nets()
+
+    def name_nets(self):
+        circuit = self.l2n.netlist().top_circuit()
+        self.names = {}
+        attached = set()
+        for net in circuit.each_net() if circuit else []:
+            found = []
+            for layer, _, index in self.labels:
+                for text in self.l2n.texts_of_net(net, index).each():
+                    attached.add((layer, text.string, text.x, text.y))
+                    if text.string not in found:
+                        found.append(text.string)
+            if len(found) > 1:
+                self.problems.append(f"labels {' and '.join(found)} name one net")
+            if found:
+                self.names[net.cluster_id] = ",".join(found)
+
+        for layer, texts, _ in self.labels:
+            for text in texts.each():
+                if (layer, text.string, text.x, text.y) not in attached:
+                    x, y = text.x * self.dbu, text.y * self.dbu
+                    self.problems.append(f"label {text.string} at ({x:.3f}, {y:.3f}) um touches no {layer}")
+
+    def net(self, layer, polygon):
+        net = self.l2n.probe_net(self.regions[layer], inside_point(polygon, self.dbu))
+        if net is None:
+            return None
+        return self.names.get(net.cluster_id)
+
+    def transistors(self):
+        regions = self.regions
+        devices = []
+        for gate in regions["gate"].each():
+            area = db.Region(gate)
+            device = Device(gate, self.dbu)
+
+            sides = [side for side in regions["sd"].interacting(area).each()
+                     if (area.edges() & db.Region(side).edges()).length() > 0]
+            if len(sides) != 2:
+                self.problems.append(f"gate at {device.where()} touches {len(sides)} source or drain regions, not 2")
+                continue
+
+            implants = [kind for kind, layer in IMPLANTS.items() if not (area & regions[layer]).is_empty()]
+            if len(implants) != 1 or not (area - regions[IMPLANTS[implants[0]]]).is_empty():
+                self.problems.append(f"gate at {device.where()} is not covered by exactly one of nsdm and psdm")
+                continue
+
+            nets = {"g": self.net("poly", gate),
+                    "d": self.net("sd", sides[0]),
+                    "s": self.net("sd", sides[1])}
+            device.signature = signature("mos", implants[0], nets)
+            devices.append(device)
+        return devices
+
+    def capacitors(self):
+        devices = []
+        for plate in self.regions["capm"].each():
+            device = Device(plate, self.dbu)
+            if self.l2n.probe_net(self.regions["met3"], inside_point(plate, self.dbu)) is None:
+                self.problems.append(f"capm at {device.where()} has no met3 under it")
+                continue
+            nets = {"top": self.net("capm", plate), "bottom": self.net("met3", plate)}
+            device.signature = signature("mim", "cap", nets)
+            devices.append(device)
+        return devices
+
+    def taps(self, kind):
+        return (self.regions["tap"] & self.regions[RING_IMPLANT[kind]]).merged()
+
+
+# ================================================================ rules
+
+def inside(device, area):
+    return (db.Region(device.polygon) - area).is_empty()
+
+
+def pitch(doubled, dbu):
+    # Centres are taken doubled, in dbu, so that half grid points compare exactly.
+    distinct = sorted(set(doubled))
+    if len(distinct) < 2:
+        return None
+    step = statistics.median((b - a) * dbu / 2 for a, b in zip(distinct, distinct[1:]))
+    return math.floor(step / PITCH_GRID + 0.5) * PITCH_GRID
+
+
+def check_array(array, dbu, lines, problems):
+    devices = [device for group in array.groups for device in group.devices]
+    if not devices:
+        return []
+    box = db.Box()
+    for device in devices:
+        box += device.box
+    centre_x = (box.left + box.right) / 2 * dbu
+    centre_y = (box.bottom + box.top) / 2 * dbu
+
+    # pitches, one row or column taking the other's
+    pitch_x = pitch([device.box.left + device.box.right for device in devices], dbu)
+    pitch_y = pitch([device.box.bottom + device.box.top for device in devices], dbu)
+    pitch_x = pitch_x or pitch_y
+    pitch_y = pitch_y or pitch_x
+
+    # With every centre on one point no distance is taken, so any pitch will do.
+    if pitch_x is None:
+        pitch_x = pitch_y = 1.0
+
+    # groups of two units or more
+    errors = []
+    singles = []
+    for group in array.groups:
+        if not group.matched or not group.devices:
+            continue
+        if group.units == 1:
+            singles.append(group)
+            continue
+        mean_x = sum(device.x for device in group.devices) / len(group.devices)
+        mean_y = sum(device.y for device in group.devices) / len(group.devices)
+        error = math.hypot(mean_x - centre_x, mean_y - centre_y)
+        errors.append((group, error))
+        lines.append((f"group {group.full}", len(group.devices), f"centroid error {error:.4f} um"))
+        if error > CENTROID_LIMIT + TOLERANCE:
+            problems.append(f"group {group.full} centroid {error:.4f} um from the array centroid "
+                            f"(limit {CENTROID_LIMIT} um)")
+
+    if not singles:
+        return errors
+
+    # single units as one point-symmetric set
+    units = [(group, device) for group in singles for device in group.devices]
+    if pitch_x <= 0 or pitch_y <= 0:
+        problems.append(f"single units of {array.name}: the pitch of the array rounds to zero")
+        return errors
+    mean_x = sum(device.x for _, device in units) / len(units)
+    mean_y = sum(device.y for _, device in units) / len(units)
+    error = math.hypot(mean_x - centre_x, mean_y - centre_y)
+    lines.append((f"single units of {array.name}", len(units), f"set centroid error {error:.4f} um"))
+    if error > CENTROID_LIMIT + TOLERANCE:
+        problems.append(f"single units of {array.name}: set centroid {error:.4f} um from the array centroid "
+                        f"(limit {CENTROID_LIMIT} um)")
+
+    for group, device in units:
+        distance = math.hypot((device.x - centre_x) / pitch_x, (device.y - centre_y) / pitch_y)
+        mirror_x = 2 * centre_x - device.x
+        mirror_y = 2 * centre_y - device.y
+        partner = min(math.hypot(other.x - mirror_x, other.y - mirror_y) for _, other in units)
+        lines.append((f"group {group.full}", 1, f"{distance:.4f} pitches out, partner off {partner:.4f} um"))
+        if distance > PITCH_LIMIT + TOLERANCE:
+            problems.append(f"single units of {array.name}: {group.full} is {distance:.4f} pitches "
+                            f"from the centre (limit {PITCH_LIMIT})")
+        if partner > CENTROID_LIMIT + TOLERANCE:
+            problems.append(f"single units of {array.name}: {group.full} has no point-symmetric partner")
+    return errors
+
+
+def check_ring(ring, geometry, devices, lines, problems):
+    taps = geometry.taps(ring.kind)
+    if taps.is_empty():
+        problems.append(f"ring {ring.name} has no {ring.kind} tap")
+        return
+    guarded = [device for group in ring.guards for device in group.devices]
+    guards = ", ".join(group.full for group in ring.guards)
+
+    # every hole of every tap loop
+    holes = []
+    for loop in taps.each():
+        if loop.holes() == 0:
+            continue
+        net = geometry.net("tap", loop)
+        for index in range(loop.holes()):
+            area = db.Region(db.Polygon(list(loop.each_point_hole(index))))
+            held = [device for device in guarded if inside(device, area)]
+            holes.append((loop, area, net, held))
+
+    on_net = [hole for hole in holes if hole[2] == ring.net]
+    if not on_net:
+        problems.append(f"ring {ring.name} is not closed (no {ring.kind} loop on {ring.net} around {guards})")
+        for _, _, net, held in holes:
+            if len(held) < len(guarded):
+                continue
+            if net is None:
+                problems.append(f"ring {ring.name}: the {ring.kind} loop around {guards} carries no label")
+            else:
+                problems.append(f"ring {ring.name}: the {ring.kind} loop around {guards} is on {net}, not {ring.net}")
+        return
+
+    loop, area, _, held = max(on_net, key=lambda hole: len(hole[3]))
+    if len(held) < len(guarded):
+        for group in ring.guards:
+            if any(device not in held for device in group.devices):
+                problems.append(f"ring {ring.name} does not enclose {group.full}")
+        return
+
+    if ring.dnwell:
+        wells = [well for well in geometry.regions["dnwell"].each()
+                 if all(inside(device, db.Region(well)) for device in guarded)]
+        outer = db.Region(db.Polygon(list(loop.each_point_hull())))
+        if not wells:
+            problems.append(f"ring {ring.name} has no dnwell over all of {guards}")
+        elif all(not (db.Region(well) - outer).is_empty() for well in wells):
+            problems.append(f"ring {ring.name}: its dnwell reaches past the outer edge of the ring")
+
+    count = sum(1 for device in devices if inside(device, area))
+    lines.append(f"ring {ring.name} closed, {count} devices inside")
+
+
+# ================================================================ main
+
+def run(cell, gds, describe, problems, lines):
+    descriptor = read_descriptor(describe, cell, problems)
+    layout = read_gds(gds, cell, problems)
+    if descriptor is None or layout is None:
+        return
+    arrays, rings = descriptor
+
+    geometry = Geometry(layout)
+    devices = geometry.transistors() + geometry.capacitors()
+    problems.extend(geometry.problems)
+
+    # devices to groups
+    for device in devices:
+        for array in arrays:
+            for group in array.groups:
+                if group.signature == device.signature:
+                    group.devices.append(device)
+                    device.groups.append(group)
+        if len(device.groups) > 1:
+            names = " and ".join(group.full for group in device.groups)
+            problems.append(f"device at {device.where()} matches {names}")
+    for array in arrays:
+        for group in array.groups:
+            if not group.devices:
+                problems.append(f"group {group.full} named by the dictionary is not drawn")
+            elif len(group.devices) != group.units:
+                problems.append(f"group {group.full} has {len(group.devices)} units drawn, "
+                                f"the dictionary gives {group.units}")
+
+    # centroids
+    table = []
+    errors = []
+    for array in arrays:
+        errors += check_array(array, geometry.dbu, table, problems)
+    if table:
+        width = max(len(name) for name, _, _ in table)
+        digits = max(len(str(count)) for _, count, _ in table)
+        for name, count, result in table:
+            units = "unit " if count == 1 else "units"
+            lines.append(f"{name:<{width}}  {count:>{digits}} {units}  {result}")
+    worst = None
+    for group, error in errors:
+        if worst is None or error > worst[1] + 1e-9:
+            worst = (group, error)
+    if worst:
+        lines.append(f"worst group {worst[0].full} {worst[1]:.4f} um")
+    else:
+        lines.append("worst group none (no matched group of two or more units is drawn)")
+
+    # rings
+    for ring in rings:
+        check_ring(ring, geometry, devices, lines, problems)
+
+    loose = sum(1 for device in devices if not device.groups)
+    if loose:
+        lines.append(f"{loose} devices belong to no group")
+
+
+def main(argv):
+    parser = Parser(prog="layout.py", add_help=False)
+    parser.add_argument("cell")
+    parser.add_argument("--gds", required=True, type=Path)
+    parser.add_argument("--describe", required=True, type=Path)
+
+    problems = []
+    lines = []
+    cell = argv[0] if argv and not argv[0].startswith("-") else "?"
+    try:
+        args = parser.parse_args(argv)
+        cell = args.cell
+        if db is None:
+            problems.append(f"cannot import klayout.db ({IMPORT_ERROR})")
+        else:
+            run(args.cell, args.gds, args.describe, problems, lines)
+    except ArgumentFailure as error:
+        problems.append(f"usage: layout.py CELL --gds GDS --describe JSON ({error})")
+    except Exception as error:
+        traceback.print_exc()
+        problems.append(f"internal error ({type(error).__name__}: {first_line(error)})")
+
+    for line in lines:
+        print(f"layout: {cell} {line}")
+    for problem in problems:
+        print(f"layout: {cell} FAIL {problem}")
+    if problems:
+        noun = "problem" if len(problems) == 1 else "problems"
+        print(f"layout: {cell} FAIL ({len(problems)} {noun})")
+        return 1
+    print(f"layout: {cell} pass")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
