@@ -2,7 +2,7 @@
 heida design-review findings
 =============================
 
-This document records the findings of two reviews of the heida plan. Each
+This document records the findings of the reviews of the heida plan. Each
 row gives the failing case, the fix adopted in the plan, the test, bench,
 fault or run that must cover it, and its status.
 
@@ -14,8 +14,11 @@ it names: small ngspice decks on the sky130 models, Magic DRC probes, GDS
 writes and Python loops. Rows 11 to 14 are cases 1 to 4 of the second review
 (issue 6). They were found by reading the plan only and were not simulated.
 All four hold for the plan as written, and they concern parts that are not
-built yet. Section numbers refer to the plan. Step numbers refer to its
-release plan.
+built yet. Rows 15 to 17 were found by measuring the first landed
+prim_mim_full (its GDS records counted, its capacitance-only extraction
+summed per net), and rows 18 to 21 by one reviewer of the changed plan, with
+each case checked before the plan was changed. Section numbers refer to the
+plan. Step numbers refer to its release plan.
 
 The table below lists every finding with its coverage and status.
 
@@ -70,8 +73,9 @@ The table below lists every finding with its coverage and status.
        and each unit within 1.6 pitches (sections 4.2 and 6.3).
      - The layout check's tests with a CDAC-like placement, and the check
        on heida_cdac (steps 2 and 5).
-     - Not built yet. Open in ``signoff/pending`` as
-       ``plan:check:centroids``.
+     - The check and its tests are built (step 2), and prim_mim_full
+       passes it. The check on heida_cdac waits for the CDAC, open in
+       ``signoff/pending`` as ``plan:cell:heida_cdac``.
    * - 4
      - Ring rule failed correct layouts
      - high
@@ -83,8 +87,7 @@ The table below lists every finding with its coverage and status.
        must enclose those (sections 3 and 6.3).
      - The layout check's tests, including a ring around part of a cell
        (step 2).
-     - Not built yet. Open in ``signoff/pending`` as
-       ``plan:check:rings``.
+     - Built in step 2, with the fault ring_segment_deleted.
    * - 5
      - MiM spacing fault could not fail DRC
      - high
@@ -237,6 +240,95 @@ The table below lists every finding with its coverage and status.
      - Not built yet. Open in ``signoff/pending`` as
        ``plan:review2:atten_settling``.
 
+   * - 15
+     - The file-size budget underestimated a reference
+     - high
+     - prim_mim_full wrote 42.4 KB of GDS instead of the 18 KB planned. Each
+       of its 287 references costs about 75 bytes (a long structure name, a
+       STRANS record and an instance-name property), and heida_adc must hold
+       this array with every other block under 50 KB.
+     - Per-block GDS budgets, fewer references (one unit cell, AREFs,
+       column cells reused under point symmetry, short names) and no
+       compression (sections 3 and 4.8).
+     - The output-size check on heida_cdac and its budget figure (step 5).
+     - Not built yet. Open in ``signoff/pending`` as
+       ``plan:cell:heida_cdac``.
+   * - 16
+     - Half units broke the dummy ring
+     - medium
+     - The two half units of prim_mim_full sit in the bottom dummy row, so
+       two edge units of the core have a half-height neighbour instead of a
+       dummy.
+     - The ring is closed, and the half units and spare positions sit
+       inside it (section 4.2).
+     - The ring of prim_mim_full and heida_cdac, rebuilt in step 5.
+     - Not built yet. Open in ``signoff/pending`` as
+       ``plan:cell:heida_cdac``.
+   * - 17
+     - Wiring capacitance differs between groups
+     - high
+     - The capacitance-only extraction of prim_mim_full gives 1.03 fF of
+       bottom-plate wiring to its own top plate per unit in the weight-64
+       halves and 1.10 to 1.14 fF in the small groups, and 0.4 fF from each
+       weight-64 half to the other top plate. Each weight-64 half is then
+       0.046 LSB low.
+     - Every unit sees the same top-plate wiring whatever its group, and
+       bottom-plate tracks are shielded from the other side's top plate
+       (section 4.2).
+     - The weights bench on the extracted heida_cdac, which prints each
+       half group's error (step 5).
+     - Not built yet. Open in ``signoff/pending`` as
+       ``plan:cell:heida_cdac``.
+   * - 18
+     - The 0.03 LSB weight rule lets the CDAC fail 60 dB
+     - high
+     - Weight errors are not shaped. With every half 0.03 LSB off in the
+       sign pattern 64 high, 32, 16 and 8 low, 4 and 2 high, the peak INL is
+       0.39 LSB and the 512-point loop gives 58.0 dB. 0.02 LSB gives
+       60.7 dB and 0.01 LSB gives 65.8 dB.
+     - Each half group within 0.01 LSB without mismatch at every corner,
+       and the peak INL printed (section 4.2).
+     - The weight-error row of the weights bench (step 5).
+     - Not built yet. Open in ``signoff/pending`` as
+       ``plan:heida_adc:dnl``.
+   * - 19
+     - The GDS budget lines were below what Magic writes
+     - high
+     - A port costs 128 bytes, a rectangle 64, a 200 um ring about 1.5 KB
+       and the contact cells about 1.15 KB per file. 48 top-level ports
+       took 6.1 KB of a 7 KB line, and a comparator's rings, pins and one
+       NAND pair took 6.8 KB of 8 KB.
+     - 18 CDAC control ports instead of 30, new block budgets with no
+       margin (CDAC 18 KB, comparator 10 KB), and a projected heida_adc
+       total printed by the size check (section 4.8).
+     - The size check from step 4 on.
+     - Not built yet. Open in ``signoff/pending`` as
+       ``plan:cell:heida_cmp``.
+   * - 20
+     - A 1.98 V device-voltage limit fails ordinary edges at ff_cold
+     - medium
+     - At 1.98 V a minimum inverter driving one unit overshoots to
+       2.001 V, and a held weight-2 plate is kicked to 2.003 V when a
+       weight-64 half switches.
+     - No terminal pair more than 50 mV above the corner's supply for
+       longer than 1 ns, with an inverter-edge case in the check's tests
+       (section 6.3).
+     - The device-voltage check (steps 6 and 10).
+     - Not built yet. Open in ``signoff/pending`` as
+       ``plan:check:device_voltages``.
+   * - 21
+     - CI time and the reference clock
+     - high in part
+     - The review's 6.4 to 6.9 s of model loading per process does not
+       hold for signoff, whose header loads a MOS deck in 0.37 s. An
+       analog 200 MHz CLK_REF pulse raised the record's cost from 1.0 to
+       2.7 s per conversion, against 0.85 s from a d_osc.
+     - CLK_REF from a digital source, and hand-written decks use
+       signoff's header form (sections 4.6 and 7).
+     - The record bench's timing (step 10).
+     - Not built yet. Open in ``signoff/pending`` as
+       ``plan:ci:time_budget``.
+
 The severities of rows 11 to 14 were assigned here from the case text; the
 second review did not give them.
 
@@ -244,11 +336,14 @@ second review did not give them.
 ========
 
 The status below is as of the current step. The project has built its
-skeleton and the mim_array primitive with the cells prim_mim_cc and
-prim_mim_full, their DRC, LVS, PEX and LEF sign-off, the mim bench, the
-output-size check and the fault mim_spacing_cut. Rows 5 and 6 are covered by
-these. Every other row stays open through the named row in
-``signoff/pending`` until its part is built and its coverage runs.
+skeleton, the mim_array primitive with prim_mim_cc and prim_mim_full, the
+mos_row and ring primitives with prim_pair_n, prim_pair_p, prim_ring_ptap and
+prim_ring_dnw, their DRC, LVS, PEX and LEF sign-off, the mim and pair
+benches, the output-size check, the layout check for rings and centroids, and
+the faults mim_spacing_cut and ring_segment_deleted. Rows 4, 5 and 6 are
+covered by these, and row 3 in part. Every other row stays open through the
+named row in ``signoff/pending`` until its part is built and its coverage
+runs.
 
 Note on row 5. The 1.48 um capm-to-capm spacing holds in one direction
 only. Where a via2 strip sits on one side of each unit, the strip sets the
