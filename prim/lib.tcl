@@ -87,6 +87,13 @@ proc heida::cut_span {length} {
     return [expr {floor($length / (2 * $grid) + 1e-9) * 2 * $grid}]
 }
 
+proc heida::field {values key default} {
+    if {[dict exists $values $key]} {
+        return [dict get $values $key]
+    }
+    return $default
+}
+
 proc heida::fmt {x} {
     return [format %.3f [on_grid $x]]
 }

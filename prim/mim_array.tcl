@@ -76,13 +76,6 @@ proc mim_array::column_side {params column} {
     return [lindex {0 1 1 0} [expr {$column % 4}]]
 }
 
-proc mim_array::group_field {group key default} {
-    if {[dict exists $group $key]} {
-        return [dict get $group $key]
-    }
-    return $default
-}
-
 proc mim_array::place {params} {
     lassign [dict get $params core] cols rows
     set tops [sides $params]
@@ -109,7 +102,7 @@ proc mim_array::place {params} {
         set singles {}
         set multiples {}
         foreach group [dict get $params groups] {
-            if {[dict get $group top] ne $top || ![group_field $group matched 1]} {
+            if {[dict get $group top] ne $top || ![heida::field $group matched 1]} {
                 continue
             }
             set units [dict get $group units]
@@ -213,7 +206,7 @@ proc mim_array::place {params} {
     # They sit in the bottom dummy row, in a column of their own side
     # as near the centre as is free.
     foreach group [dict get $params groups] {
-        if {[group_field $group matched 1]} {
+        if {[heida::field $group matched 1]} {
             continue
         }
         if {[dict get $group units] != 1} {
@@ -282,7 +275,7 @@ proc mim_array::group_of {params name} {
 
 proc mim_array::group_size {params name} {
     set group [group_of $params $name]
-    return [dict get $params [group_field $group size unit]]
+    return [dict get $params [heida::field $group size unit]]
 }
 
 # ================================================================ netlist
@@ -337,7 +330,7 @@ proc mim_array::describe {cell params} {
         set name [dict get $group name]
         lappend groups [dict create name $name device $model \
             nets [dict create top [dict get $group top] bottom $name] \
-            units [dict get $group units] matched [group_field $group matched 1]]
+            units [dict get $group units] matched [heida::field $group matched 1]]
     }
     set dummies 0
     dict for {position name} [place $params] {
@@ -462,7 +455,7 @@ proc mim_array::draw {cell params} {
         if {$slot >= [dict get $geometry slots]} {
             error "mim_array: column $column needs more than [dict get $geometry slots] tracks"
         }
-        set size [group_field [group_of $params $name] size unit]
+        set size [heida::field [group_of $params $name] size unit]
         dict set used [list $size $slot] ""
     }
     foreach key [dict keys $used] {
@@ -514,7 +507,7 @@ proc mim_array::draw {cell params} {
             continue
         }
         set slot [lsearch [dict get $nets $i] $name]
-        set size [group_field [group_of $params $name] size unit]
+        set size [heida::field [group_of $params $name] size unit]
         heida::place ${cell}_[string index $size 0]$slot u${i}_$j \
             [expr {$i * $pitch_x}] [expr {$j * $pitch_y}]
     }

@@ -20,13 +20,6 @@ proc mos_row::kind {params} {
     return [dict get $kinds $device]
 }
 
-proc mos_row::field {params key default} {
-    if {[dict exists $params $key]} {
-        return [dict get $params $key]
-    }
-    return $default
-}
-
 # ================================================================ fingers
 # Each pattern letter is a finger of that device and d is a dummy. The
 # diffusion between two fingers is shared, so its net must be a source or
@@ -278,7 +271,7 @@ proc mos_row::netlist {cell params} {
 
 proc mos_row::groups {params} {
     set device [dict get $params device]
-    set matched [field $params matched [dict keys [dict get $params devices]]]
+    set matched [heida::field $params matched [dict keys [dict get $params devices]]]
     set groups {}
     set units [dict create]
     set dummies [dict create]

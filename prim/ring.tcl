@@ -19,13 +19,6 @@ namespace eval ring {
 }
 # difftap.3 nwell.2a nwell.5 nwell.6 nwell.7
 
-proc ring::field {ring key default} {
-    if {[dict exists $ring $key]} {
-        return [dict get $ring $key]
-    }
-    return $default
-}
-
 proc ring::check_kind {ring} {
     set kind [dict get $ring kind]
     if {$kind ni {ptap ntap dnw}} {

@@ -21,18 +21,13 @@ dict set heida::params mos_row prim_pair_n {
 }
 
 # ------------------------------------------------------------ prim_pair_p
+# The same row in pfet_01v8, in an n-tap ring on VDD
 
-dict set heida::params mos_row prim_pair_p {
+dict set heida::params mos_row prim_pair_p [dict merge \
+    [dict get $heida::params mos_row prim_pair_n] {
     device   pfet_01v8
-    w        2.0
-    l        0.5
-    pattern  dABBAABBAABBAABBAd
-    devices {
-        A {d DA g GA s S}
-        B {d DB g GB s S}
-    }
     dummy    VDD
     bulk     VDD
     ring     {kind ntap net VDD}
     ports    {DA DB GA GB S VDD}
-}
+}]

@@ -24,18 +24,11 @@ dict set heida::params ring prim_ring_ptap {
 # The same nfet_01v8 in an isolated p-well with its own tap, inside an
 # n-well ring with n-tap around the deep n-well
 
-dict set heida::params ring prim_ring_dnw {
-    kind   dnw
-    net    NW
-    well   PW
-    row {
-        device   nfet_01v8
-        w        1.0
-        l        0.5
-        pattern  dAAd
-        devices  {A {d D g G s S}}
-        dummy    PW
-        bulk     PW
-    }
-    ports  {D G S PW NW}
-}
+set row [dict get $heida::params ring prim_ring_ptap row]
+dict set heida::params ring prim_ring_dnw [dict create \
+    kind   dnw \
+    net    NW \
+    well   PW \
+    row    [dict merge $row {dummy PW bulk PW}] \
+    ports  {D G S PW NW}]
+unset row
