@@ -159,6 +159,18 @@ proc mos_row::geometry {params} {
     set fingers [fingers $params]
     set contact [expr {[heida::r licon_size] + 2 * [heida::r licon_gate_space]}]
     set pitch [expr {$length + $contact}]
+
+    # Gate pads of neighbouring fingers face each other at the finger
+    # pitch, so a short gate leaves less than poly.2 between them.
+    set pad [expr {max($length, [heida::r licon_size] + 2 * [heida::r poly_pc_encl])}]
+    if {$pitch - $pad < [heida::r poly_space] - 1e-9} {
+        set shortest [expr {$pad + [heida::r poly_space] - $contact}]
+        error "mos_row: l = $length um is below the [heida::fmt $shortest] um that the gate pads allow"
+    }
+    set least [expr {[heida::r licon_size] + 2 * [heida::r diff_licon_encl]}]
+    if {$width < $least - 1e-9} {
+        error "mos_row: w = $width um is below the [heida::fmt $least] um that a contact column needs"
+    }
     set columns [expr {[llength $fingers] + 1}]
     set track_pitch [expr {[heida::r via1_size] + [heida::r m2_space]}]
     set bus_pitch $track_pitch
@@ -452,9 +464,11 @@ proc mos_row::draw_row {parent params origin_x origin_y {tie ""}} {
             }
             incr index
         }
-        set first [lindex $used 0]
+        # the bus overlaps its outer contacts by li.5 along its length
+        set reach [expr {$licon / 2.0 + [heida::r li_licon_ext]}]
+        set first [expr {[lindex $used 0] + $length / 2.0 - $reach}]
         if {$net eq $tie} {
-            heida::rect li $first $by0 [expr {[lindex $used end] + $length}] $by1
+            heida::rect li $first $by0 [expr {[lindex $used end] + $length / 2.0 + $reach}] $by1
             lappend stubs [list $net li left $by0 $by1 $first]
             continue
         }

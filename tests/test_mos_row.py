@@ -64,6 +64,28 @@ class FingerNets(unittest.TestCase):
         self.assertIn("holds no device", result.stderr)
 
 
+class Limits(unittest.TestCase):
+
+    def geometry(self, width, length):
+        return tcl(f"mos_row::geometry {{{PAIR} w {width} l {length}}}")
+
+    def test_shortest_gate(self):
+        self.assertEqual(self.geometry(2.0, 0.2).returncode, 0)
+
+    def test_gate_just_short(self):
+        result = self.geometry(2.0, 0.195)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("below the 0.200 um that the gate pads allow", result.stderr)
+
+    def test_narrowest_finger(self):
+        self.assertEqual(self.geometry(0.29, 0.5).returncode, 0)
+
+    def test_finger_just_narrow(self):
+        result = self.geometry(0.285, 0.5)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("below the 0.290 um that a contact column needs", result.stderr)
+
+
 class Netlist(unittest.TestCase):
 
     def test_pair_netlist(self):

@@ -63,6 +63,8 @@ A row is one diffusion strip of gate fingers in the order of a pattern string, s
 
 Each diffusion column holds a licon column on li, an mcon column and a met1 strip, and reaches its met2 track through one via1. The source and drain tracks run on met2 over the diffusion and leave the cell at its left edge. Gate fingers end in a poly contact on an li bus, one bus per gate net, with the first gate net above the diffusion, the second below it and so on outwards. Each bus ends right of the row in an mcon, a met1 pad and a via1, and leaves the cell at its right edge on met2. The dummies' bus joins the ring's li on the left instead. Every port is labelled on met2, or on the ring's met1 for the ring's net, so a block can reach each one over the ring. The contact column is one subcell placed as an array, and each gate finger is a subcell per gate bus.
 
+A finger must be at least 0.29 um wide, to hold its contact column, and at least 0.2 um long, so that the gate pads of neighbouring fingers keep the poly spacing. The generator refuses shorter or narrower fingers. The reference instances use nfet_01v8 and pfet_01v8. An nfet_01v8_lvt row (`dABBAd`, 1 um by 0.2 um fingers) was built once outside CI in a scratch configuration and passed signoff's drc, lvs, pex and lef there. It is not a reference instance.
+
 The dictionary keys are listed below.
 
 | Key | Meaning |
