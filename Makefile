@@ -12,7 +12,8 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 BUILD    := build
 
-PRIM_CELLS   := prim_mim_cc prim_mim_full prim_pair_n prim_pair_p prim_ring_ptap prim_ring_dnw
+PRIM_CELLS   := prim_mim_cc prim_mim_full prim_pair_n prim_pair_p prim_ring_ptap prim_ring_dnw \
+                prim_mirror_n prim_mirror_p
 PRIM_SOURCES := $(wildcard prim/*.tcl prim/params/*.tcl)
 CONFIGS      := signoff/heida_prims.toml
 
@@ -95,12 +96,25 @@ signoff: views netlists
 	    test $$status -eq 0 || exit $$status; \
 	done
 
+REPORT := $(BUILD)/signoff/heida_prims/report.json
+VALUES := $(BUILD)/signoff/heida_prims/spec/values.csv
+MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/continuous
+
 hand-checks: signoff
-	$(PYTHON) check/mim_hand.py --report $(BUILD)/signoff/heida_prims/report.json \
-	    --models $(PDK_ROOT)/sky130A/libs.tech/combined/continuous
-	$(PYTHON) check/pair_hand.py --report $(BUILD)/signoff/heida_prims/report.json \
-	    --models $(PDK_ROOT)/sky130A/libs.tech/combined/continuous \
+	$(PYTHON) check/mim_hand.py --report $(REPORT) --models $(MODELS)
+	$(PYTHON) check/mim_hand.py --report $(REPORT) --models $(MODELS) \
+	    --groups 4 1 --figure spec.mim_group4_sigma
+	$(PYTHON) check/mim_hand.py --report $(REPORT) --models $(MODELS) \
+	    --groups 2 1 --figure spec.mim_group2_sigma
+	$(PYTHON) check/pair_hand.py --report $(REPORT) --models $(MODELS) \
 	    --device nfet_01v8 --finger 2.0 0.5 --fingers 8
+	$(PYTHON) check/pair_hand.py --report $(REPORT) --models $(MODELS) \
+	    --device pfet_01v8 --finger 2.0 0.5 --fingers 8 --figure spec.pair_p_offset_sigma
+	for cell in n p; do \
+	    $(PYTHON) check/mirror_hand.py --report $(REPORT) --values $(VALUES) --models $(MODELS) \
+	        --netlist $(BUILD)/spice/prim_mirror_$$cell.spice --cell prim_mirror_$$cell \
+	        --rows mirror_$$cell; \
+	done
 
 test: check-sizes check-layout unit-tests signoff hand-checks
 

@@ -2,6 +2,7 @@
 # hand.py  shared parts of the hand checks
 # ------------------------------------------------------------------
 import argparse
+import csv
 import json
 import math
 import re
@@ -70,6 +71,32 @@ def read_figure(path, name):
     if value <= 0:
         raise Failure(f"figure {name} is not positive: {value!r}")
     return float(value)
+
+
+# one corner's value of a row, from signoff's spec/values.csv
+def read_value(path, row, where):
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise Failure(f"values {path} missing")
+    except (OSError, UnicodeDecodeError) as error:
+        raise Failure(f"values {path} unreadable ({error})")
+
+    records = list(csv.reader(text.splitlines()))
+    if not records or records[0][:3] != ["row", "where", "value"]:
+        raise Failure(f"values {path} does not start with row,where,value")
+    found = [record for record in records[1:] if record[:2] == [row, where]]
+    if not found:
+        raise Failure(f"row {row} at {where} missing from {path}")
+    if len(found) > 1:
+        raise Failure(f"row {row} at {where} given {len(found)} times in {path}")
+    try:
+        value = float(found[0][2])
+    except (IndexError, ValueError):
+        raise Failure(f"row {row} at {where} in {path} is not a number: {found[0][2:3]}")
+    if not math.isfinite(value) or value <= 0:
+        raise Failure(f"row {row} at {where} in {path} is not positive: {value!r}")
+    return value
 
 
 # model files

@@ -87,7 +87,7 @@ class Parser(argparse.ArgumentParser):
 # ================================================================ descriptor
 
 class Group:
-    def __init__(self, array, kind, record, device_type):
+    def __init__(self, array, kind, record, device_type, size):
         self.array     = array
         self.kind      = kind
         self.name      = record["name"]
@@ -96,7 +96,19 @@ class Group:
         self.units     = record["units"]
         self.matched   = record["matched"]
         self.signature = signature(kind, device_type, self.nets)
+        self.size      = size
         self.devices   = []
+
+    # A group without a size takes a device of any size.
+    def takes(self, device):
+        if self.signature != device.signature:
+            return False
+        return self.size is None or self.size == device.size
+
+    def overlaps(self, other):
+        if self.signature != other.signature:
+            return False
+        return self.size is None or other.size is None or self.size == other.size
 
 
 class Array:
@@ -213,23 +225,44 @@ class DescriptorReader:
             nets    = self.field(record, "nets", "object", where)
             units   = self.field(record, "units", "count", where)
             matched = self.field(record, "matched", "flag", where)
+            size    = self.read_size(kind, record, where)
 
             device_type = None
             if device is not None:
                 device_type = self.device_type(kind, device, where)
             if nets is not None:
                 nets = self.read_nets(kind, nets, where)
-            if None in (name, device_type, nets, units, matched):
+            if None in (name, device_type, nets, units, matched) or size is False:
                 continue
 
-            group = Group(array, kind, record, device_type)
+            group = Group(array, kind, record, device_type, size)
             for other in groups:
                 if other.name == group.name:
                     self.fault(f"group {group.full} is given twice")
-                elif other.signature == group.signature:
+                elif other.overlaps(group):
                     self.fault(f"groups {other.full} and {group.full} have the same device and nets")
             groups.append(group)
         return groups
+
+    # Gate width and length of a mos group, both or neither, in grid steps
+    def read_size(self, kind, record, where):
+        given = [key for key in ("w", "l") if key in record]
+        if not given:
+            return None
+        if kind != "mos":
+            self.fault(f"{where} gives {' and '.join(given)}, which only a mos group may")
+            return False
+        if len(given) == 1:
+            self.fault(f"{where} gives {given[0]} without {'l' if given[0] == 'w' else 'w'}")
+            return False
+        size = []
+        for key in ("w", "l"):
+            value = record[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+                self.fault(f"{where}.{key} is not a positive number ({json.dumps(value)})")
+                return False
+            size.append(round(value / PITCH_GRID))
+        return tuple(size)
 
     def device_type(self, kind, device, where):
         if kind == "mim":
@@ -343,6 +376,7 @@ def inside_point(polygon, dbu):
 class Device:
     def __init__(self, polygon, dbu):
         self.signature = None
+        self.size      = None
         self.polygon   = polygon
         self.box       = polygon.bbox()
         self.x         = (self.box.left + self.box.right) / 2 * dbu
@@ -447,6 +481,11 @@ class Geometry:
                     "d": self.net("sd", sides[0]),
                     "s": self.net("sd", sides[1])}
             device.signature = signature("mos", implants[0], nets)
+
+            # width is the gate edge shared with a source or drain
+            width = (area.edges() & db.Region(sides[0]).edges()).length()
+            device.size = (round(width * self.dbu / PITCH_GRID),
+                           round(area.area() / width * self.dbu / PITCH_GRID))
             devices.append(device)
         return devices
 
@@ -617,7 +656,7 @@ def run(cell, gds, describe, problems, lines):
     for device in devices:
         for array in arrays:
             for group in array.groups:
-                if group.signature == device.signature:
+                if group.takes(device):
                     group.devices.append(device)
                     device.groups.append(group)
         if len(device.groups) > 1:

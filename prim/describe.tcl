@@ -25,12 +25,18 @@ proc group_json {group} {
     dict for {terminal net} [dict get $group nets] {
         lappend nets $terminal [quoted $net]
     }
-    return [object [list \
+    set fields [list \
         name    [quoted [dict get $group name]] \
         device  [quoted [dict get $group device]] \
         nets    [object $nets] \
         units   [expr {int([dict get $group units])}] \
-        matched [expr {[dict get $group matched] ? "true" : "false"}]]]
+        matched [expr {[dict get $group matched] ? "true" : "false"}]]
+    foreach key {w l} {
+        if {[dict exists $group $key]} {
+            lappend fields $key [heida::fmt [dict get $group $key]]
+        }
+    }
+    return [object $fields]
 }
 
 proc ring_json {ring} {

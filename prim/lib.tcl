@@ -35,6 +35,7 @@ namespace eval heida {
         m2_width         0.140
         m2_space         0.140
         m3_width         0.300
+        m3_space         0.300
         m4_width         0.300
         m4_space         0.300
         m5_width         1.600

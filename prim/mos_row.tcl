@@ -172,8 +172,8 @@ proc mos_row::geometry {params} {
         error "mos_row: w = $width um is below the [heida::fmt $least] um that a contact column needs"
     }
     set columns [expr {[llength $fingers] + 1}]
-    set track_pitch [expr {[heida::r via1_size] + [heida::r m2_space]}]
-    set bus_pitch $track_pitch
+    set bus_pitch [expr {[heida::r via1_size] + [heida::r m2_space]}]
+    set track_pitch [heida::field $params track_pitch $bus_pitch]
 
     set tracks [diffusion_nets $fingers]
     set span [expr {[llength $tracks] * $track_pitch - [heida::r m2_space]}]
@@ -248,7 +248,7 @@ proc mos_row::model {params} {
     return sky130_fd_pr__[dict get $params device]
 }
 
-proc mos_row::device_lines {params} {
+proc mos_row::device_lines {params {tag ""}} {
     set model [model $params]
     set bulk [dict get $params bulk]
     set size "w=[heida::fmt [dict get $params w]] l=[heida::fmt [dict get $params l]]"
@@ -257,7 +257,7 @@ proc mos_row::device_lines {params} {
     foreach finger [fingers $params] {
         set letter [dict get $finger device]
         set name [expr {$letter eq "d" ? "D" : $letter}]
-        lappend lines [format "X%s%d %s %s %s %s %s %s" $name $index \
+        lappend lines [format "X%s%s%d %s %s %s %s %s %s" $tag $name $index \
             [dict get $finger left] [dict get $finger gate] [dict get $finger right] \
             $bulk $model $size]
         incr index
@@ -281,6 +281,7 @@ proc mos_row::netlist {cell params {primitive mos_row}} {
 
 proc mos_row::groups {params} {
     set device [dict get $params device]
+    set size [list w [dict get $params w] l [dict get $params l]]
     set matched [heida::field $params matched [dict keys [dict get $params devices]]]
     set groups {}
     set units [dict create]
@@ -288,8 +289,8 @@ proc mos_row::groups {params} {
     foreach finger [fingers $params] {
         set letter [dict get $finger device]
         if {$letter eq "d"} {
-            set key [list [dict get $finger left] [dict get $finger gate] [dict get $finger right]]
-            dict incr dummies $key
+            set ends [lsort [list [dict get $finger left] [dict get $finger right]]]
+            dict incr dummies [list [lindex $ends 0] [dict get $finger gate] [lindex $ends 1]]
         } else {
             dict incr units $letter
         }
@@ -300,13 +301,13 @@ proc mos_row::groups {params} {
         }
         lappend groups [dict create name $letter device $device \
             nets [dict create d [dict get $nets d] g [dict get $nets g] s [dict get $nets s]] \
-            units [dict get $units $letter] matched [expr {$letter in $matched}]]
+            units [dict get $units $letter] matched [expr {$letter in $matched}] {*}$size]
     }
     set index 0
     dict for {key count} $dummies {
         lassign $key left gate right
         lappend groups [dict create name dummy$index device $device \
-            nets [dict create d $left g $gate s $right] units $count matched 0]
+            nets [dict create d $left g $gate s $right] units $count matched 0 {*}$size]
         incr index
     }
     return $groups
@@ -385,8 +386,9 @@ proc mos_row::draw_mcon {name} {
 # Draws the row's subcells, then places them into the cell named by
 # parent at the given origin. Returns the pin stubs that the caller
 # extends to the cell's edge: S/D tracks to the left, gate pads to the
-# right, and the bus of the tie net on li to the left.
-proc mos_row::draw_row {parent params origin_x origin_y {tie ""}} {
+# right, and the bus of the tie net on li to the left. A tag keeps the
+# subcell and instance names of two rows in one cell apart.
+proc mos_row::draw_row {parent params origin_x origin_y {tie ""} {tag ""}} {
     set geometry [geometry $params]
     set fingers [dict get $geometry fingers]
     set width [dict get $geometry w]
@@ -399,26 +401,26 @@ proc mos_row::draw_row {parent params origin_x origin_y {tie ""}} {
     set licon [heida::r licon_size]
 
     # ------------------------------------------------ subcells
-    draw_column ${parent}_c $params $geometry
+    draw_column ${parent}${tag}_c $params $geometry
     set gate_cells [dict create]
     dict for {net bus} $buses {
         lassign $bus side y0
-        set name ${parent}_g[dict size $gate_cells]
+        set name ${parent}${tag}_g[dict size $gate_cells]
         draw_gate $name $params $geometry $side $y0
         dict set gate_cells $net $name
     }
-    draw_via1 ${parent}_v
-    draw_mcon ${parent}_m
+    draw_via1 ${parent}${tag}_v
+    draw_mcon ${parent}${tag}_m
 
     # ------------------------------------------------ placement
     magic::load $parent
     set x [expr {$origin_x}]
     set y [expr {$origin_y}]
-    heida::place_array ${parent}_c c0 $x $y [dict get $geometry columns] 1 $pitch 1.0
+    heida::place_array ${parent}${tag}_c ${tag}c0 $x $y [dict get $geometry columns] 1 $pitch 1.0
     set index 0
     foreach finger $fingers {
         set gx [expr {$x + $index * $pitch + $contact}]
-        heida::place [dict get $gate_cells [dict get $finger gate]] f$index $gx $y
+        heida::place [dict get $gate_cells [dict get $finger gate]] ${tag}f$index $gx $y
         incr index
     }
 
@@ -432,7 +434,7 @@ proc mos_row::draw_row {parent params origin_x origin_y {tie ""}} {
     foreach net $nets {
         set cx [expr {$x + $column * $pitch + $contact / 2.0}]
         set cy [expr {$y + [dict get $tracks $net]}]
-        heida::place ${parent}_v s$column $cx $cy
+        heida::place ${parent}${tag}_v ${tag}s$column $cx $cy
         dict set ends $net $cx
         incr column
     }
@@ -473,9 +475,9 @@ proc mos_row::draw_row {parent params origin_x origin_y {tie ""}} {
         heida::rect li $first $by0 $pad_x1 $by1
         set cy [expr {($by0 + $by1) / 2.0}]
         set cx [expr {($pad_x0 + $pad_x1) / 2.0}]
-        heida::place ${parent}_m m_$net $cx $cy
+        heida::place ${parent}${tag}_m ${tag}m_$net $cx $cy
         heida::rect m1 $pad_x0 [expr {$cy - $half}] $pad_x1 [expr {$cy + $half}]
-        heida::place ${parent}_v v_$net $cx $cy
+        heida::place ${parent}${tag}_v ${tag}v_$net $cx $cy
         lappend stubs [list $net m2 right [expr {$cy - $half}] [expr {$cy + $half}] $pad_x0]
     }
     return $stubs

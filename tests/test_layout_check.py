@@ -112,6 +112,25 @@ TABLE = [
                                                                                                      "pass",  ["0.0000 pitches out, partner off 0.0000 um"]),
     ("unknown_guard",      "abba_ring",    {"set": {"rings/0/guards": ["row.A", "row.Z"]}},          "fail",  ["names \"row.Z\", which is no ARRAY.GROUP"]),
 
+    ("size_given",         "abba_ring",    {"set": {"arrays/0/groups/0/w": 1.0, "arrays/0/groups/0/l": 0.15,
+                                                    "arrays/0/groups/1/w": 1.0, "arrays/0/groups/1/l": 0.15}},
+                                                                                                     "pass",  ["group row.A  2 units  centroid error 0.0000 um"]),
+    ("size_wide",          "abba_ring",    {"set": {"arrays/0/groups/0/w": 1.005, "arrays/0/groups/0/l": 0.15}},
+                                                                                                     "fail",  ["group row.A named by the dictionary is not drawn"]),
+    ("size_short",         "abba_ring",    {"set": {"arrays/0/groups/0/w": 1.0, "arrays/0/groups/0/l": 0.145}},
+                                                                                                     "fail",  ["group row.A named by the dictionary is not drawn"]),
+    ("size_w_alone",       "abba_ring",    {"set": {"arrays/0/groups/0/w": 1.0}},                    "fail",  ["arrays[0].groups[0] gives w without l"]),
+    ("size_text",          "abba_ring",    {"set": {"arrays/0/groups/0/w": "1.0",
+                                                    "arrays/0/groups/0/l": 0.15}},                   "fail",  ["arrays[0].groups[0].w is not a positive number"]),
+    ("size_on_mim",        "mim_cc",       {"set": {"arrays/0/groups/0/w": 3.0,
+                                                    "arrays/0/groups/0/l": 3.0}},                    "fail",  ["gives w and l, which only a mos group may"]),
+    ("size_two_arrays",    "abba_ring",    {"copy": {"arrays/1": "arrays/0"},
+                                            "set": {"arrays/1/name": "copy",
+                                                    **{f"arrays/{a}/groups/{g}/{k}": v
+                                                       for a, w in ((0, 1.0), (1, 2.0)) for g in range(3)
+                                                       for k, v in (("w", w), ("l", 0.15))}}},  "fail",  ["group copy.A named by the dictionary is not drawn",
+                                                                                                                "group copy.dummy named by the dictionary is not drawn"]),
+
     ("cdac_set",           "cdac_singles", {},                                                       "pass",  ["set centroid error 0.0000 um", "worst group cdac.B 0.0000 um"]),
     ("cdac_pair_inside",   "cdac_singles", {"move": {"3,1": [-0.085, 0], "6,2": [0.085, 0]}},        "pass",  ["1.5991 pitches out"]),
     ("cdac_pair_past",     "cdac_singles", {"move": {"3,1": [-0.1, 0], "6,2": [0.1, 0]}},            "fail",  ["single units of cdac: cdac.S5 is 1.6022 pitches from the centre (limit 1.6)",
