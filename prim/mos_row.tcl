@@ -383,6 +383,47 @@ proc mos_row::draw_mcon {name} {
     heida::rect mcon -$half -$half $half $half
 }
 
+# Evenly spaced columns that hold the same name, as a flat list of
+# name, first column, step and count. Each run is placed as one array.
+proc mos_row::runs {names} {
+    set columns [dict create]
+    set index 0
+    foreach name $names {
+        dict lappend columns $name $index
+        incr index
+    }
+    set result {}
+    dict for {name list} $columns {
+        set first [lindex $list 0]
+        set step 0
+        set count 1
+        foreach column [lrange $list 1 end] {
+            set previous [expr {$first + $step * ($count - 1)}]
+            if {$count == 1} {
+                set step [expr {$column - $first}]
+                incr count
+            } elseif {$column - $previous == $step} {
+                incr count
+            } else {
+                lappend result $name $first $step $count
+                set first $column
+                set step 0
+                set count 1
+            }
+        }
+        lappend result $name $first $step $count
+    }
+    return $result
+}
+
+proc mos_row::place_run {cell instance x y count pitch} {
+    if {$count == 1} {
+        heida::place $cell $instance $x $y
+    } else {
+        heida::place_array $cell $instance $x $y $count 1 $pitch 1.0
+    }
+}
+
 # Draws the row's subcells, then places them into the cell named by
 # parent at the given origin. Returns the pin stubs that the caller
 # extends to the cell's edge: S/D tracks to the left, gate pads to the
@@ -417,26 +458,29 @@ proc mos_row::draw_row {parent params origin_x origin_y {tie ""} {tag ""}} {
     set x [expr {$origin_x}]
     set y [expr {$origin_y}]
     heida::place_array ${parent}${tag}_c ${tag}c0 $x $y [dict get $geometry columns] 1 $pitch 1.0
-    set index 0
+    set gates {}
     foreach finger $fingers {
-        set gx [expr {$x + $index * $pitch + $contact}]
-        heida::place [dict get $gate_cells [dict get $finger gate]] ${tag}f$index $gx $y
-        incr index
+        lappend gates [dict get $finger gate]
+    }
+    foreach {net first step count} [runs $gates] {
+        set gx [expr {$x + $first * $pitch + $contact}]
+        place_run [dict get $gate_cells $net] ${tag}f$first $gx $y $count [expr {$step * $pitch}]
     }
 
     # source and drain vias on their tracks
-    set column 0
-    set ends [dict create]
     set nets [list [dict get [lindex $fingers 0] left]]
     foreach finger $fingers {
         lappend nets [dict get $finger right]
     }
-    foreach net $nets {
-        set cx [expr {$x + $column * $pitch + $contact / 2.0}]
+    set ends [dict create]
+    foreach {net first step count} [runs $nets] {
+        set cx [expr {$x + $first * $pitch + $contact / 2.0}]
         set cy [expr {$y + [dict get $tracks $net]}]
-        heida::place ${parent}${tag}_v ${tag}s$column $cx $cy
-        dict set ends $net $cx
-        incr column
+        place_run ${parent}${tag}_v ${tag}s$first $cx $cy $count [expr {$step * $pitch}]
+        set last [expr {$cx + ($count - 1) * $step * $pitch}]
+        if {![dict exists $ends $net] || [dict get $ends $net] < $last} {
+            dict set ends $net $last
+        }
     }
 
     # ------------------------------------------------ tracks

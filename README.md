@@ -107,6 +107,36 @@ A ring guards every device of the row it is drawn around, and the descriptor tha
 | prim_ring_ptap | p-tap on VSS | one nfet_01v8 of two 1 um by 0.5 um fingers between dummies |
 | prim_ring_dnw | deep-n-well ring on NW, isolated p-well tap on PW | the same nfet_01v8 with its body on PW |
 
+### 3.4 mirror
+
+A mirror is two mos_rows stacked in one ring. The lower row holds the mirror devices in the dictionary's pattern, all on the common source, with one gate net. The upper row holds a cascode device over each of them, with the same letters in the same order, and a dummy wherever two different devices meet, because their sources differ there. The net between a mirror device and its cascode (`XR`, `XA`, `XB` for letters R, A and B) leaves both rows on its met2 track and rises on a met3 strap left of the rows, where it is labelled but is not a port. The gates of both rows, the common source and the cascode drains are ports as in a mos_row.
+
+Gate and cascode bias are ports, so a block chooses the bias. The benches use the wide-swing connection, with the mirror gate on the reference's cascode drain (IN) and the cascode gate 0.35 V beyond it.
+
+The dictionary keys are listed below.
+
+| Key | Meaning |
+|---|---|
+| `device` | `nfet_01v8`, `nfet_01v8_lvt` or `pfet_01v8`, for both rows |
+| `w`, `l` | mirror finger width and length in um |
+| `cascode` | `w` and `l` of a cascode finger, and its `gate` net |
+| `pattern` | mirror row, left to right, as in a mos_row |
+| `devices` | per letter, the drain net of its cascode |
+| `gate`, `source` | mirror gate net and common source net |
+| `dummy`, `bulk` | dummy gate net and body net, as in a mos_row |
+| `track_pitch` | met2 track pitch in um (default 0.42, which leaves room for a via2 pad) |
+| `ring` | ring around both rows, as in section 3.3 |
+| `ports` | port order of the subcircuit |
+
+The reference instances are in `prim/params/mirror.tcl` and are listed below. Reference R is in the middle and the 1:1 output A at both ends, so every device of both rows shares the row's centroid.
+
+| Cell | Device | Mirror fingers | Cascode fingers | Pattern | Ring |
+|---|---|---|---|---|---|
+| prim_mirror_n | nfet_01v8 | 2 um by 2 um | 3 um by 0.5 um | `dABBBBRRBBBBAd` (R 2, A 2, B 8 fingers: 1:1 and 1:4) | p-tap on VSS |
+| prim_mirror_p | pfet_01v8 | 4 um by 2 um | 6 um by 0.5 um | the same | n-tap on VDD |
+
+The pfet fingers are twice as wide so that the mirror's source-gate voltage at 10 uA stays near 1.3 V (1.28 V at tt in the mirror_p bench, 1.18 V at ss_hot), against 1.38 V with 2 um fingers.
+
 ## 4 Results
 
 ### 4.1 Specification rows
