@@ -12,7 +12,8 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 BUILD    := build
 
-PRIM_CELLS   := prim_mim_cc prim_mim_full prim_pair_n prim_pair_p prim_ring_ptap prim_ring_dnw
+PRIM_CELLS   := prim_mim_cc prim_mim_full prim_pair_n prim_pair_p prim_ring_ptap prim_ring_dnw \
+                prim_pnp_068
 PRIM_SOURCES := $(wildcard prim/*.tcl prim/params/*.tcl)
 CONFIGS      := signoff/heida_prims.toml
 
@@ -101,6 +102,8 @@ hand-checks: signoff
 	$(PYTHON) check/pair_hand.py --report $(BUILD)/signoff/heida_prims/report.json \
 	    --models $(PDK_ROOT)/sky130A/libs.tech/combined/continuous \
 	    --device nfet_01v8 --finger 2.0 0.5 --fingers 8
+	$(PYTHON) check/pnp_hand.py --report $(BUILD)/signoff/heida_prims/report.json \
+	    --models $(PDK_ROOT)/sky130A/libs.tech/combined/continuous
 
 test: check-sizes check-layout unit-tests signoff hand-checks
 

@@ -5,6 +5,7 @@
 import argparse
 import json
 import math
+import re
 import statistics
 import sys
 import traceback
@@ -42,6 +43,8 @@ LAYERS = {
     "dnwell": (64, 18),
     "nsdm":   (93, 44),
     "psdm":   (94, 20),
+    "nwell":  (64, 20),
+    "pnpid":  (82, 44),
 }
 
 LABEL_LAYERS    = {"li": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71, "met5": 72}
@@ -69,10 +72,11 @@ CONNECTIONS = [
     ("via4",       "met5"),
 ]
 
-TERMINALS    = {"mos": ("d", "g", "s"), "mim": ("top", "bottom")}
+TERMINALS    = {"mos": ("d", "g", "s"), "mim": ("top", "bottom"), "pnp": ("e", "b", "c")}
 RING_IMPLANT = {"ptap": "psdm", "ntap": "nsdm"}
 IMPLANTS     = {"n": "nsdm", "p": "psdm"}
 MIM_DEVICE   = "cap_mim_m3_1"
+PNP_DEVICE   = re.compile(r"pnp_05v5_W(\d+)p(\d\d)L(\d+)p(\d\d)")
 
 
 class ArgumentFailure(Exception):
@@ -119,6 +123,8 @@ def signature(kind, device_type, nets):
     if kind == "mos":
         ends = tuple(sorted((nets["d"], nets["s"]), key=lambda net: (net is None, net or "")))
         return ("mos", device_type, nets["g"], ends)
+    if kind == "pnp":
+        return ("pnp", device_type, nets["e"], nets["b"], nets["c"])
     return ("mim", nets["top"], nets["bottom"])
 
 
@@ -189,7 +195,7 @@ class DescriptorReader:
             kind   = self.field(record, "kind", "text", where)
             groups = self.field(record, "groups", "list", where)
             if kind is not None and kind not in TERMINALS:
-                self.fault(f"{where}.kind is {json.dumps(kind)}, not mos or mim")
+                self.fault(f"{where}.kind is {json.dumps(kind)}, not {' or '.join(TERMINALS)}")
                 kind = None
             if name is not None and name in names:
                 self.fault(f"array {name} is given twice")
@@ -237,6 +243,8 @@ class DescriptorReader:
                 self.fault(f"{where}.device is {device}, not {MIM_DEVICE}")
                 return None
             return "cap"
+        if kind == "pnp":
+            return pnp_type(device, where, self.fault)
         for prefix, device_type in (("nfet", "n"), ("pfet", "p")):
             if device.startswith(prefix):
                 return device_type
@@ -462,11 +470,58 @@ class Geometry:
             devices.append(device)
         return devices
 
+    def bipolars(self):
+        regions = self.regions
+        wells = regions["nwell"] & regions["pnpid"]
+        emitters = (regions["diff"] & regions["psdm"] & wells) - regions["poly"]
+        ntaps = self.taps("ntap")
+        substrate = self.taps("ptap").not_interacting(regions["nwell"]).not_interacting(regions["dnwell"])
+        collectors = self.tap_nets(substrate)
+        devices = []
+        for emitter in emitters.each():
+            device = Device(emitter, self.dbu)
+            if not emitter.is_box():
+                self.problems.append(f"pnp emitter at {device.where()} is not a rectangle")
+                continue
+            well = wells.interacting(db.Region(emitter))
+            bases = self.tap_nets(ntaps.interacting(well))
+            if len(bases) != 1 or len(collectors) != 1 or None in bases + collectors:
+                self.problems.append(f"pnp at {device.where()} has base taps on {net_list(bases)} "
+                                     f"and substrate taps on {net_list(collectors)}, not one net of each")
+                continue
+            size = (round(device.box.width() * self.dbu * 1000), round(device.box.height() * self.dbu * 1000))
+            nets = {"e": self.net("sd", emitter), "b": bases[0], "c": collectors[0]}
+            device.signature = signature("pnp", size, nets)
+            devices.append(device)
+        return devices
+
+    def tap_nets(self, taps):
+        nets = []
+        for tap in taps.each():
+            net = self.net("tap", tap)
+            if net not in nets:
+                nets.append(net)
+        return nets
+
     def taps(self, kind):
         return (self.regions["tap"] & self.regions[RING_IMPLANT[kind]]).merged()
 
 
 # ================================================================ rules
+
+def pnp_type(device, where, fault):
+    match = PNP_DEVICE.fullmatch(device)
+    if not match:
+        fault(f"{where}.device {device} is not pnp_05v5_WxpxxLxpxx")
+        return None
+    # emitter sides in nm
+    width, width_hundredths, length, length_hundredths = (int(part) for part in match.groups())
+    return (width * 1000 + width_hundredths * 10, length * 1000 + length_hundredths * 10)
+
+
+def net_list(nets):
+    return " and ".join(net or "no label" for net in nets) or "nothing"
+
 
 def inside(device, area):
     return (db.Region(device.polygon) - area).is_empty()
@@ -610,7 +665,7 @@ def run(cell, gds, describe, problems, lines):
     arrays, rings = descriptor
 
     geometry = Geometry(layout)
-    devices = geometry.transistors() + geometry.capacitors()
+    devices = geometry.transistors() + geometry.capacitors() + geometry.bipolars()
     problems.extend(geometry.problems)
 
     # devices to groups

@@ -32,6 +32,8 @@ LAYERS = {
     "dnwell": (64, 18),
     "nsdm":   (93, 44),
     "psdm":   (94, 20),
+    "nwell":  (64, 20),
+    "pnpid":  (82, 44),
 }
 LABEL_DATATYPE = 5
 
@@ -44,6 +46,10 @@ LABEL_DATATYPE = 5
 # descriptor entries by path.
 
 SINGLES = ["3,1", "4,1", "5,1", "6,1", "3,2", "4,2", "5,2", "6,2"]
+EMITTER = ["emitter", "emitter_psdm", "emitter_licon", "emitter_li", "emitter_label"]
+COLLECTOR = ["collector_bottom", "collector_top", "collector_left", "collector_right",
+             "collector_psdm_bottom", "collector_psdm_top", "collector_psdm_left",
+             "collector_psdm_right", "collector_licon", "collector_li", "collector_label"]
 
 TABLE = [
     # case                 file            edits                                                     outcome  messages
@@ -126,6 +132,28 @@ TABLE = [
                                                                                                                 "single units of cdac: cdac.S1 has no point-symmetric partner"]),
     ("cdac_shift_0005",    "cdac_singles", {"move": {tag: [0.005, 0] for tag in SINGLES}},           "pass",  ["set centroid error 0.0050 um"]),
     ("cdac_shift_0015",    "cdac_singles", {"move": {tag: [0.015, 0] for tag in SINGLES}},           "fail",  ["single units of cdac: set centroid 0.0150 um from the array centroid (limit 0.01 um)"]),
+
+    ("pnp_closed",         "pnp_rings",    {},                                                       "pass",  ["ring base closed, 1 devices inside",
+                                                                                                                "ring collector closed, 1 devices inside"]),
+    ("pnp_base_open",      "pnp_rings",    {"drop": ["base_right"]},                                 "fail",  ["ring base is not closed"]),
+    ("pnp_collector_open", "pnp_rings",    {"drop": ["collector_top"]},                              "fail",  ["ring collector is not closed"]),
+    ("pnp_outside_base",   "pnp_rings",    {"move": {tag: [2.5, 0] for tag in EMITTER}},             "fail",  ["ring base does not enclose pnp.Q"]),
+    ("pnp_outside_ring",   "pnp_rings",    {"move": {tag: [7.0, 0] for tag in COLLECTOR}},           "fail",  ["ring collector does not enclose pnp.Q"]),
+    ("pnp_wide_emitter",   "pnp_rings",    {"add": [["diff", 0.68, 0, 0.685, 0.68]]},                "fail",  ["group pnp.Q named by the dictionary is not drawn"]),
+    ("pnp_tall_emitter",   "pnp_rings",    {"add": [["diff", 0, 0.68, 0.68, 0.685]]},                "fail",  ["group pnp.Q named by the dictionary is not drawn"]),
+    ("pnp_other_size",     "pnp_rings",    {"set": {"arrays/0/groups/0/device": "pnp_05v5_W3p40L3p40"}},
+                                                                                                     "fail",  ["group pnp.Q named by the dictionary is not drawn"]),
+    ("pnp_no_marker",      "pnp_rings",    {"drop": ["marker"]},                                     "fail",  ["group pnp.Q named by the dictionary is not drawn"]),
+    ("pnp_base_no_label",  "pnp_rings",    {"drop": ["base_label"]},                                 "fail",  ["has base taps on no label and substrate taps on C"]),
+    ("pnp_no_substrate",   "pnp_rings",    {"drop": ["collector_label"]},                            "fail",  ["has base taps on B and substrate taps on no label"]),
+    ("pnp_two_bases",      "pnp_rings",    {"add": [["tap", 2.0, 0, 2.3, 0.3], ["nsdm", 1.875, -0.125, 2.425, 0.425],
+                                                    ["licon", 2.065, 0.065, 2.235, 0.235], ["li", 2.0, 0, 2.3, 0.3]],
+                                            "label": [["li", "B2", 2.15, 0.15]]},                    "fail",  ["not one net of each"]),
+    ("pnp_device_garbled", "pnp_rings",    {"set": {"arrays/0/groups/0/device": "pnp_05v5"}},       "fail",  ["arrays[0].groups[0].device pnp_05v5 is not pnp_05v5_WxpxxLxpxx"]),
+    ("pnp_no_base_net",    "pnp_rings",    {"delete": ["arrays/0/groups/0/nets/b"]},                 "fail",  ["arrays[0].groups[0].nets has no key b"]),
+    ("pnp_emitter_number", "pnp_rings",    {"set": {"arrays/0/groups/0/nets/e": 5}},                 "fail",  ["arrays[0].groups[0].nets.e is not a non-empty string"]),
+    ("pnp_gate_terminal",  "pnp_rings",    {"set": {"arrays/0/groups/0/nets/g": "G"}},               "fail",  ["arrays[0].groups[0].nets has terminal g, not one of e, b, c"]),
+    ("pnp_ring_no_net",    "pnp_rings",    {"delete": ["rings/1/net"]},                              "fail",  ["rings[1] has no key net"]),
 ]
 
 # cases on the command line or the input files themselves
