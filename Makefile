@@ -13,7 +13,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 BUILD    := build
 
 PRIM_CELLS   := prim_mim_cc prim_mim_full prim_pair_n prim_pair_p prim_ring_ptap prim_ring_dnw \
-                prim_mirror_n prim_mirror_p
+                prim_mirror_n prim_mirror_p prim_pnp_068
 PRIM_SOURCES := $(wildcard prim/*.tcl prim/params/*.tcl)
 CONFIGS      := signoff/heida_prims.toml
 
@@ -115,6 +115,7 @@ hand-checks: signoff
 	        --netlist $(BUILD)/spice/prim_mirror_$$cell.spice --cell prim_mirror_$$cell \
 	        --rows mirror_$$cell; \
 	done
+	$(PYTHON) check/pnp_hand.py --report $(REPORT) --models $(MODELS)
 
 test: check-sizes check-layout unit-tests signoff hand-checks
 
