@@ -137,6 +137,23 @@ The reference instances are in `prim/params/mirror.tcl` and are listed below. Re
 
 The pfet fingers are twice as wide so that the mirror's source-gate voltage at 10 uA stays near 1.3 V (1.28 V at tt in the mirror_p bench, 1.18 V at ss_hot), against 1.38 V with 2 um fingers.
 
+### 3.6 pnp
+
+The pnp is the kit's vertical pnp_05v5, drawn by the project: a square p+ emitter with its contacts, inside an n-tap ring that ties the n-well base, inside a p-tap ring on the substrate, which is the collector. The n-well is painted as Magic's `pnp` layer, which writes the PNPID marker, and Magic then extracts `sky130_fd_pr__pnp_05v5_W0p68L0p68` or `_W3p40L3p40` by the emitter's area. Any other emitter size would extract as no device, so the generator refuses it. The emitter leaves on met2 at the right edge, and the base and collector ports are on their rings' met1.
+
+The dictionary keys are listed below.
+
+| Key | Meaning |
+|---|---|
+| `emitter` | emitter side in um, 0.68 or 3.4 |
+| `ports` | port order of the subcircuit, each of E, B and C once |
+
+The reference instance is in `prim/params/pnp.tcl`.
+
+| Cell | Emitter | Rings |
+|---|---|---|
+| prim_pnp_068 | 0.68 um square | n-tap on B, p-tap on C |
+
 ## 4 Results
 
 ### 4.1 Specification rows
