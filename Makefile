@@ -12,7 +12,8 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 BUILD    := build
 
-PRIM_CELLS   := prim_mim_cc prim_mim_full prim_pair_n prim_pair_p prim_ring_ptap prim_ring_dnw
+PRIM_CELLS   := prim_mim_cc prim_mim_full prim_pair_n prim_pair_p prim_ring_ptap prim_ring_dnw \
+                prim_ladder_8
 PRIM_SOURCES := $(wildcard prim/*.tcl prim/params/*.tcl)
 CONFIGS      := signoff/heida_prims.toml
 
@@ -101,6 +102,9 @@ hand-checks: signoff
 	$(PYTHON) check/pair_hand.py --report $(BUILD)/signoff/heida_prims/report.json \
 	    --models $(PDK_ROOT)/sky130A/libs.tech/combined/continuous \
 	    --device nfet_01v8 --finger 2.0 0.5 --fingers 8
+	$(PYTHON) check/ladder_hand.py --report $(BUILD)/signoff/heida_prims/report.json \
+	    --models $(PDK_ROOT)/sky130A/libs.tech/combined/continuous \
+	    --segment 5.73 20 --segments 8 --tap 4
 
 test: check-sizes check-layout unit-tests signoff hand-checks
 

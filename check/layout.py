@@ -5,6 +5,7 @@
 import argparse
 import json
 import math
+import re
 import statistics
 import sys
 import traceback
@@ -26,6 +27,7 @@ LAYERS = {
     "diff":   (65, 20),
     "tap":    (65, 44),
     "poly":   (66, 20),
+    "polyrs": (66, 13),
     "licon":  (66, 44),
     "li":     (67, 20),
     "mcon":   (67, 44),
@@ -39,6 +41,7 @@ LAYERS = {
     "via4":   (71, 44),
     "met5":   (72, 20),
     "capm":   (89, 44),
+    "urpm":   (79, 20),
     "dnwell": (64, 18),
     "nsdm":   (93, 44),
     "psdm":   (94, 20),
@@ -47,12 +50,13 @@ LAYERS = {
 LABEL_LAYERS    = {"li": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71, "met5": 72}
 LABEL_DATATYPES = (5, 16)
 
-# via3 over capm reaches the top plate, elsewhere it joins met3 to met4
-CONDUCTORS  = ["sd", "poly", "tap", "licon", "li", "mcon", "met1", "via1", "met2", "via2",
+# via3 over capm reaches the top plate, elsewhere it joins met3 to met4.
+# Poly under the resistor marker is a device body, not a wire.
+CONDUCTORS  = ["sd", "poly_wire", "tap", "licon", "li", "mcon", "met1", "via1", "met2", "via2",
                "met3", "via3_plate", "capm", "via3_capm", "met4", "via4", "met5"]
 CONNECTIONS = [
     ("sd",         "licon"),
-    ("poly",       "licon"),
+    ("poly_wire",  "licon"),
     ("tap",        "licon"),
     ("licon",      "li"),
     ("li",         "mcon"),
@@ -69,10 +73,11 @@ CONNECTIONS = [
     ("via4",       "met5"),
 ]
 
-TERMINALS    = {"mos": ("d", "g", "s"), "mim": ("top", "bottom")}
+TERMINALS    = {"mos": ("d", "g", "s"), "mim": ("top", "bottom"), "res": ("r0", "r1")}
 RING_IMPLANT = {"ptap": "psdm", "ntap": "nsdm"}
 IMPLANTS     = {"n": "nsdm", "p": "psdm"}
 MIM_DEVICE   = "cap_mim_m3_1"
+RES_DEVICE   = re.compile(r"res_xhigh_po_(\d+)p(\d\d)")
 
 
 class ArgumentFailure(Exception):
@@ -115,10 +120,15 @@ class Ring:
         self.guards = guards
 
 
+def ordered(first, second):
+    return tuple(sorted((first, second), key=lambda net: (net is None, net or "")))
+
+
 def signature(kind, device_type, nets):
     if kind == "mos":
-        ends = tuple(sorted((nets["d"], nets["s"]), key=lambda net: (net is None, net or "")))
-        return ("mos", device_type, nets["g"], ends)
+        return ("mos", device_type, nets["g"], ordered(nets["d"], nets["s"]))
+    if kind == "res":
+        return ("res", device_type, ordered(nets["r0"], nets["r1"]))
     return ("mim", nets["top"], nets["bottom"])
 
 
@@ -189,7 +199,7 @@ class DescriptorReader:
             kind   = self.field(record, "kind", "text", where)
             groups = self.field(record, "groups", "list", where)
             if kind is not None and kind not in TERMINALS:
-                self.fault(f"{where}.kind is {json.dumps(kind)}, not mos or mim")
+                self.fault(f"{where}.kind is {json.dumps(kind)}, not mos, mim or res")
                 kind = None
             if name is not None and name in names:
                 self.fault(f"array {name} is given twice")
@@ -237,6 +247,12 @@ class DescriptorReader:
                 self.fault(f"{where}.device is {device}, not {MIM_DEVICE}")
                 return None
             return "cap"
+        if kind == "res":
+            match = RES_DEVICE.fullmatch(device)
+            if not match:
+                self.fault(f"{where}.device is {device}, not res_xhigh_po_W with W as in 5p73")
+                return None
+            return ("xhigh", int(match.group(1)) * 1000 + int(match.group(2)) * 10)
         for prefix, device_type in (("nfet", "n"), ("pfet", "p")):
             if device.startswith(prefix):
                 return device_type
@@ -368,6 +384,8 @@ class Geometry:
         regions = self.regions
         regions["gate"]       = (regions["poly"] & regions["diff"]).merged()
         regions["sd"]         = (regions["diff"] - regions["poly"]).merged()
+        regions["body"]       = (regions["poly"] & regions["polyrs"]).merged()
+        regions["poly_wire"]  = (regions["poly"] - regions["polyrs"]).merged()
         regions["via3_capm"]  = regions["via3"] & regions["capm"]
         regions["via3_plate"] = regions["via3"] - regions["capm"]
 
@@ -443,7 +461,7 @@ class Geometry:
                 self.problems.append(f"gate at {device.where()} is not covered by exactly one of nsdm and psdm")
                 continue
 
-            nets = {"g": self.net("poly", gate),
+            nets = {"g": self.net("poly_wire", gate),
                     "d": self.net("sd", sides[0]),
                     "s": self.net("sd", sides[1])}
             device.signature = signature("mos", implants[0], nets)
@@ -459,6 +477,36 @@ class Geometry:
                 continue
             nets = {"top": self.net("capm", plate), "bottom": self.net("met3", plate)}
             device.signature = signature("mim", "cap", nets)
+            devices.append(device)
+        return devices
+
+    # A body's width is the edge it shares with each of its two heads.
+    def resistors(self):
+        regions = self.regions
+        devices = []
+        for body in regions["body"].each():
+            area = db.Region(body)
+            device = Device(body, self.dbu)
+
+            heads = []
+            for head in regions["poly_wire"].interacting(area).each():
+                shared = (area.edges() & db.Region(head).edges()).length()
+                if shared > 0:
+                    heads.append((head, shared))
+            if len(heads) != 2:
+                self.problems.append(f"resistor at {device.where()} touches {len(heads)} heads, not 2")
+                continue
+            if not (area - regions["urpm"]).is_empty():
+                self.problems.append(f"resistor at {device.where()} is not covered by urpm "
+                                     f"(only res_xhigh_po is known)")
+                continue
+            widths = {round(shared * self.dbu * 1000) for _, shared in heads}
+            if len(widths) != 1:
+                self.problems.append(f"resistor at {device.where()} has heads of unequal width")
+                continue
+
+            nets = {"r0": self.net("poly_wire", heads[0][0]), "r1": self.net("poly_wire", heads[1][0])}
+            device.signature = signature("res", ("xhigh", widths.pop()), nets)
             devices.append(device)
         return devices
 
@@ -610,7 +658,7 @@ def run(cell, gds, describe, problems, lines):
     arrays, rings = descriptor
 
     geometry = Geometry(layout)
-    devices = geometry.transistors() + geometry.capacitors()
+    devices = geometry.transistors() + geometry.capacitors() + geometry.resistors()
     problems.extend(geometry.problems)
 
     # devices to groups
