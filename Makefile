@@ -13,7 +13,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 BUILD    := build
 
 PRIM_CELLS   := prim_mim_cc prim_mim_full prim_pair_n prim_pair_p prim_ring_ptap prim_ring_dnw \
-                prim_mirror_n prim_mirror_p prim_pnp_068
+                prim_mirror_n prim_mirror_p prim_ladder_8 prim_pnp_068
 PRIM_SOURCES := $(wildcard prim/*.tcl prim/params/*.tcl)
 CONFIGS      := signoff/heida_prims.toml
 
@@ -116,6 +116,8 @@ hand-checks: signoff
 	        --rows mirror_$$cell; \
 	done
 	$(PYTHON) check/pnp_hand.py --report $(REPORT) --models $(MODELS)
+	$(PYTHON) check/ladder_hand.py --report $(REPORT) --models $(MODELS) \
+	    --segment 5.73 20 --segments 8 --tap 4
 
 test: check-sizes check-layout unit-tests signoff hand-checks
 
