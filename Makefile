@@ -116,8 +116,14 @@ hand-checks: signoff
 	        --rows mirror_$$cell; \
 	done
 	$(PYTHON) check/pnp_hand.py --report $(REPORT) --models $(MODELS)
+	$(PYTHON) check/pnp_hand.py --report $(REPORT) --models $(MODELS) \
+	    --current 10e-6 --figure vbe10_mv
 	$(PYTHON) check/ladder_hand.py --report $(REPORT) --models $(MODELS) \
 	    --segment 5.73 20 --segments 8 --tap 4
+	$(PYTHON) check/ladder_hand.py --report $(REPORT) --models $(MODELS) \
+	    --segment 5.73 20 --segments 8 --tap 2 --figure spec.ladder_quarter_sigma
+	$(PYTHON) check/ladder_hand.py --report $(REPORT) --models $(MODELS) \
+	    --segment 5.73 20 --segments 8 --tap 1 --figure spec.ladder_eighth_sigma
 
 test: check-sizes check-layout unit-tests signoff hand-checks
 

@@ -16,8 +16,9 @@ I10  vdd e10 dc 10u
 .control
 op
 let vbe_mv = 1000 * v(e1)
+let vbe10_mv = 1000 * v(e10)
 let dvbe_mv = 1000 * (v(e10) - v(e1))
-print vbe_mv dvbe_mv
+print vbe_mv vbe10_mv dvbe_mv
 .endc
 
 .end

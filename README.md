@@ -2,7 +2,7 @@
 
 heida is a library of SKY130 layout primitives drawn by Magic Tcl procedures, and a first-order noise-shaping SAR ADC with a 0/-6/-12/-18 dB attenuator that is to be assembled from them. Each primitive is one `draw` procedure and one `netlist` procedure driven by the same parameter dictionary, so a cell drops into the next chip unchanged and LVS compares two independent renderings of one intent.
 
-This release holds the MiM unit-cap array, the MOS row with its matched pairs, the p-tap, n-tap and deep-n-well guard rings, and the project's layout check for rings and common centroids. The other primitives, the ADC and the attenuator are listed as open items in `signoff/pending`.
+This release holds the primitive library, signed off whole in `signoff/heida_prims.toml`: the MiM unit-cap array, the MOS row with its matched pairs, the cascode mirror, the res_xhigh_po ladder, the pnp, the p-tap, n-tap and deep-n-well guard rings, and the project's layout check for rings and common centroids. The ADC and the attenuator are listed as open items in `signoff/pending`.
 
 ## 1 Sign-off
 
@@ -32,6 +32,17 @@ The tools are listed below. Every tool named by the specification for the parts 
 | make, tcl, patch, python3 | Debian 13 | `apt-get` in `.ci/run` |
 
 ## 3 Primitives
+
+Each primitive is drawn by `PRIMITIVE::draw` in Magic and written as a subcircuit by `PRIMITIVE::netlist` from the same dictionary. `PRIMITIVE::describe` writes what the layout check expects of the cell. The primitives and their reference instances are listed below, with the dictionary keys that each takes. The sections that follow give the meaning of every key.
+
+| Primitive | Reference instances | Dictionary keys |
+|---|---|---|
+| mim_array | prim_mim_cc, prim_mim_full | `unit`, `half`, `spacing`, `core`, `dummy`, `groups` |
+| mos_row | prim_pair_n, prim_pair_p | `device`, `w`, `l`, `pattern`, `devices`, `dummy`, `bulk`, `matched`, `track_pitch`, `ring`, `ports` |
+| ring | prim_ring_ptap, prim_ring_dnw | `kind`, `net`, `well`, `row`, `ports` |
+| mirror | prim_mirror_n, prim_mirror_p | `device`, `w`, `l`, `cascode`, `pattern`, `devices`, `gate`, `source`, `dummy`, `bulk`, `track_pitch`, `ring`, `ports` |
+| res_ladder | prim_ladder_8 | `width`, `length`, `segments`, `order`, `dummies`, `ring`, `ports` |
+| pnp | prim_pnp_068 | `emitter`, `ports` |
 
 ### 3.1 mim_array
 
@@ -76,6 +87,7 @@ The dictionary keys are listed below.
 | `dummy` | gate net of the dummies |
 | `bulk` | body net written into the netlist |
 | `matched` | letters held to a common centroid (default: every device) |
+| `track_pitch` | met2 track pitch in um (default 0.40) |
 | `ring` | optional ring around the row, as in section 3.3 |
 | `ports` | port order of the subcircuit |
 
@@ -137,6 +149,30 @@ The reference instances are in `prim/params/mirror.tcl` and are listed below. Re
 
 The pfet fingers are twice as wide so that the mirror's source-gate voltage at 10 uA stays near 1.3 V (1.28 V at tt in the mirror_p bench, 1.18 V at ss_hot), against 1.38 V with 2 um fingers.
 
+### 3.5 res_ladder
+
+A ladder is a row of res_xhigh_po stripes, each one segment, with dummy stripes at both ends. Segment k runs upwards when k is even and downwards when it is odd, so the junction of segments k - 1 and k lies above the stripes when k is odd and below them when it is even. Each stripe end is a poly contact head with an mcon field under a met1 pad. Every junction net has a met2 track in the channel above or below the stripes, each head reaches its net's track through a via1, and every track leaves the cell at its left edge as a tap port T0 to TN. Because the wiring follows the nets and not the stripe positions, the segments can be placed in any order. Both ends of each dummy stripe are tied to the ring's net, and the dummies are written into the netlist.
+
+Magic writes the slot cuts of a resistor head as one cut over the whole head when contacts are written as arrays, as `prim/views.tcl` does. The bare resistor cell is therefore written to GDS once with separate cuts during the build and read back read-only, so that every later GDS write copies it. The copy held in memory has its heads erased, and its `.mag` file names that GDS by an absolute path, so a built `build/` folder cannot be moved. Magic then no longer merges the implants of neighbouring stripes at their heads, so the stripes are spaced until the resistor implant of each stays clear of the next (1.26 um between 5.73 um stripes).
+
+The dictionary keys are listed below.
+
+| Key | Meaning |
+|---|---|
+| `width` | stripe width in um, one of the kit's 0.35, 0.69, 1.41, 2.85 and 5.73 |
+| `length` | resistor length in um, as written into the netlist (at least 0.51) |
+| `segments` | number of segments in series |
+| `order` | the segment placed at each stripe position, left to right (default 0, 1, 2 and so on) |
+| `dummies` | dummy stripes at each end (default 1) |
+| `ring` | ring around the stripes, as in section 3.3 |
+| `ports` | port order of the subcircuit, the taps and the ring's net |
+
+The reference instance is in `prim/params/res_ladder.tcl`. Its order places the lower half (segments 0 to 3) and the upper half (4 to 7) on one centroid, so a linear gradient of sheet resistance leaves the middle tap in place.
+
+| Cell | Segments | Order | Ring |
+|---|---|---|---|
+| prim_ladder_8 | eight 5.73 um by 20 um stripes of res_xhigh_po, taps T0 to T8 | `7 0 1 6 5 2 3 4` | p-tap on VSS |
+
 ### 3.6 pnp
 
 The pnp is the kit's vertical pnp_05v5, drawn by the project: a square p+ emitter with its contacts, inside an n-tap ring that ties the n-well base, inside a p-tap ring on the substrate, which is the collector. The n-well is painted as Magic's `pnp` layer, which writes the PNPID marker, and Magic then extracts `sky130_fd_pr__pnp_05v5_W0p68L0p68` or `_W3p40L3p40` by the emitter's area. Any other emitter size would extract as no device, so the generator refuses it. The emitter leaves on met2 at the right edge, and the base and collector ports are on their rings' met1.
@@ -158,23 +194,60 @@ The reference instance is in `prim/params/pnp.tcl`.
 
 ### 4.1 Specification rows
 
-The figures below come from `signoff run signoff/heida_prims.toml` inside `make test` on 2026-12-20, on the extracted netlists at tt with 40 Monte Carlo samples.
+The figures below come from one `make test` on 2026-12-20, in which `signoff run signoff/heida_prims.toml` ended `SIGNOFF PASS` and took 62 s of wall time on 8 cores (the whole `make test` took 184 s, 5.9 CPU minutes). Every row is simulated on the extracted netlists. The Monte Carlo rows take 40 samples at tt. The locked rows of the specification are listed first.
 
 | Row | Limit | Measured | Hand calculation |
 |---|---|---|---|
 | mim_ratio_sigma | at most 0.25 % | 0.151 % | 0.158 % from the model's mismatch coefficient |
 | mim_ratio_mean | within 1 % | -0.278 % | about -0.25 % from the extracted plate-to-top wiring of about 1.05 fF per unit |
 | pair_offset_sigma | at most 3 mV | 1.976 mV | 2.156 mV from the model's threshold mismatch |
+| ladder_ratio_sigma | at most 0.25 % | 0.182 % | 0.153 % from the model's resistor mismatch |
 
-The hand calculations are repeated after every sign-off run by `check/mim_hand.py` and `check/pair_hand.py`, which fail when the measured sigma lies outside 0.7 to 1.4 times the hand value. The pair's hand value takes the kit's 3.356 mV um threshold coefficient, the geometry factor of 1.285 that the nfet_01v8 model applies to it for a 2 um by 0.5 um finger, and one independent draw per finger: 3.356 mV um times 1.285, over the square root of 8 um², times the square root of 2. Without the geometry factor it is 1.678 mV.
+The project's own rows are stretch rows for the datasheet and gate nothing. Those taken over mismatch are listed below.
 
-The pair bench (`benches/pair.sp`) feeds 10 uA from VDD into each diode-connected device and prints V(DA) - V(DB) as `pair.offset_mv`. Its 40 samples took about 5 s of wall time in `signoff sim` on 8 cores, and one run without mismatch about 2 s including extraction. Without mismatch the extracted pair gives 0.000 mV at tt and ff_cold and -0.002 mV at ss_hot (`signoff sim signoff/heida_prims.toml pair --samples 0 --corner C`), so the layout adds no systematic offset that matters.
+| Row | Cell and figure | Target | Measured | Hand calculation |
+|---|---|---|---|---|
+| pair_p_offset_sigma | prim_pair_p, Vsg(A) - Vsg(B) | at most 4 mV | 3.296 mV | 2.928 mV |
+| mim_group4_sigma | prim_mim_cc, 4-unit group against 4 unit groups | at most 0.25 % | 0.160 % | 0.167 % |
+| mim_group2_sigma | prim_mim_cc, 2-unit group against 2 unit groups | at most 0.25 % | 0.189 % | 0.183 % |
+| mirror_n_ratio1_sigma | prim_mirror_n, 1:1 output | at most 3 % | 1.816 % | 1.757 % |
+| mirror_n_ratio4_sigma | prim_mirror_n, 1:4 output | at most 3 % | 1.480 % | 1.389 % |
+| mirror_p_ratio1_sigma | prim_mirror_p, 1:1 output | at most 3 % | 1.463 % | 1.453 % |
+| mirror_p_ratio4_sigma | prim_mirror_p, 1:4 output | at most 3 % | 1.160 % | 1.149 % |
+| ladder_quarter_sigma | prim_ladder_8, T2 against a quarter | at most 0.4 % | 0.240 % | 0.265 % |
+| ladder_eighth_sigma | prim_ladder_8, T1 against an eighth | at most 0.6 % | 0.305 % | 0.405 % |
+
+The own rows without mismatch are judged at every corner, as listed below.
+
+| Row | Figure | Target | tt | ss_hot | ff_cold | Hand calculation at tt |
+|---|---|---|---|---|---|---|
+| mirror_n_ratio_error | 1:4 output error of prim_mirror_n | within 0.5 % | 0.013 % | 0.008 % | 0.019 % | |
+| mirror_n_rout | Rout of the 1:1 output | at least 50 Mohm | 121.6 Mohm | 84.0 Mohm | 140.8 Mohm | 111.3 Mohm |
+| mirror_p_ratio_error | 1:4 output error of prim_mirror_p | within 0.5 % | -0.014 % | -0.021 % | -0.010 % | |
+| mirror_p_rout | Rout of the 1:1 output | at least 50 Mohm | 245.9 Mohm | 155.9 Mohm | 323.4 Mohm | 218.9 Mohm |
+| ladder_tap_error | systematic middle-tap error | within 0.1 % | 0.024 % | 0.021 % | 0.026 % | |
+| pnp_vbe | Vbe of prim_pnp_068 at 1 uA | 540 to 950 mV | 742.5 mV | 572.2 mV | 849.6 mV | 742.6 mV |
+| pnp_dvbe | Vbe at 10 uA less Vbe at 1 uA | 45 to 105 mV | 70.3 mV | 96.3 mV | 53.7 mV | 70.4 mV |
+
+The hand calculations are repeated after every sign-off run by the scripts in `check/`, as listed below. A sigma or an output resistance fails when the measured value lies outside 0.7 to 1.4 times the hand value, and a Vbe fails when it lies more than 2 mV from it, which is well inside the 18 mV that a factor of 2 in current would move it.
+
+| Script | Figures | Hand calculation |
+|---|---|---|
+| `mim_hand.py` | MiM group sigmas | the model's capacitor mismatch coefficient over the square root of the unit area, for N against M units |
+| `pair_hand.py` | pair offset sigmas | the model's threshold coefficient, with the nfet_01v8 geometry factor (1.285 for a 2 um by 0.5 um finger), one independent draw per finger |
+| `mirror_hand.py` | mirror ratio sigmas, Rout | threshold mismatch of the fingers times gm/Id, and ro + ro + (gm + gmb) ro ro of the 1:1 branch, both from an operating point that the script simulates on the schematic netlist |
+| `ladder_hand.py` | ladder tap sigmas | segment sigma from the model's resistor mismatch coefficient (0.433 % for 5.73 um by 20 um), times the square root of (N - k)/(k N) for tap k of N segments |
+| `pnp_hand.py` | Vbe at 1 uA and 10 uA | the model card's Gummel-Poon DC equations at 27 °C, solved for the forced emitter current |
+
+A 300-sample ladder run outside CI (`signoff sim signoff/heida_prims.toml ladder --samples 300 --corner tt`, 22 s on 8 cores) gave 0.153 %, 0.263 % and 0.392 % for the middle, quarter and eighth taps, against the hand values of 0.153 %, 0.265 % and 0.405 %. The 40-sample values in the tables lie up to 22 % from those.
+
+The pair bench (`benches/pair.sp`) feeds 10 uA from VDD into each diode-connected device and prints V(DA) - V(DB) as `pair.offset_mv`. Without mismatch the extracted pair gives 0.000 mV at tt and ff_cold and -0.002 mV at ss_hot (`signoff sim signoff/heida_prims.toml pair --samples 0 --corner C`), so the layout adds no systematic offset that matters. The mirror benches (`benches/mirror.sp`, `benches/mirror_p.sp`) feed a 10 uA reference into IN with the mirror gate on IN and the cascode gate 0.35 V beyond it, hold both outputs at VDD/2, and step OUT1 by 0.2 V for Rout. The ladder bench (`benches/ladder.sp`) holds T0 at 0 V and T8 at VDD. The pnp bench (`benches/pnp.sp`) forces 1 uA and 10 uA into the emitters of two instances with base and collector at 0 V.
 
 ### 4.2 Layout check
 
-`make check-layout` runs `check/layout.py` with KLayout's Python module on each built GDS and the descriptor that `prim/describe.tcl` writes from the cell's dictionary. The check traces the nets from the top cell's labels and finds every MOS finger and MiM unit. It fails a cell when a ring that the dictionary asks for is not one closed loop of tap of its kind on its net with the guarded devices inside its hole, when a matched group of two or more units has its centroid more than 0.01 um from the array's centroid, or when the single-unit groups of an array do not form one point-symmetric set with its centroid within 0.01 um of the array's and every unit within 1.6 pitches. The array's centroid is the centre of the box around all of its devices, dummies included. Every drawn group must also have the unit count that the dictionary gives.
+`make check-layout` runs `check/layout.py` with KLayout's Python module on each built GDS and the descriptor that `prim/describe.tcl` writes from the cell's dictionary. The check traces the nets from the top cell's labels and finds every MOS finger, MiM unit, res_xhigh_po body and pnp emitter. A MOS group that gives `w` and `l` (every mos_row and mirror group does) takes only fingers of that gate width and length, so two rows with the same nets but other sizes are told apart. It fails a cell when a ring that the dictionary asks for is not one closed loop of tap of its kind on its net with the guarded devices inside its hole, when a matched group of two or more units has its centroid more than 0.01 um from the array's centroid, or when the single-unit groups of an array do not form one point-symmetric set with its centroid within 0.01 um of the array's and every unit within 1.6 pitches. The array's centroid is the centre of the box around all of its devices, dummies included. Every drawn group must also have the unit count that the dictionary gives.
 
-In the run above every cell passed. Every matched group lay 0.0000 um from its array's centroid. The single units of prim_mim_full lay 0.71 pitches (P side) and 1.58 pitches (N side) from the centre.
+In the run above every cell passed. Every matched group, those of both mirror rows included, lay 0.0000 um from its array's centroid. The single units of prim_mim_full lay 0.71 pitches (P side) and 1.58 pitches (N side) from the centre. The ladder's segments are described as unmatched single units, so the check holds them inside the ring but does not compare the centroids of the two halves.
 
 ### 4.3 File sizes
 
@@ -184,10 +257,16 @@ Each built GDS, LEF and SPICE file must be at most 50,000 bytes (`check/sizes.py
 |---|---|
 | prim_mim_cc | 7,960 |
 | prim_mim_full | 42,432 |
-| prim_pair_n | 10,144 |
-| prim_pair_p | 10,208 |
-| prim_ring_ptap | 6,688 |
-| prim_ring_dnw | 8,934 |
+| prim_pair_n | 9,398 |
+| prim_pair_p | 9,462 |
+| prim_ring_ptap | 6,612 |
+| prim_ring_dnw | 8,862 |
+| prim_mirror_n | 15,260 |
+| prim_mirror_p | 15,324 |
+| prim_ladder_8 | 8,660 |
+| prim_pnp_068 | 5,526 |
+
+Runs of fingers with the same gate net, and of source or drain vias on the same track at an even step, are placed as one array reference each, which took 746 bytes off each pair.
 
 ## 5 Repository
 
