@@ -74,7 +74,7 @@ def read_figure(path, name):
 
 
 # one corner's value of a row, from signoff's spec/values.csv
-def read_value(path, row, where):
+def read_value(path, row, where, signed=False):
     try:
         text = Path(path).read_text()
     except FileNotFoundError:
@@ -94,8 +94,12 @@ def read_value(path, row, where):
         value = float(found[0][2])
     except (IndexError, ValueError):
         raise Failure(f"row {row} at {where} in {path} is not a number: {found[0][2:3]}")
-    if not math.isfinite(value) or value <= 0:
+    if not math.isfinite(value):
+        raise Failure(f"row {row} at {where} in {path} is not finite: {value!r}")
+    if not signed and value <= 0:
         raise Failure(f"row {row} at {where} in {path} is not positive: {value!r}")
+    if signed and value == 0:
+        raise Failure(f"row {row} at {where} in {path} is exactly zero, so no sign can be compared")
     return value
 
 

@@ -23,6 +23,7 @@ FINGER = re.compile(r"X(?P<row>[MC])(?P<letter>[A-Z])(?P<index>\d+)\s+(?P<left>\
                     r"\s+(?P<right>\S+)\s+(?P<bulk>\S+)\s+sky130_fd_pr__(?P<device>\w+)"
                     r"\s+w=(?P<w>\S+)\s+l=(?P<l>\S+)")
 PRINTED = re.compile(r"^@m\.xdut\.(?P<name>x\w+)\.m\w+\[(?P<quantity>\w+)\]\s*=\s*(?P<value>\S+)\s*$")
+NODE    = re.compile(r"^v\((?P<node>in|out4)\)\s*=\s*(?P<value>\S+)\s*$")
 QUANTITIES = ("gm", "gmbs", "gds", "id")
 
 
@@ -105,20 +106,25 @@ def deck(models, netlist, cell, polarity, rows):
     names = [name for row in rows.values() for fingers in row.fingers.values() for name in fingers]
     prints = [f"print " + " ".join(f"@m.xdut.{name}.{model}[{quantity}]" for quantity in QUANTITIES)
               for name in names]
+    prints.append("print v(in) v(out4)")
     return "\n".join(header + circuit + [".control", "op", *prints, ".endc", ".end"]) + "\n"
 
 
 def read_operating_point(text, rows):
     values = {}
     for line in text.splitlines():
-        match = PRINTED.match(line.strip())
+        match = PRINTED.match(line.strip()) or NODE.match(line.strip())
         if not match:
             continue
         try:
             value = float(match["value"])
         except ValueError:
             raise Failure(f"ngspice printed a value that is not a number: {line.strip()!r}")
-        values[(match["name"], match["quantity"])] = value
+        key = (match["name"], match["quantity"]) if "name" in match.groupdict() else (match["node"], "v")
+        values[key] = value
+    for node in ("in", "out4"):
+        if (node, "v") not in values:
+            raise Failure(f"ngspice printed no voltage of {node}")
     for row in rows.values():
         for fingers in row.fingers.values():
             for name in fingers:
@@ -159,6 +165,14 @@ def output_resistance(values, mirror, cascode):
     return ro_cascode + ro_mirror + gm_cascode * ro_cascode * ro_mirror
 
 
+def ratio_error(values, polarity, output_resistance, current):
+    """Percent error of an output whose drain sits away from the reference's."""
+    step = values[("out4", "v")] - values[("in", "v")]
+    if polarity == "p":
+        step = -step
+    return 100 * step / (output_resistance * current)
+
+
 # ------------------------------------------------------------------ main
 def main(argv):
     parser = argparse.ArgumentParser(prog="mirror_hand.py")
@@ -168,6 +182,7 @@ def main(argv):
     parser.add_argument("--netlist", required=True)
     parser.add_argument("--cell", required=True)
     parser.add_argument("--rows", required=True, help="row name prefix, such as mirror_n")
+    parser.add_argument("--current", type=float, default=CURRENT, help="reference current in A")
     args = parser.parse_args(argv)
 
     rows = read_fingers(args.netlist, args.cell)
@@ -179,6 +194,7 @@ def main(argv):
     # measured
     measured = {key: read_figure(args.report, f"spec.{args.rows}_{key}_sigma") for key in OUTPUTS}
     measured_rout = read_value(args.values, f"{args.rows}_rout", "tt") * 1e6
+    measured_error = read_value(args.values, f"{args.rows}_ratio_error", "tt", signed=True)
 
     # model mismatch of one mirror finger
     folder   = models_folder(args.models)
@@ -221,6 +237,17 @@ def main(argv):
     table.append(("rout", f"{expected_rout / 1e6:.6g}", "Mohm",
                   f"gm ro ro of the 1:1 branch; measured {measured_rout / 1e6:.6g} at tt"))
     table.append(window_row(measured_rout / expected_rout))
+
+    # The 1:4 output sits at VDD/2 and the reference drain at Vgs, so the
+    # branch's own Rout sets the systematic error.
+    letter = OUTPUTS["ratio4"]
+    rout4 = output_resistance(values, rows["M"].fingers[letter], rows["C"].fingers[letter])
+    count = len(rows["M"].fingers[letter]) / len(reference)
+    expected_error = ratio_error(values, polarity, rout4, count * args.current)
+    ratios.append(("ratio4 error", measured_error / expected_error))
+    table.append(("ratio4 error", f"{expected_error:.6g}", "%",
+                  f"(V(OUT4) - V(IN)) / (Rout Iout); measured {measured_error:.6g} at tt"))
+    table.append(window_row(measured_error / expected_error))
     print_table(table)
 
     for key, ratio in ratios:

@@ -78,10 +78,14 @@ class HandValues(unittest.TestCase):
         names = [name for row in rows.values() for fingers in row.fingers.values() for name in fingers]
         lines = [f"@m.xdut.{name}.msky130_fd_pr__nfet_01v8[{quantity}] = 1e-6"
                  for name in names for quantity in mirror_hand.QUANTITIES]
+        lines += ["v(in) = 7.6e-01", "v(out4) = 9.0e-01"]
         mirror_hand.read_operating_point("\n".join(lines), rows)
         with self.assertRaises(Failure) as caught:
             mirror_hand.read_operating_point("\n".join(lines[1:]), rows)
         self.assertIn("no gm of xma1", str(caught.exception))
+        with self.assertRaises(Failure) as caught:
+            mirror_hand.read_operating_point("\n".join(lines[:-1]), rows)
+        self.assertIn("no voltage of out4", str(caught.exception))
 
     def test_garbled_value(self):
         rows = mirror_hand.read_fingers(CASES / "small.spice", "small")
@@ -104,10 +108,12 @@ class Window(unittest.TestCase):
                       / sum(abs(values[(n, "id")]) for n in reference))
         gain = ((0.008 * 8 / 2 + 0.992) * (0.035 * 7 / 2 + 0.965) * (0.001 * 56 / 4 + 0.999))
         finger = 3.356e-3 * gain / 2
+        rout4 = mirror_hand.output_resistance(values, ["xmb3", "xmb4"], ["xcb2", "xcb3"])
         cls.hand = {
             "ratio1": mirror_hand.ratio_sigma(finger, gm_over_id, 1, 1),
             "ratio4": mirror_hand.ratio_sigma(finger, gm_over_id, 1, 2),
             "rout":   mirror_hand.output_resistance(values, ["xma1"], ["xca0"]) / 1e6,
+            "error":  100 * (values[("out4", "v")] - values[("in", "v")]) / (rout4 * 20e-6),
         }
 
     def run_check(self, scale, values_text=None):
@@ -118,9 +124,11 @@ class Window(unittest.TestCase):
                        for key in ("ratio1", "ratio4")}
             report.write_text(json.dumps({"figures": figures}))
             rout = self.hand["rout"] * scale.get("rout", 1.0)
+            error = self.hand["error"] * scale.get("error", 1.0)
             table.write_text(values_text if values_text is not None else
                              f"row,where,value,unit,netlist\nsmall_rout,ss_hot,1,Mohm,layout\n"
-                             f"small_rout,tt,{rout!r},Mohm,layout\n")
+                             f"small_rout,tt,{rout!r},Mohm,layout\n"
+                             f"small_ratio_error,tt,{error!r},%,layout\n")
             result = subprocess.run(
                 [sys.executable, str(SCRIPT), "--report", str(report), "--values", str(table),
                  "--models", str(KIT), "--netlist", str(CASES / "small.spice"),
@@ -154,6 +162,16 @@ class Window(unittest.TestCase):
         self.assert_result(self.run_check({"rout": 1.399}), None)
         self.assert_result(self.run_check({"rout": 0.69}), "rout: measured/expected 0.69")
         self.assert_result(self.run_check({"rout": 1.41}), "rout: measured/expected 1.41")
+
+    def test_error_edges(self):
+        self.assert_result(self.run_check({"error": 0.701}), None)
+        self.assert_result(self.run_check({"error": 1.41}), "ratio4 error: measured/expected 1.41")
+
+    def test_error_sign_swapped(self):
+        self.assert_result(self.run_check({"error": -1.0}), "ratio4 error: measured/expected -1")
+
+    def test_error_zero(self):
+        self.assert_result(self.run_check({"error": 0.0}), "is exactly zero")
 
     def test_rout_missing(self):
         self.assert_result(self.run_check({}, "row,where,value,unit,netlist\nsmall_rout,ss_hot,1,Mohm,layout\n"),

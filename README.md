@@ -221,21 +221,21 @@ The own rows without mismatch are judged at every corner, as listed below.
 
 | Row | Figure | Target | tt | ss_hot | ff_cold | Hand calculation at tt |
 |---|---|---|---|---|---|---|
-| mirror_n_ratio_error | 1:4 output error of prim_mirror_n | within 0.5 % | 0.013 % | 0.008 % | 0.019 % | |
+| mirror_n_ratio_error | 1:4 output error of prim_mirror_n | within 0.5 % | 0.013 % | 0.008 % | 0.019 % | 0.012 % |
 | mirror_n_rout | Rout of the 1:1 output | at least 50 Mohm | 121.6 Mohm | 84.0 Mohm | 140.8 Mohm | 111.3 Mohm |
-| mirror_p_ratio_error | 1:4 output error of prim_mirror_p | within 0.5 % | -0.014 % | -0.021 % | -0.010 % | |
+| mirror_p_ratio_error | 1:4 output error of prim_mirror_p | within 0.5 % | -0.014 % | -0.021 % | -0.010 % | -0.017 % |
 | mirror_p_rout | Rout of the 1:1 output | at least 50 Mohm | 245.9 Mohm | 155.9 Mohm | 323.4 Mohm | 218.9 Mohm |
 | ladder_tap_error | systematic middle-tap error | within 0.1 % | 0.024 % | 0.021 % | 0.026 % | |
 | pnp_vbe | Vbe of prim_pnp_068 at 1 uA | 540 to 950 mV | 742.5 mV | 572.2 mV | 849.6 mV | 742.6 mV |
 | pnp_dvbe | Vbe at 10 uA less Vbe at 1 uA | 45 to 105 mV | 70.3 mV | 96.3 mV | 53.7 mV | 70.4 mV |
 
-The hand calculations are repeated after every sign-off run by the scripts in `check/`, as listed below. A sigma or an output resistance fails when the measured value lies outside 0.7 to 1.4 times the hand value, and a Vbe fails when it lies more than 2 mV from it, which is well inside the 18 mV that a factor of 2 in current would move it.
+The hand calculations are repeated after every sign-off run by the scripts in `check/`, as listed below. A sigma, an output resistance or a ratio error fails when the measured value lies outside 0.7 to 1.4 times the hand value, and a Vbe fails when it lies more than 2 mV from it, which is well inside the 18 mV that a factor of 2 in current would move it.
 
 | Script | Figures | Hand calculation |
 |---|---|---|
 | `mim_hand.py` | MiM group sigmas | the model's capacitor mismatch coefficient over the square root of the unit area, for N against M units |
 | `pair_hand.py` | pair offset sigmas | the model's threshold coefficient, with the nfet_01v8 geometry factor (1.285 for a 2 um by 0.5 um finger), one independent draw per finger |
-| `mirror_hand.py` | mirror ratio sigmas, Rout | threshold mismatch of the fingers times gm/Id, and ro + ro + (gm + gmb) ro ro of the 1:1 branch, both from an operating point that the script simulates on the schematic netlist |
+| `mirror_hand.py` | mirror ratio sigmas, Rout, systematic ratio error | threshold mismatch of the fingers times gm/Id, ro + ro + (gm + gmb) ro ro of the 1:1 branch, and the 1:4 output's drain step from the reference drain over that branch's Rout, all from an operating point that the script simulates on the schematic netlist |
 | `ladder_hand.py` | ladder tap sigmas | segment sigma from the model's resistor mismatch coefficient (0.433 % for 5.73 um by 20 um), times the square root of (N - k)/(k N) for tap k of N segments |
 | `pnp_hand.py` | Vbe at 1 uA and 10 uA | the model card's Gummel-Poon DC equations at 27 °C, solved for the forced emitter current |
 
