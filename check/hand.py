@@ -2,9 +2,11 @@
 # hand.py  shared parts of the hand checks
 # ------------------------------------------------------------------
 import argparse
+import ast
 import csv
 import json
 import math
+import operator
 import re
 import sys
 import traceback
@@ -23,6 +25,18 @@ VALUE = re.compile(
     rf"\s*(?:\+\s*process_mc_factor\b.*)?")
 
 
+# arithmetic that the model expressions may use
+OPERATORS = {
+    ast.Add:  operator.add,
+    ast.Sub:  operator.sub,
+    ast.Mult: operator.mul,
+    ast.Div:  operator.truediv,
+    ast.Pow:  operator.pow,
+    ast.USub: operator.neg,
+    ast.UAdd: operator.pos,
+}
+
+
 class Failure(Exception):
     pass
 
@@ -33,6 +47,12 @@ def positive_float(text):
     if not math.isfinite(value) or value <= 0:
         raise argparse.ArgumentTypeError(f"not a positive number: {text}")
     return value
+
+
+def device_name(text):
+    if not re.fullmatch(r"[A-Za-z0-9_]+", text):
+        raise argparse.ArgumentTypeError(f"not a device name: {text}")
+    return text.lower()
 
 
 def positive_int(text):

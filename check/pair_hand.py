@@ -5,31 +5,14 @@
 import argparse
 import ast
 import math
-import operator
 import re
 
-from hand import (Failure, check_window, models_folder, positive_float, positive_int,
-                  print_table, read_figure, read_model, read_parameter, run, window_row)
+from hand import (OPERATORS, Failure, check_window, device_name, models_folder, positive_float,
+                  positive_int, print_table, read_figure, read_model, read_parameter, run, window_row)
 
 GLOBAL_FILE  = "models_global.spice"
 FET_FILE     = "models_fet.spice"
 LIBRARY_FILE = "sky130.lib.spice"
-
-OPERATORS = {
-    ast.Add:  operator.add,
-    ast.Sub:  operator.sub,
-    ast.Mult: operator.mul,
-    ast.Div:  operator.truediv,
-    ast.Pow:  operator.pow,
-    ast.USub: operator.neg,
-    ast.UAdd: operator.pos,
-}
-
-
-def device_name(text):
-    if not re.fullmatch(r"[A-Za-z0-9_]+", text):
-        raise argparse.ArgumentTypeError(f"not a device name: {text}")
-    return text.lower()
 
 
 # ------------------------------------------------------------------ netlist text

@@ -5,12 +5,11 @@
 import argparse
 import ast
 import math
-import operator
 import re
 from pathlib import Path
 
-from hand import (Failure, models_folder, positive_float, print_table, read_figure, read_model,
-                  read_parameter, run)
+from hand import (OPERATORS, Failure, device_name, models_folder, positive_float, print_table,
+                  read_figure, read_model, read_parameter, run)
 
 BJT_FILE     = "models_bjt.spice"
 GLOBAL_FILE  = "models_global.spice"
@@ -33,25 +32,9 @@ MISMATCH = {"mm_is": 0.0, "mm_bf": 0.0}
 
 CARD = ("is", "nf", "bf", "ise", "ne", "var", "ikf", "re", "rb", "tref", "eg", "xti", "xtb")
 
-OPERATORS = {
-    ast.Add:  operator.add,
-    ast.Sub:  operator.sub,
-    ast.Mult: operator.mul,
-    ast.Div:  operator.truediv,
-    ast.Pow:  operator.pow,
-    ast.USub: operator.neg,
-    ast.UAdd: operator.pos,
-}
-
 ASSIGNMENT = re.compile(r"(?<![\w.])(\w+)\s*=\s*('[^']*'|\{[^}]*\}|[^\s'{}=]+)")
 OPEN_VALUE = re.compile(r"(?<![\w.])(\w+)\s*=\s*(['{])")
 NUMBER     = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-def device_name(text):
-    if not re.fullmatch(r"[A-Za-z0-9_]+", text):
-        raise argparse.ArgumentTypeError(f"not a device name: {text}")
-    return text.lower()
 
 
 # ------------------------------------------------------------------ model text

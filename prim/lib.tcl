@@ -173,3 +173,10 @@ proc heida::pin {name layer x0 y0 x1 y1 index {use signal}} {
     port class inout
     port use $use
 }
+
+# A bare contact cut, centred on the cell's origin, placed by reference
+proc heida::cut_cell {name layer size} {
+    new_cell $name
+    set half [expr {$size / 2.0}]
+    rect $layer -$half -$half $half $half
+}

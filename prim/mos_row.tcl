@@ -371,18 +371,6 @@ proc mos_row::draw_gate {name params geometry side y0} {
     heida::rect pc [expr {$centre - $licon / 2.0}] $y0 [expr {$centre + $licon / 2.0}] [expr {$y0 + $licon}]
 }
 
-proc mos_row::draw_via1 {name} {
-    heida::new_cell $name
-    set half [expr {[heida::r via1_size] / 2.0}]
-    heida::rect via1 -$half -$half $half $half
-}
-
-proc mos_row::draw_mcon {name} {
-    heida::new_cell $name
-    set half [expr {[heida::r mcon_size] / 2.0}]
-    heida::rect mcon -$half -$half $half $half
-}
-
 # Evenly spaced columns that hold the same name, as a flat list of
 # name, first column, step and count. Each run is placed as one array.
 proc mos_row::runs {names} {
@@ -450,8 +438,8 @@ proc mos_row::draw_row {parent params origin_x origin_y {tie ""} {tag ""}} {
         draw_gate $name $params $geometry $side $y0
         dict set gate_cells $net $name
     }
-    draw_via1 ${parent}${tag}_v
-    draw_mcon ${parent}${tag}_m
+    heida::cut_cell ${parent}${tag}_v via1 [heida::r via1_size]
+    heida::cut_cell ${parent}${tag}_m mcon [heida::r mcon_size]
 
     # ------------------------------------------------ placement
     magic::load $parent

@@ -261,12 +261,6 @@ proc res_ladder::draw_stripe {name resistor geometry} {
     }
 }
 
-proc res_ladder::draw_via1 {name} {
-    heida::new_cell $name
-    set half [expr {[heida::r via1_size] / 2.0}]
-    heida::rect via1 -$half -$half $half $half
-}
-
 proc res_ladder::draw {cell params} {
     set geometry [geometry $params]
     set width [dict get $geometry width]
@@ -282,7 +276,7 @@ proc res_ladder::draw {cell params} {
     # ------------------------------------------------ subcells
     draw_resistor ${cell}_r $geometry
     draw_stripe ${cell}_s ${cell}_r $geometry
-    draw_via1 ${cell}_v
+    heida::cut_cell ${cell}_v via1 [heida::r via1_size]
     heida::new_cell $cell
 
     # ------------------------------------------------ stripes
