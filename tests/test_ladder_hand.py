@@ -12,6 +12,8 @@ import tempfile
 import unittest
 from pathlib import Path
 
+from support import assert_hand_outcome
+
 ROOT   = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "check" / "ladder_hand.py"
 CASES  = ROOT / "tests" / "cases" / "ladder_hand"
@@ -101,20 +103,10 @@ class LadderHandCheck(unittest.TestCase):
             result = subprocess.run([sys.executable, str(SCRIPT), "--report", str(path),
                                      "--models", str(self.models(models, folder)), *options],
                                     capture_output=True, text=True, timeout=60)
-        output = result.stdout + result.stderr
-        last = (result.stdout.splitlines() or [""])[-1]
-
-        if reason is None:
-            self.assertEqual(result.returncode, 0, output)
-            self.assertEqual(last, "ladder_hand: pass", output)
-            self.assertIn(f"{value:.6g}", result.stdout, output)
-        elif result.returncode == 2:
-            self.assertIn(reason, result.stderr, output)
+        if reason is not None and result.returncode == 2:
+            self.assertIn(reason, result.stderr, result.stdout + result.stderr)
         else:
-            self.assertEqual(result.returncode, 1, output)
-            self.assertTrue(last.startswith("ladder_hand: FAIL"), output)
-            self.assertIn(reason, last, output)
-            self.assertNotIn("internal error", output)
+            assert_hand_outcome(self, result, "ladder_hand", value, reason)
 
 
 # one test per case

@@ -2,22 +2,12 @@
 # ------------------------------------------------------------------
 # test_ladder_pnp_params.py  ladder and pnp dictionaries refused or kept
 # ------------------------------------------------------------------
-import subprocess
 import unittest
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from support import tcl
 
 LADDER = "[dict get $heida::params res_ladder prim_ladder_8]"
 PNP    = "[dict get $heida::params pnp prim_pnp_068]"
-
-
-def tcl(script):
-    prelude = (f"source {ROOT / 'prim' / 'lib.tcl'}\n"
-               f"heida::load_library {ROOT / 'prim'}\n")
-    wrapped = f"if {{[catch {{\n{prelude}{script}\n}} message]}} {{ puts stderr $message; exit 1 }}\n"
-    return subprocess.run(["tclsh"], input=wrapped, capture_output=True,
-                          text=True, timeout=30)
 
 
 class Ladder(unittest.TestCase):

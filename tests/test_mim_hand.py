@@ -11,6 +11,8 @@ import tempfile
 import unittest
 from pathlib import Path
 
+from support import assert_hand_outcome
+
 ROOT   = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "check" / "mim_hand.py"
 CASES  = ROOT / "tests" / "cases" / "mim_hand"
@@ -54,18 +56,7 @@ class MimHandCheck(unittest.TestCase):
             result = subprocess.run([sys.executable, str(SCRIPT), "--report", str(path),
                                      "--models", str(KIT if models == "kit" else CASES / models)],
                                     capture_output=True, text=True, timeout=60)
-        output = result.stdout + result.stderr
-        last = (result.stdout.splitlines() or [""])[-1]
-
-        if reason is None:
-            self.assertEqual(result.returncode, 0, output)
-            self.assertEqual(last, "mim_hand: pass", output)
-            self.assertIn(f"{HAND:.6g}", result.stdout, output)
-        else:
-            self.assertEqual(result.returncode, 1, output)
-            self.assertTrue(last.startswith("mim_hand: FAIL"), output)
-            self.assertIn(reason, last, output)
-            self.assertNotIn("internal error", output)
+        assert_hand_outcome(self, result, "mim_hand", HAND, reason)
 
 
 # one test per case

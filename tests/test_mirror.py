@@ -2,19 +2,9 @@
 # ------------------------------------------------------------------
 # test_mirror.py  rows and netlist of the cascode mirror
 # ------------------------------------------------------------------
-import subprocess
 import unittest
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-
-
-def tcl(script):
-    prelude = (f"source {ROOT / 'prim' / 'lib.tcl'}\n"
-               f"heida::load_library {ROOT / 'prim'}\n")
-    wrapped = f"if {{[catch {{\n{prelude}{script}\n}} message]}} {{ puts stderr $message; exit 1 }}\n"
-    return subprocess.run(["tclsh"], input=wrapped, capture_output=True,
-                          text=True, timeout=30)
+from support import tcl
 
 
 def netlist(cell):

@@ -2,28 +2,15 @@
 # ------------------------------------------------------------------
 # test_mos_row.py  finger nets and netlist of the MOS row generator
 # ------------------------------------------------------------------
-import subprocess
 import unittest
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from support import tcl
 
 PAIR = """
     device nfet_01v8 w 2.0 l 0.5 pattern dABBAd
     devices {A {d DA g GA s S} B {d DB g GB s S}}
     dummy VSS bulk VSS ports {DA DB GA GB S VSS}
 """
-
-
-# tclsh reading its script from stdin exits 0 after an error, so the
-# script runs inside a catch that sets the exit code.
-def tcl(script):
-    prelude = (f"source {ROOT / 'prim' / 'lib.tcl'}\n"
-               f"source {ROOT / 'prim' / 'ring.tcl'}\n"
-               f"source {ROOT / 'prim' / 'mos_row.tcl'}\n")
-    wrapped = f"if {{[catch {{\n{prelude}{script}\n}} message]}} {{ puts stderr $message; exit 1 }}\n"
-    return subprocess.run(["tclsh"], input=wrapped, capture_output=True,
-                          text=True, timeout=30)
 
 
 def diffusions(params):

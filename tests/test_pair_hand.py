@@ -11,6 +11,8 @@ import tempfile
 import unittest
 from pathlib import Path
 
+from support import assert_hand_outcome
+
 ROOT   = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "check" / "pair_hand.py"
 CASES  = ROOT / "tests" / "cases" / "pair_hand"
@@ -93,18 +95,7 @@ class PairHandCheck(unittest.TestCase):
                                      "--device", device, "--finger", str(width), str(length),
                                      "--fingers", str(count)],
                                     capture_output=True, text=True, timeout=60)
-        output = result.stdout + result.stderr
-        last = (result.stdout.splitlines() or [""])[-1]
-
-        if reason is None:
-            self.assertEqual(result.returncode, 0, output)
-            self.assertEqual(last, "pair_hand: pass", output)
-            self.assertIn(f"{hand:.6g}", result.stdout, output)
-        else:
-            self.assertEqual(result.returncode, 1, output)
-            self.assertTrue(last.startswith("pair_hand: FAIL"), output)
-            self.assertIn(reason, last, output)
-            self.assertNotIn("internal error", output)
+        assert_hand_outcome(self, result, "pair_hand", hand, reason)
 
     def test_bad_options(self):
         for options in (["--fingers", "0"], ["--finger", "2", "-0.5"], ["--device", "nfet;01v8"]):

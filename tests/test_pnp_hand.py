@@ -12,6 +12,8 @@ import tempfile
 import unittest
 from pathlib import Path
 
+from support import assert_hand_outcome
+
 ROOT   = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "check" / "pnp_hand.py"
 CASES  = ROOT / "tests" / "cases" / "pnp_hand"
@@ -136,18 +138,7 @@ class PnpHandCheck(unittest.TestCase):
             result = subprocess.run([sys.executable, str(SCRIPT), "--report", str(path),
                                      "--models", str(models_path)],
                                     capture_output=True, text=True, timeout=60)
-        output = result.stdout + result.stderr
-        last = (result.stdout.splitlines() or [""])[-1]
-
-        if reason is None:
-            self.assertEqual(result.returncode, 0, output)
-            self.assertEqual(last, "pnp_hand: pass", output)
-            self.assertIn(f"{hand:.6g}", result.stdout, output)
-        else:
-            self.assertEqual(result.returncode, 1, output)
-            self.assertTrue(last.startswith("pnp_hand: FAIL"), output)
-            self.assertIn(reason, last, output)
-            self.assertNotIn("internal error", output)
+        assert_hand_outcome(self, result, "pnp_hand", hand, reason)
 
     def write_log(self, folder, log, hand):
         if log == "absent":
