@@ -18,7 +18,13 @@ if {[catch {
     drc off
     magic::load $cell
     select top cell
+
+    # Magic otherwise writes implant patches into the parent where
+    # subcells meet, although the subcells' own implant covers them.
+    cif *hier write disable
+    cif *array write disable
     gds contacts yes
+    gds merge yes
     gds datestamp 0
     gds write $gds
     lef write $lef -hide
