@@ -14,13 +14,16 @@ BUILD    := build
 
 PRIM_CELLS   := prim_mim_cc prim_mim_full prim_pair_n prim_pair_p prim_ring_ptap prim_ring_dnw \
                 prim_mirror_n prim_mirror_p prim_ladder_8 prim_pnp_068
-PRIM_SOURCES := $(wildcard prim/*.tcl prim/params/*.tcl)
-CONFIGS      := signoff/heida_prims.toml
+ADC_CELLS    := heida_cmp
+CELLS        := $(PRIM_CELLS) $(ADC_CELLS)
+PRIM_SOURCES := $(wildcard prim/*.tcl prim/params/*.tcl cells/*.tcl)
+CONFIGS      := signoff/heida_prims.toml signoff/heida_adc.toml
 
-GDS   := $(PRIM_CELLS:%=$(BUILD)/gds/%.gds)
-LEF   := $(PRIM_CELLS:%=$(BUILD)/lef/%.lef)
+GDS   := $(CELLS:%=$(BUILD)/gds/%.gds)
+LEF   := $(CELLS:%=$(BUILD)/lef/%.lef)
 SPICE := $(PRIM_CELLS:%=$(BUILD)/spice/%.spice)
-DESCRIPTORS := $(PRIM_CELLS:%=$(BUILD)/describe/%.json)
+SCHEMATICS  := $(ADC_CELLS:%=cells/%.spice)
+DESCRIPTORS := $(CELLS:%=$(BUILD)/describe/%.json)
 
 .PHONY: all views netlists descriptors check-sizes check-layout test unit-tests signoff hand-checks clean
 .DELETE_ON_ERROR:
@@ -66,13 +69,13 @@ $(BUILD)/describe/%.json: $(PRIM_SOURCES)
 # ---------------------------------------------------------------- checks
 
 check-sizes: views netlists
-	$(PYTHON) check/sizes.py $(GDS) $(LEF) $(SPICE)
+	$(PYTHON) check/sizes.py $(GDS) $(LEF) $(SPICE) $(SCHEMATICS)
 
 # Every cell is checked before the verdict, so one report names every
 # failing cell.
 check-layout: views descriptors
 	@status=0; \
-	for cell in $(PRIM_CELLS); do \
+	for cell in $(CELLS); do \
 	    $(KLAYOUT_PYTHON) check/layout.py $$cell --gds $(BUILD)/gds/$$cell.gds \
 	        --describe $(BUILD)/describe/$$cell.json || status=1; \
 	done; \

@@ -101,7 +101,8 @@ proc heida::fmt {x} {
 
 # ---------------------------------------------------------------- parameters
 
-# Every Tcl file in prim/ but this one and the drivers is a primitive.
+# Every Tcl file in prim/ but this one and the drivers is a primitive,
+# and every Tcl file in cells/ is a block drawn from them.
 proc heida::load_library {folder} {
     variable params
     foreach file [lsort [glob -directory $folder *.tcl]] {
@@ -110,6 +111,10 @@ proc heida::load_library {folder} {
         }
     }
     foreach file [lsort [glob -directory [file join $folder params] *.tcl]] {
+        uplevel #0 [list source $file]
+    }
+    set cells [file join [file dirname $folder] cells]
+    foreach file [lsort [glob -nocomplain -directory $cells *.tcl]] {
         uplevel #0 [list source $file]
     }
     return $params

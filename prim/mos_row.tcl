@@ -172,8 +172,9 @@ proc mos_row::geometry {params} {
         error "mos_row: w = $width um is below the [heida::fmt $least] um that a contact column needs"
     }
     set columns [expr {[llength $fingers] + 1}]
-    set bus_pitch [expr {[heida::r via1_size] + [heida::r m2_space]}]
-    set track_pitch [heida::field $params track_pitch $bus_pitch]
+    set least_pitch [expr {[heida::r via1_size] + [heida::r m2_space]}]
+    set track_pitch [heida::field $params track_pitch $least_pitch]
+    set bus_pitch [heida::field $params bus_pitch $least_pitch]
 
     set tracks [diffusion_nets $fingers]
     set span [expr {[llength $tracks] * $track_pitch - [heida::r m2_space]}]
