@@ -47,15 +47,17 @@ XV6   SV2    XP  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1 l=0.36 m=1
 * ------------------------------------------------------------ dummies
 * Off fingers at the row ends and between unrelated diffusions
 XDT   T     VSS  T      VSS  sky130_fd_pr__nfet_01v8  w=2 l=0.5 m=2
-XDN0  XP    VSS  XP     VSS  sky130_fd_pr__nfet_01v8  w=1 l=0.36 m=1
-XDN4  VALID VSS  VALID  VSS  sky130_fd_pr__nfet_01v8  w=1 l=0.36 m=1
-XDP0  DP    VDD  DP     VDD  sky130_fd_pr__pfet_01v8  w=1 l=0.36 m=1
-XDP4  VDD   VDD  VDD    VDD  sky130_fd_pr__pfet_01v8  w=1 l=0.36 m=1
-XDN1  XP    VSS  XN     VSS  sky130_fd_pr__nfet_01v8  w=1 l=0.36 m=1
-XDN2  XN    VSS  OUTP   VSS  sky130_fd_pr__nfet_01v8  w=1 l=0.36 m=1
-XDN3  OUTN  VSS  VALID  VSS  sky130_fd_pr__nfet_01v8  w=1 l=0.36 m=1
-XDP1  XP    VDD  XN     VDD  sky130_fd_pr__pfet_01v8  w=1 l=0.36 m=1
-XDP2  DN    VDD  OUTP   VDD  sky130_fd_pr__pfet_01v8  w=1 l=0.36 m=1
-XDP3  OUTP  VDD  VDD    VDD  sky130_fd_pr__pfet_01v8  w=1 l=0.36 m=1
+XDN1  OUTP  VSS  OUTP   VSS  sky130_fd_pr__nfet_01v8  w=1 l=0.36 m=1
+XDN2  XP    VSS  VSS    VSS  sky130_fd_pr__nfet_01v8  w=1 l=0.36 m=1
+XDN3  XP    VSS  VALID  VSS  sky130_fd_pr__nfet_01v8  w=1 l=0.36 m=1
+XDN4  XN    VSS  VALID  VSS  sky130_fd_pr__nfet_01v8  w=1 l=0.36 m=1
+XDN5  XN    VSS  VSS    VSS  sky130_fd_pr__nfet_01v8  w=1 l=0.36 m=1
+XDN6  OUTN  VSS  OUTN   VSS  sky130_fd_pr__nfet_01v8  w=1 l=0.36 m=1
+XDP1  OUTP  VDD  OUTP   VDD  sky130_fd_pr__pfet_01v8  w=1 l=0.36 m=1
+XDP2  OUTP  VDD  DP     VDD  sky130_fd_pr__pfet_01v8  w=1 l=0.36 m=1
+XDP3  XP    VDD  VDD    VDD  sky130_fd_pr__pfet_01v8  w=1 l=0.36 m=1
+XDP4  XN    VDD  VDD    VDD  sky130_fd_pr__pfet_01v8  w=1 l=0.36 m=1
+XDP5  DN    VDD  VDD    VDD  sky130_fd_pr__pfet_01v8  w=1 l=0.36 m=1
+XDP6  VDD   VDD  VDD    VDD  sky130_fd_pr__pfet_01v8  w=1 l=0.36 m=1
 
 .ends heida_cmp

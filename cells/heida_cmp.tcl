@@ -28,6 +28,7 @@ dict set heida::params heida_cmp heida_cmp {
             C {d T  g CLK s VSS}
         }
         matched  {A B}
+        tracks   {DP T DN VSS}
         dummy    VSS
         bulk     VSS
     }
@@ -35,7 +36,8 @@ dict set heida::params heida_cmp heida_cmp {
         device   nfet_01v8
         w        1.0
         l        0.36
-        pattern  dAAdBBdPQRSdVWXYd
+        pattern  dPQdAAdVWXYdBBdRSd
+        tracks   {OUTP SP XP DP SV1 VSS VALID SV2 DN XN SN OUTN}
         devices {
             A {d XP    g XN   s DP}
             B {d XN    g XP   s DN}
@@ -56,7 +58,8 @@ dict set heida::params heida_cmp heida_cmp {
         device   pfet_01v8
         w        1.0
         l        0.36
-        pattern  dCEAAdBBFGdHJKIdLMd
+        pattern  dHIdCEAAdLMdBBFGdKJd
+        tracks   {OUTP XP DP VDD VALID DN XN OUTN}
         devices {
             C {d DP    g CLK  s VDD}
             E {d XP    g CLK  s VDD}
@@ -75,8 +78,8 @@ dict set heida::params heida_cmp heida_cmp {
         dummy    VDD
         bulk     VDD
     }
-    left     {DP DN XP XN OUTP OUTN VALID}
-    right    {XP XN OUTP OUTN CLK INP INN}
+    left     {OUTP XP DP VALID DN XN OUTN}
+    right    {INP XP OUTP CLK OUTN XN INN}
     labels   {T SP SN SV1 SV2}
     ports    {VDD VSS INP INN CLK OUTP OUTN VALID}
 }
@@ -226,11 +229,19 @@ proc heida_cmp::draw {cell params} {
     set guard_x [dict get $guard join_x]
 
     # ------------------------------------------------ tracks and gate stubs
+    # Every track runs the row's whole length, so that mirrored nets
+    # see the same wiring.
     set reach [dict create]
     foreach name [row_names] {
         set ring_x [expr {$name eq "pmos" ? $well_x : $guard_x}]
+        set row_end [expr {$origin_x + [dict get [mos_row::geometry [row $params $name]] right] \
+            + [heida::r via1_size] / 2.0 + [heida::r via1_metal_ext] - [heida::r licon_size] / 2.0 \
+            - [heida::r licon_gate_space]}]
         foreach stub [dict get $stubs $name] {
             lassign $stub net layer side y0 y1 x
+            if {$side eq "left"} {
+                set x [expr {max($x, $row_end)}]
+            }
             set cy [expr {($y0 + $y1) / 2.0}]
             if {$layer eq "li"} {
                 heida::rect li $ring_x $y0 $x $y1

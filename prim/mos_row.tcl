@@ -177,6 +177,13 @@ proc mos_row::geometry {params} {
     set bus_pitch [heida::field $params bus_pitch $least_pitch]
 
     set tracks [diffusion_nets $fingers]
+    if {[dict exists $params tracks]} {
+        set order [dict get $params tracks]
+        if {[lsort $order] ne [lsort $tracks]} {
+            error "mos_row: tracks $order must name each of $tracks once"
+        }
+        set tracks $order
+    }
     set span [expr {[llength $tracks] * $track_pitch - [heida::r m2_space]}]
     set track_y {}
     foreach net $tracks {
