@@ -1,17 +1,42 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# sizes.py  output-size check for built views
+# sizes.py  output-size check and heida_adc GDS projection
 # ------------------------------------------------------------------
+import argparse
 import os
 import stat
 import sys
 import traceback
+from pathlib import Path
 
 LIMIT = 50_000
 
+# ------------------------------------------------------------------
+# GDS budgets of the blocks in heida_adc
+# ------------------------------------------------------------------
+# heida_bss is placed twice, but its structure is written once, so it
+# counts once and the second reference falls to the top-level line.
+BUDGETS = {
+    "heida_cdac": 18_000,
+    "heida_cmp":  10_000,
+    "heida_bss":   5_000,
+    "heida_ef":    8_000,
+}
+TOP_LEVEL = ("top_level", 8_000)
+TOTAL     = "heida_adc"
+
+
+class UsageError(Exception):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise UsageError(message)
+
 
 # measure one file
-def measure(path):
+def measure(path, limit=LIMIT):
     try:
         descriptor = os.open(path, os.O_RDONLY | getattr(os, "O_NONBLOCK", 0))
     except FileNotFoundError:
@@ -31,35 +56,118 @@ def measure(path):
     size = details.st_size
     if size == 0:
         return size, "empty", "empty (0 bytes)"
-    if size > LIMIT:
-        return size, "over", f"over limit ({size} > {LIMIT} bytes)"
+    if size > limit:
+        return size, "over", f"over limit ({size} > {limit} bytes)"
     return size, "ok", None
 
 
-def main(paths):
-    if not paths:
-        print("usage: sizes.py FILE [FILE ...]", file=sys.stderr)
-        return 2
+# block name from its GDS path
+def block_names(paths, budgets):
+    names = {}
+    for path in paths:
+        file = Path(path)
+        if file.suffix != ".gds":
+            raise UsageError(f"block {path} is not a GDS file")
+        if file.stem not in budgets:
+            raise UsageError(f"block {path}: {file.stem} is not a block of {TOTAL} "
+                             f"({', '.join(budgets)})")
+        if file.stem in names:
+            raise UsageError(f"block {file.stem} given twice")
+        names[file.stem] = path
+    return names
+
+
+# Blocks without a GDS count at their budget. A block that cannot be
+# measured leaves the projection unknown, which fails. Each block's own
+# file repeats the header and contact cells (about 1.25 KB) that
+# heida_adc holds once, so the projection errs high.
+def project(paths, budgets=BUDGETS, top_level=TOP_LEVEL, limit=LIMIT):
+    given = block_names(paths, budgets)
+    rows, failures = [], []
+    total, known = 0, True
+    for name, budget in [*budgets.items(), top_level]:
+        if name not in given:
+            rows.append((name, budget, budget, "budget", "-"))
+            total += budget
+            continue
+        size, state, reason = measure(given[name], budget)
+        if reason and state == "over":
+            reason = f"over budget ({size} > {budget} bytes)"
+        if reason:
+            failures.append(f"{name} {reason}")
+        if size is None or state == "empty":
+            known = False
+        else:
+            total += size
+        rows.append((name, budget, size, state, given[name]))
+
+    # projected total
+    if not known:
+        rows.append((TOTAL, limit, None, "unknown", "projected"))
+        failures.append(f"{TOTAL} projection unknown")
+    elif total > limit:
+        rows.append((TOTAL, limit, total, "over", "projected"))
+        failures.append(f"{TOTAL} projection over limit ({total} > {limit} bytes)")
+    else:
+        rows.append((TOTAL, limit, total, "ok", "projected"))
+    return rows, failures
+
+
+# aligned columns, numbers to the right
+def print_table(table, numeric):
+    widths = [max(len(row[column]) for row in table) for column in range(len(table[0]))]
+    for row in table:
+        cells = [cell.rjust(width) if column in numeric else cell.ljust(width)
+                 for column, (cell, width) in enumerate(zip(row, widths))]
+        print("  ".join(cells).rstrip())
+
+
+def files_table(paths):
     rows = [(path, *measure(path)) for path in paths]
 
     # largest, first on ties
     sized = [row for row in rows if row[1] is not None]
     largest = max(sized, key=lambda row: row[1], default=None)
 
-    # aligned table
     table = [(state, "-" if size is None else str(size), path)
              for path, size, state, _ in rows]
     if largest:
         table.append(("largest", str(largest[1]), largest[0]))
     else:
         table.append(("largest", "-", "-"))
-    state_width = max(len(state) for state, _, _ in table)
-    size_width = max(len(size) for _, size, _ in table)
-    for state, size, path in table:
-        print(f"{state:<{state_width}}  {size:>{size_width}}  {path}")
+    print_table(table, {1})
+    return [f"{path} {reason}" for path, _, _, reason in rows if reason]
+
+
+def blocks_table(rows):
+    table = [("block", "budget", "bytes", "state", "source")]
+    table += [(name, str(budget), "-" if size is None else str(size), state, source)
+              for name, budget, size, state, source in rows]
+    print_table(table, {1, 2})
+
+
+def main(arguments):
+    parser = Parser(prog="sizes.py", allow_abbrev=False,
+                    usage="sizes.py [--block GDS ...] FILE [FILE ...]")
+    parser.add_argument("--block", action="append", default=[], metavar="GDS")
+    parser.add_argument("files", nargs="*")
+    try:
+        options = parser.parse_intermixed_args(arguments)
+        if not options.files and not options.block:
+            raise UsageError("no files")
+        rows, block_failures = project(options.block)
+    except UsageError as error:
+        print(f"usage: {parser.usage}\nsizes.py: {error}", file=sys.stderr)
+        return 2
+
+    failures = []
+    if options.files:
+        failures += files_table(options.files)
+        print()
+    blocks_table(rows)
+    failures += block_failures
 
     # verdict
-    failures = [f"{path} {reason}" for path, _, _, reason in rows if reason]
     if failures:
         print("sizes: FAIL  " + "; ".join(failures))
         return 1

@@ -18,7 +18,8 @@ built yet. Rows 15 to 17 were found by measuring the first landed
 prim_mim_full (its GDS records counted, its capacitance-only extraction
 summed per net), and rows 18 to 21 by one reviewer of the changed plan, with
 each case checked before the plan was changed. Section numbers refer to the
-plan. Step numbers refer to its release plan.
+heida architecture document, and step numbers to its release plan
+(section 8).
 
 The table below lists every finding with its coverage and status.
 
@@ -101,7 +102,7 @@ The table below lists every finding with its coverage and status.
      - The fault mim_spacing_cut: the drawn spacing of prim_mim_cc is cut
        from 1.48 um to 1.40 um and must fail drc, and a test confirms that
        the GDS changed (step 1).
-     - Built in this step.
+     - Built in step 1.
    * - 6
      - Flat arrays broke the 50 KB file limit
      - high
@@ -115,7 +116,8 @@ The table below lists every finding with its coverage and status.
      - The output-size check (every built GDS, LEF and SPICE file at most
        50,000 bytes), and prim_mim_full, which shows the array's size
        (step 1).
-     - Built in this step.
+     - Built in step 1. The per-block budgets and the projected heida_adc
+       total came later with rows 15 and 19.
    * - 7
      - The sndr bench relied on other benches
      - high
@@ -143,7 +145,8 @@ The table below lists every finding with its coverage and status.
        total is about 102 CPU minutes (section 7).
      - CI prints each configuration's time, checked at steps 4, 5, 8 and
        10.
-     - Not built yet. Open in ``signoff/pending`` as
+     - The time print is built and runs on heida_prims. The budget is not
+       measured yet, open in ``signoff/pending`` as
        ``plan:ci:time_budget``.
    * - 9
      - Injection gain outside its range
@@ -165,7 +168,7 @@ The table below lists every finding with its coverage and status.
        0.5 LSB, and a tone in bin 13 reads 70.9 dB with the same error.
      - Each half group's weight must lie within 0.03 LSB, printed by the
        weights bench. The tone is in bin 3 for the loop and the record
-       (sections 4.2 and 6.2).
+       (sections 4.2 and 6.2). Row 18 tightened the rule to 0.01 LSB.
      - The weights bench and the sndr bench (steps 5 and 9).
      - Not built yet. Open in ``signoff/pending`` as
        ``plan:cell:heida_cdac``.
@@ -202,7 +205,8 @@ The table below lists every finding with its coverage and status.
        node boosted above VDD. Rule for the built part: no terminal pair of
        a 1.8 V device above 1.98 V over the full input range at ff_cold,
        thick-oxide devices wherever a node is boosted above VDD, checked in
-       release step 6 (sections 4.4, 6.3 and 8).
+       release step 6 (sections 4.4, 6.3 and 8). Row 20 changed the
+       voltage rule.
      - The device-voltage check on heida_bss over the full input range at
        ff_cold, in release step 6.
      - Not built yet. Open in ``signoff/pending`` as
@@ -239,111 +243,136 @@ The table below lists every finding with its coverage and status.
        the -6 dB setting (step 11).
      - Not built yet. Open in ``signoff/pending`` as
        ``plan:review2:atten_settling``.
-
    * - 15
      - The file-size budget underestimated a reference
      - high
-     - prim_mim_full wrote 42.4 KB of GDS instead of the 18 KB planned. Each
-       of its 287 references costs about 75 bytes (a long structure name, a
-       STRANS record and an instance-name property), and heida_adc must hold
-       this array with every other block under 50 KB.
+     - prim_mim_full wrote 42.4 KB of GDS instead of the 18 KB planned.
+       Each of its 287 references costs about 75 bytes (a long structure
+       name, an STRANS record and an instance-name property). heida_adc
+       holds this array and every other block in one file, so it could not
+       stay under 50 KB.
      - Per-block GDS budgets, fewer references (one unit cell, AREFs,
-       column cells reused under point symmetry, short names) and no
-       compression (sections 3 and 4.8).
-     - The output-size check on heida_cdac and its budget figure (step 5).
-     - Not built yet. Open in ``signoff/pending`` as
-       ``plan:cell:heida_cdac``.
+       column cells reused under the array's point symmetry, short
+       structure names) and no compression (sections 3 and 4.8). The CDAC
+       budget was later set to 18 KB by row 19.
+     - The size check on heida_cdac's GDS against its 18 KB budget, and
+       the projected heida_adc total that the same check prints (step 5).
+     - Not built yet. The check is built (row 19), and heida_cdac is open
+       in ``signoff/pending`` as ``plan:cell:heida_cdac``.
    * - 16
      - Half units broke the dummy ring
      - medium
      - The two half units of prim_mim_full sit in the bottom dummy row, so
-       two edge units of the core have a half-height neighbour instead of a
-       dummy.
-     - The ring is closed, and the half units and spare positions sit
-       inside it (section 4.2).
-     - The ring of prim_mim_full and heida_cdac, rebuilt in step 5.
-     - Not built yet. Open in ``signoff/pending`` as
+       two edge units of the core have a half-height neighbour instead of
+       a dummy.
+     - The dummy ring is closed, and the half units and spare positions
+       sit inside it, so every active unit has a full-size unit or dummy
+       on each side (section 4.2).
+     - The rebuilt ring of prim_mim_full and heida_cdac (step 5). The
+       layout check does not yet test that the dummy ring is closed.
+     - Not built yet. prim_mim_full still has its half units in the
+       bottom dummy row. Open in ``signoff/pending`` as
        ``plan:cell:heida_cdac``.
    * - 17
      - Wiring capacitance differs between groups
      - high
      - The capacitance-only extraction of prim_mim_full gives 1.03 fF of
        bottom-plate wiring to its own top plate per unit in the weight-64
-       halves and 1.10 to 1.14 fF in the small groups, and 0.4 fF from each
-       weight-64 half to the other top plate. Each weight-64 half is then
-       0.046 LSB low.
+       halves and 1.10 to 1.14 fF in the small groups, and 0.4 fF from
+       each weight-64 half to the other side's top plate. Each weight-64
+       half is then 0.046 LSB low (the MSB 0.09 LSB), outside the
+       0.03 LSB rule of row 10, and this alone limits SNDR to about 66 dB.
      - Every unit sees the same top-plate wiring whatever its group, and
        bottom-plate tracks are shielded from the other side's top plate
        (section 4.2).
      - The weights bench on the extracted heida_cdac, which prints each
        half group's error (step 5).
      - Not built yet. Open in ``signoff/pending`` as
-       ``plan:cell:heida_cdac``.
+       ``plan:cell:heida_cdac`` and ``plan:heida_adc:weight_error``.
    * - 18
      - The 0.03 LSB weight rule lets the CDAC fail 60 dB
      - high
-     - Weight errors are not shaped. With every half 0.03 LSB off in the
-       sign pattern 64 high, 32, 16 and 8 low, 4 and 2 high, the peak INL is
-       0.39 LSB and the 512-point loop gives 58.0 dB. 0.02 LSB gives
-       60.7 dB and 0.01 LSB gives 65.8 dB.
-     - Each half group within 0.01 LSB without mismatch at every corner,
-       and the peak INL printed (section 4.2).
-     - The weight-error row of the weights bench (step 5).
+     - Weight errors are not shaped by the error feedback. With every half
+       0.03 LSB off in the sign pattern 64 high, 32, 16 and 8 low, 4 and 2
+       high, the peak INL is 0.39 LSB and the 512-point loop (a = 0.85,
+       300 uV noise, tone in bin 3) gives 58.0 dB. A second loop model
+       gave the same 58.0 dB, 60.7 dB at 0.02 LSB and 65.8 dB at
+       0.01 LSB.
+     - Each half group within 0.01 LSB of its weight without mismatch at
+       every corner, and the peak INL printed (section 4.2). This replaces
+       the 0.03 LSB rule of row 10.
+     - The project's own weight-error row of the weights bench (step 5).
      - Not built yet. Open in ``signoff/pending`` as
-       ``plan:heida_adc:dnl``.
+       ``plan:heida_adc:weight_error``.
    * - 19
      - The GDS budget lines were below what Magic writes
      - high
      - A port costs 128 bytes, a rectangle 64, a 200 um ring about 1.5 KB
        and the contact cells about 1.15 KB per file. 48 top-level ports
-       took 6.1 KB of a 7 KB line, and a comparator's rings, pins and one
-       NAND pair took 6.8 KB of 8 KB.
-     - 18 CDAC control ports instead of 30, new block budgets with no
-       margin (CDAC 18 KB, comparator 10 KB), and a projected heida_adc
-       total printed by the size check (section 4.8).
-     - The size check from step 4 on.
-     - Not built yet. Open in ``signoff/pending`` as
-       ``plan:cell:heida_cmp``.
+       alone took 6.1 KB of a 7 KB line, and a comparator's rings, pins
+       and one NAND pair took 6.8 KB of its 8 KB.
+     - 18 CDAC control ports instead of 30, because the N halves take the
+       complement of the opposite P half inside the CDAC. New block
+       budgets with no margin (CDAC 18 KB, comparator 10 KB), and a
+       projected heida_adc total printed by the size check (section 4.8).
+     - The size check (``check/sizes.py``) from step 4 on. It prints each
+       block GDS that it is given against the block's budget and the
+       projected heida_adc total, with unbuilt blocks at their budget and
+       the top-level ports, ring and wiring at 8 KB. A block over its
+       budget, a named block without a GDS, or a projection over
+       50,000 bytes fails. Its cases are in ``tests/test_sizes.py``.
+     - The check and its tests are built. It sees heida_cmp only once
+       the build passes that GDS to it, open in ``signoff/pending`` as
+       ``plan:check:gds_projection``. The 18 control ports wait for
+       ``plan:cell:heida_cdac``.
    * - 20
      - A 1.98 V device-voltage limit fails ordinary edges at ff_cold
      - medium
      - At 1.98 V a minimum inverter driving one unit overshoots to
        2.001 V, and a held weight-2 plate is kicked to 2.003 V when a
-       weight-64 half switches.
-     - No terminal pair more than 50 mV above the corner's supply for
-       longer than 1 ns, with an inverter-edge case in the check's tests
-       (section 6.3).
-     - The device-voltage check (steps 6 and 10).
+       weight-64 half switches. A flat 1.98 V limit fails both.
+     - No terminal pair of a 1.8 V device more than 50 mV above the
+       corner's supply for longer than 1 ns, with an inverter-edge case in
+       the check's tests (section 6.3). This replaces the 1.98 V rule of
+       row 12.
+     - The device-voltage check on heida_bss over the full input range at
+       ff_cold (step 6), and on a short transient of heida_adc at full
+       scale (step 10).
      - Not built yet. Open in ``signoff/pending`` as
        ``plan:check:device_voltages``.
    * - 21
      - CI time and the reference clock
      - high in part
-     - The review's 6.4 to 6.9 s of model loading per process does not
-       hold for signoff, whose header loads a MOS deck in 0.37 s. An
-       analog 200 MHz CLK_REF pulse raised the record's cost from 1.0 to
-       2.7 s per conversion, against 0.85 s from a d_osc.
+     - The review timed 6.4 to 6.9 s of model loading per process and
+       found 480 Monte Carlo processes over budget. That part does not
+       hold for signoff, whose header of continuous model files loads a
+       MOS deck in 0.37 s. Only ``.lib sky130.lib.spice`` takes about
+       6 s. The other part holds: an analog 200 MHz CLK_REF pulse raised
+       the record's cost from 1.0 to 2.7 s per conversion, against 0.85 s
+       from a d_osc.
      - CLK_REF from a digital source, and hand-written decks use
        signoff's header form (sections 4.6 and 7).
-     - The record bench's timing (step 10).
-     - Not built yet. Open in ``signoff/pending`` as
+     - For CI time, CI prints each configuration's sign-off time. For the
+       reference clock, the record bench's time per conversion (step 10).
+     - The time print is built: ``make signoff`` times each configuration
+       and CI prints the times. The record bench is not built, open in
+       ``signoff/pending`` as ``plan:heida_adc:sndr_record`` and
        ``plan:ci:time_budget``.
-
-The severities of rows 11 to 14 were assigned here from the case text; the
-second review did not give them.
 
 2 Status
 ========
 
-The status below is as of the current step. The project has built its
-skeleton, the mim_array primitive with prim_mim_cc and prim_mim_full, the
-mos_row and ring primitives with prim_pair_n, prim_pair_p, prim_ring_ptap and
-prim_ring_dnw, their DRC, LVS, PEX and LEF sign-off, the mim and pair
-benches, the output-size check, the layout check for rings and centroids, and
-the faults mim_spacing_cut and ring_segment_deleted. Rows 4, 5 and 6 are
-covered by these, and row 3 in part. Every other row stays open through the
-named row in ``signoff/pending`` until its part is built and its coverage
-runs.
+The status below is as of step 4. The primitive library is built and
+signed off: the mim_array, mos_row, ring, mirror, res_ladder and pnp
+primitives with their reference instances, heida_prims at SIGNOFF PASS with
+its benches and hand checks, the layout check for rings and centroids, the
+output-size check with the projected heida_adc total, and the faults
+mim_spacing_cut and ring_segment_deleted. The comparator heida_cmp is being
+built, and its GDS budget is 10 KB. Rows 4, 5 and 6 are covered in full.
+Row 3 is covered in part, and so are rows 8, 19 and 21, whose checks and
+time print are built while the parts they measure are not. Every other row
+stays open through the named row in ``signoff/pending`` until its part is
+built and its coverage runs.
 
 Note on row 5. The 1.48 um capm-to-capm spacing holds in one direction
 only. Where a via2 strip sits on one side of each unit, the strip sets the
