@@ -446,8 +446,9 @@ proc mos_row::draw_row {parent params origin_x origin_y {tie ""} {tag ""}} {
         draw_gate $name $params $geometry $side $y0
         dict set gate_cells $net $name
     }
-    heida::cut_cell ${parent}${tag}_v via1 [heida::r via1_size]
-    heida::cut_cell ${parent}${tag}_m mcon [heida::r mcon_size]
+    # every row of the parent shares the cut cells
+    heida::cut_cell ${parent}_v via1 [heida::r via1_size]
+    heida::cut_cell ${parent}_m mcon [heida::r mcon_size]
 
     # ------------------------------------------------ placement
     magic::load $parent
@@ -472,7 +473,7 @@ proc mos_row::draw_row {parent params origin_x origin_y {tie ""} {tag ""}} {
     foreach {net first step count} [runs $nets] {
         set cx [expr {$x + $first * $pitch + $contact / 2.0}]
         set cy [expr {$y + [dict get $tracks $net]}]
-        place_run ${parent}${tag}_v ${tag}s$first $cx $cy $count [expr {$step * $pitch}]
+        place_run ${parent}_v ${tag}s$first $cx $cy $count [expr {$step * $pitch}]
         set last [expr {$cx + ($count - 1) * $step * $pitch}]
         if {![dict exists $ends $net] || [dict get $ends $net] < $last} {
             dict set ends $net $last
@@ -515,9 +516,9 @@ proc mos_row::draw_row {parent params origin_x origin_y {tie ""} {tag ""}} {
         heida::rect li $first $by0 $pad_x1 $by1
         set cy [expr {($by0 + $by1) / 2.0}]
         set cx [expr {($pad_x0 + $pad_x1) / 2.0}]
-        heida::place ${parent}${tag}_m ${tag}m_$net $cx $cy
+        heida::place ${parent}_m ${tag}m_$net $cx $cy
         heida::rect m1 $pad_x0 [expr {$cy - $half}] $pad_x1 [expr {$cy + $half}]
-        heida::place ${parent}${tag}_v ${tag}v_$net $cx $cy
+        heida::place ${parent}_v ${tag}v_$net $cx $cy
         lappend stubs [list $net m2 right [expr {$cy - $half}] [expr {$cy + $half}] $pad_x0]
     }
     return $stubs
