@@ -69,7 +69,8 @@ $(BUILD)/describe/%.json: $(PRIM_SOURCES)
 # ---------------------------------------------------------------- checks
 
 check-sizes: views netlists
-	$(PYTHON) check/sizes.py $(GDS) $(LEF) $(SPICE) $(SCHEMATICS)
+	$(PYTHON) check/sizes.py --pending signoff/pending $(ADC_CELLS:%=--block $(BUILD)/gds/%.gds) \
+	    $(GDS) $(LEF) $(SPICE) $(SCHEMATICS)
 
 # Every cell is checked before the verdict, so one report names every
 # failing cell.

@@ -139,6 +139,27 @@ def files_table(paths):
     return [f"{path} {reason}" for path, _, _, reason in rows if reason]
 
 
+# Over-budget figures that stand in the pending list, a row each under
+# heida_adc:size:BLOCK (the projection under heida_adc:size:heida_adc)
+def pending_keys(path):
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise UsageError(f"pending list {path} unreadable ({error})")
+    keys = set()
+    for line in text.splitlines():
+        line = line.strip()
+        if line and not line.startswith("#"):
+            keys.add(line.split()[0])
+    return keys
+
+
+def listed(failure, keys):
+    name, _, reason = failure.partition(" ")
+    over = reason.startswith("over budget") or reason.startswith("projection over limit")
+    return over and f"{TOTAL}:size:{name}" in keys
+
+
 def blocks_table(rows):
     table = [("block", "budget", "bytes", "state", "source")]
     table += [(name, str(budget), "-" if size is None else str(size), state, source)
@@ -148,14 +169,16 @@ def blocks_table(rows):
 
 def main(arguments):
     parser = Parser(prog="sizes.py", allow_abbrev=False,
-                    usage="sizes.py [--block GDS ...] FILE [FILE ...]")
+                    usage="sizes.py [--pending LIST] [--block GDS ...] FILE [FILE ...]")
     parser.add_argument("--block", action="append", default=[], metavar="GDS")
+    parser.add_argument("--pending", metavar="LIST")
     parser.add_argument("files", nargs="*")
     try:
         options = parser.parse_intermixed_args(arguments)
         if not options.files and not options.block:
             raise UsageError("no files")
         rows, block_failures = project(options.block)
+        keys = pending_keys(options.pending) if options.pending else set()
     except UsageError as error:
         print(f"usage: {parser.usage}\nsizes.py: {error}", file=sys.stderr)
         return 2
@@ -165,13 +188,16 @@ def main(arguments):
         failures += files_table(options.files)
         print()
     blocks_table(rows)
-    failures += block_failures
+    misses = [failure for failure in block_failures if listed(failure, keys)]
+    failures += [failure for failure in block_failures if failure not in misses]
+    for miss in misses:
+        print(f"sizes: listed miss  {miss}")
 
     # verdict
     if failures:
         print("sizes: FAIL  " + "; ".join(failures))
         return 1
-    print("sizes: pass")
+    print(f"sizes: pass ({len(misses)} listed misses)" if misses else "sizes: pass")
     return 0
 
 
