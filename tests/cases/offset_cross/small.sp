@@ -1,0 +1,9 @@
+* small: one comparator on its sources
+.param vin=0
+Xdut vdd 0 inp inn clk outp outn valid heida_cmp
+Vp   inp cm {vin/2}
+Vn   inn cm {-vin/2}
+.control
+let half = 0.15
+.endc
+.end
