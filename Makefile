@@ -128,6 +128,8 @@ hand-checks: signoff
 	    --segment 5.73 20 --segments 8 --tap 2 --figure spec.ladder_quarter_sigma
 	$(PYTHON) check/ladder_hand.py --report $(REPORT) --models $(MODELS) \
 	    --segment 5.73 20 --segments 8 --tap 1 --figure spec.ladder_eighth_sigma
+	$(PYTHON) check/offset_cross.py --bench benches/offset.sp --netlist cells/heida_cmp.spice \
+	    --models $(MODELS)
 
 test: check-sizes check-layout unit-tests signoff hand-checks
 
