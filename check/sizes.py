@@ -140,7 +140,7 @@ def files_table(paths):
 
 
 # Over-budget figures that stand in the pending list, a row each under
-# heida_adc:size:BLOCK (the projection under heida_adc:size:heida_adc)
+# plan:size:BLOCK (the projection under plan:size:heida_adc)
 def pending_keys(path):
     try:
         text = Path(path).read_text()
@@ -157,7 +157,7 @@ def pending_keys(path):
 def listed(failure, keys):
     name, _, reason = failure.partition(" ")
     over = reason.startswith("over budget") or reason.startswith("projection over limit")
-    return over and f"{TOTAL}:size:{name}" in keys
+    return over and f"plan:size:{name}" in keys
 
 
 def blocks_table(rows):

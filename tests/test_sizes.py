@@ -246,25 +246,25 @@ class PendingList(unittest.TestCase):
             return run_script(arguments, folder)
 
     def test_listed_block_over_budget_passes(self):
-        result = self.run_pending({"heida_cmp": 10001}, ["heida_adc:size:heida_cmp"])
+        result = self.run_pending({"heida_cmp": 10001}, ["plan:size:heida_cmp"])
         self.assertEqual(result.returncode, 0, result.stdout)
         self.assertIn("listed miss  heida_cmp over budget", result.stdout)
 
     def test_unlisted_block_over_budget_fails(self):
-        result = self.run_pending({"heida_cmp": 10001}, ["heida_adc:size:heida_cdac"])
+        result = self.run_pending({"heida_cmp": 10001}, ["plan:size:heida_cdac"])
         self.assertEqual(result.returncode, 1, result.stdout)
 
     def test_listed_projection_needs_its_own_row(self):
         sizes = {"heida_cmp": 10000, "heida_cdac": 20001}
-        result = self.run_pending(sizes, ["heida_adc:size:heida_cdac"])
+        result = self.run_pending(sizes, ["plan:size:heida_cdac"])
         self.assertEqual(result.returncode, 1, result.stdout)
         self.assertIn("heida_adc projection over limit", result.stdout)
-        rows = ["heida_adc:size:heida_cdac", "heida_adc:size:heida_adc"]
+        rows = ["plan:size:heida_cdac", "plan:size:heida_adc"]
         self.assertEqual(self.run_pending(sizes, rows).returncode, 0)
 
     def test_missing_block_is_never_listed(self):
         with tempfile.TemporaryDirectory() as folder:
-            Path(folder, "pending").write_text("heida_adc:size:heida_cmp  reason\n")
+            Path(folder, "pending").write_text("plan:size:heida_cmp  reason\n")
             result = run_script(["--pending", "pending", "--block", "heida_cmp.gds",
                                  "pending"], folder)
         self.assertEqual(result.returncode, 1, result.stdout)
