@@ -48,6 +48,8 @@ namespace eval heida {
         poly_space       0.210
         poly_pc_encl     0.050
         poly_pc_end      0.080
+        npc_licon_encl   0.100
+        npc_space        0.270
         li_width         0.170
         li_space         0.170
         li_licon_ext     0.080
@@ -58,7 +60,7 @@ namespace eval heida {
     # via.1a/via.4a via2.1a/via2.4a/met3.4 via3.1/met4.3 via4.1/met5.3
     # met1.1/2 met2.1/2 met3.1 met4.1/2 met5.1/2
     # licon.1 licon.11 licon.5c poly.8 poly.2 licon.14 licon.8 licon.8a
-    # li.1 li.3 li.5 ct.1 m1.5
+    # li.1 li.3 li.5 ct.1 m1.5 npc.1 npc.2
 }
 
 # ---------------------------------------------------------------- numbers

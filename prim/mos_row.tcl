@@ -167,6 +167,19 @@ proc mos_row::geometry {params} {
         set shortest [expr {$pad + [heida::r poly_space] - $contact}]
         error "mos_row: l = $length um is below the [heida::fmt $shortest] um that the gate pads allow"
     }
+    # Magic grows each poly contact into its own NPC area, and those of two
+    # cells are not merged, so neighbours on one gate net need npc.2.
+    set npc [expr {[heida::r licon_size] + 2 * [heida::r npc_licon_encl]}]
+    set previous ""
+    foreach finger $fingers {
+        set gate [dict get $finger gate]
+        if {$gate eq $previous && $pitch - $npc < [heida::r npc_space] - 1e-9} {
+            set shortest [expr {$npc + [heida::r npc_space] - $contact}]
+            error "mos_row: l = $length um is below the [heida::fmt $shortest] um that neighbouring\
+                fingers on one gate net need"
+        }
+        set previous $gate
+    }
     set least [expr {[heida::r licon_size] + 2 * [heida::r diff_licon_encl]}]
     if {$width < $least - 1e-9} {
         error "mos_row: w = $width um is below the [heida::fmt $least] um that a contact column needs"

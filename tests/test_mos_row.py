@@ -57,10 +57,25 @@ class Limits(unittest.TestCase):
         return tcl(f"mos_row::geometry {{{PAIR} w {width} l {length}}}")
 
     def test_shortest_gate(self):
-        self.assertEqual(self.geometry(2.0, 0.2).returncode, 0)
+        self.assertEqual(self.geometry(2.0, 0.36).returncode, 0)
+
+    def test_gate_just_short_for_neighbours(self):
+        result = self.geometry(2.0, 0.355)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("below the 0.360 um that neighbouring fingers on one gate net need",
+                      result.stderr)
+
+    # Without neighbours on one gate net only the gate pads bind.
+    def alternating(self, length):
+        row = "device nfet_01v8 w 2.0 l %s pattern dABABd devices {A {d X g GA s Y} " \
+              "B {d Y g GB s X}} dummy VSS bulk VSS" % length
+        return tcl(f"mos_row::geometry {{{row}}}")
+
+    def test_shortest_gate_alternating(self):
+        self.assertEqual(self.alternating(0.2).returncode, 0)
 
     def test_gate_just_short(self):
-        result = self.geometry(2.0, 0.195)
+        result = self.alternating(0.195)
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("below the 0.200 um that the gate pads allow", result.stderr)
 

@@ -2,7 +2,7 @@
 
 heida is a library of SKY130 layout primitives drawn by Magic Tcl procedures, and a first-order noise-shaping SAR ADC with a 0/-6/-12/-18 dB attenuator that is to be assembled from them. Each primitive is one `draw` procedure and one `netlist` procedure driven by the same parameter dictionary, so a cell drops into the next chip unchanged and LVS compares two independent renderings of one intent.
 
-This release holds the primitive library, signed off whole in `signoff/heida_prims.toml`: the MiM unit-cap array, the MOS row with its matched pairs, the cascode mirror, the res_xhigh_po ladder, the pnp, the p-tap, n-tap and deep-n-well guard rings, and the project's layout check for rings and common centroids. The ADC and the attenuator are listed as open items in `signoff/pending`.
+This release holds the primitive library, signed off whole in `signoff/heida_prims.toml`: the MiM unit-cap array, the MOS row with its matched pairs, the cascode mirror, the res_xhigh_po ladder, the pnp, the p-tap, n-tap and deep-n-well guard rings, and the project's layout check for rings and common centroids. The ADC's first block, the comparator heida_cmp, is signed off on its own rows in `signoff/heida_adc.toml`. The rest of the ADC and the attenuator are listed as open items in `signoff/pending`.
 
 ## 1 Sign-off
 
@@ -14,7 +14,7 @@ The two commands below are run from the repository root.
 
 | Command | Result |
 |---|---|
-| `make` | Draws every reference instance and writes its GDS, LEF and SPICE netlist under `build/` |
+| `make` | Draws every reference instance and block and writes its GDS, LEF and (for the primitives) SPICE netlist under `build/` |
 | `make test` | Output-size check, layout check, unit tests, `signoff run` on every configuration, then the hand calculations |
 
 `.ci/run` installs the Debian packages it needs, checks that the tools below are present, calls `make test`, and prints `signoff/pending` and the time each configuration took.
@@ -38,7 +38,7 @@ Each primitive is drawn by `PRIMITIVE::draw` in Magic and written as a subcircui
 | Primitive | Reference instances | Dictionary keys |
 |---|---|---|
 | mim_array | prim_mim_cc, prim_mim_full | `unit`, `half`, `spacing`, `core`, `dummy`, `groups` |
-| mos_row | prim_pair_n, prim_pair_p | `device`, `w`, `l`, `pattern`, `devices`, `dummy`, `bulk`, `matched`, `track_pitch`, `ring`, `ports` |
+| mos_row | prim_pair_n, prim_pair_p | `device`, `w`, `l`, `pattern`, `devices`, `dummy`, `bulk`, `matched`, `track_pitch`, `tracks`, `bus_pitch`, `ring`, `ports` |
 | ring | prim_ring_ptap, prim_ring_dnw | `kind`, `net`, `well`, `row`, `ports` |
 | mirror | prim_mirror_n, prim_mirror_p | `device`, `w`, `l`, `cascode`, `pattern`, `devices`, `gate`, `source`, `dummy`, `bulk`, `track_pitch`, `ring`, `ports` |
 | res_ladder | prim_ladder_8 | `width`, `length`, `segments`, `order`, `dummies`, `ring`, `ports` |
@@ -74,7 +74,7 @@ A row is one diffusion strip of gate fingers in the order of a pattern string, s
 
 Each diffusion column holds a licon column on li, an mcon column and a met1 strip, and reaches its met2 track through one via1. The source and drain tracks run on met2 over the diffusion and leave the cell at its left edge. Gate fingers end in a poly contact on an li bus, one bus per gate net, with the first gate net above the diffusion, the second below it and so on outwards. Each bus ends right of the row in an mcon, a met1 pad and a via1, and leaves the cell at its right edge on met2. The dummies' bus joins the ring's li on the left instead. Every port is labelled on met2, or on the ring's met1 for the ring's net, so a block can reach each one over the ring. The contact column is one subcell placed as an array, and each gate finger is a subcell per gate bus.
 
-A finger must be at least 0.29 um wide, to hold its contact column, and at least 0.2 um long, so that the gate pads of neighbouring fingers keep the poly spacing. The generator refuses shorter or narrower fingers. The reference instances use nfet_01v8 and pfet_01v8. An nfet_01v8_lvt row (`dABBAd`, 1 um by 0.2 um fingers) was built once outside CI in a scratch configuration and passed signoff's drc, lvs, pex and lef there. It is not a reference instance.
+A finger must be at least 0.29 um wide, to hold its contact column, and at least 0.2 um long, so that the gate pads of neighbouring fingers keep the poly spacing. Where two neighbouring fingers share a gate net, their poly contacts sit side by side on one bus, and Magic grows each into its own NPC area without merging those of two cells, so such a row needs fingers of at least 0.36 um (npc.2). The comparator's rows at 0.2 um failed KLayout's npc.2 before this limit was added. The generator refuses shorter or narrower fingers. The reference instances use nfet_01v8 and pfet_01v8. An nfet_01v8_lvt row (`dABBAd`, 1 um by 0.2 um fingers) was built once outside CI in a scratch configuration and passed signoff's drc, lvs, pex and lef there, before the npc.2 limit was known. It is not a reference instance.
 
 The dictionary keys are listed below.
 
@@ -88,6 +88,8 @@ The dictionary keys are listed below.
 | `bulk` | body net written into the netlist |
 | `matched` | letters held to a common centroid (default: every device) |
 | `track_pitch` | met2 track pitch in um (default 0.40) |
+| `tracks` | order of the source and drain tracks from the bottom (default: order of first use) |
+| `bus_pitch` | gate bus pitch in um (default 0.40) |
 | `ring` | optional ring around the row, as in section 3.3 |
 | `ports` | port order of the subcircuit |
 
@@ -112,7 +114,7 @@ The dictionary keys are listed below. The same keys form the `ring` entry of a m
 | `row` | the mos_row that the ring guards, for the ring's reference instances |
 | `ports` | port order of the subcircuit |
 
-A ring guards every device of the row it is drawn around, and the descriptor that the layout check reads names them (section 4.2). The reference instances are in `prim/params/ring.tcl` and are listed below.
+A ring guards every device of the row it is drawn around, and the descriptor that the layout check reads names them (section 5.2). The reference instances are in `prim/params/ring.tcl` and are listed below.
 
 | Cell | Ring | Inside |
 |---|---|---|
@@ -190,9 +192,9 @@ The reference instance is in `prim/params/pnp.tcl`.
 |---|---|---|
 | prim_pnp_068 | 0.68 um square | n-tap on B, p-tap on C |
 
-## 4 Results
+## 5 Results
 
-### 4.1 Specification rows
+### 5.1 Specification rows
 
 The figures below come from one `make test` on 2026-12-20, in which `signoff run signoff/heida_prims.toml` ended `SIGNOFF PASS` and took 62 s of wall time on 8 cores (the whole `make test` took 184 s, 5.9 CPU minutes). Every row is simulated on the extracted netlists. The Monte Carlo rows take 40 samples at tt. The locked rows of the specification are listed first.
 
@@ -243,13 +245,13 @@ A 300-sample ladder run outside CI (`signoff sim signoff/heida_prims.toml ladder
 
 The pair bench (`benches/pair.sp`) feeds 10 uA from VDD into each diode-connected device and prints V(DA) - V(DB) as `pair.offset_mv`. Without mismatch the extracted pair gives 0.000 mV at tt and ff_cold and -0.002 mV at ss_hot (`signoff sim signoff/heida_prims.toml pair --samples 0 --corner C`), so the layout adds no systematic offset that matters. The mirror benches (`benches/mirror.sp`, `benches/mirror_p.sp`) feed a 10 uA reference into IN with the mirror gate on IN and the cascode gate 0.35 V beyond it, hold both outputs at VDD/2, and step OUT1 by 0.2 V for Rout. The ladder bench (`benches/ladder.sp`) holds T0 at 0 V and T8 at VDD. The pnp bench (`benches/pnp.sp`) forces 1 uA and 10 uA into the emitters of two instances with base and collector at 0 V.
 
-### 4.2 Layout check
+### 5.2 Layout check
 
 `make check-layout` runs `check/layout.py` with KLayout's Python module on each built GDS and the descriptor that `prim/describe.tcl` writes from the cell's dictionary. The check traces the nets from the top cell's labels and finds every MOS finger, MiM unit, res_xhigh_po body and pnp emitter. A MOS group that gives `w` and `l` (every mos_row and mirror group does) takes only fingers of that gate width and length, so two rows with the same nets but other sizes are told apart. It fails a cell when a ring that the dictionary asks for is not one closed loop of tap of its kind on its net with the guarded devices inside its hole, when a matched group of two or more units has its centroid more than 0.01 um from the array's centroid, or when the single-unit groups of an array do not form one point-symmetric set with its centroid within 0.01 um of the array's and every unit within 1.6 pitches. The array's centroid is the centre of the box around all of its devices, dummies included. Every drawn group must also have the unit count that the dictionary gives.
 
 In the run above every cell passed. Every matched group, those of both mirror rows included, lay 0.0000 um from its array's centroid. The single units of prim_mim_full lay 0.71 pitches (P side) and 1.58 pitches (N side) from the centre. The ladder's segments are described as unmatched single units, so the check holds them inside the ring but does not compare the centroids of the two halves.
 
-### 4.3 File sizes
+### 5.3 File sizes
 
 Each built GDS, LEF and SPICE file must be at most 50,000 bytes (`check/sizes.py`). The GDS sizes in the run above are listed below.
 
@@ -268,14 +270,15 @@ Each built GDS, LEF and SPICE file must be at most 50,000 bytes (`check/sizes.py
 
 Runs of fingers with the same gate net, and of source or drain vias on the same track at an even step, are placed as one array reference each, which took 746 bytes off each pair.
 
-## 5 Repository
+## 6 Repository
 
 | Folder | Contents |
 |---|---|
 | `prim/` | `lib.tcl` with the rules and drawing helpers, one Tcl file per primitive, the Magic drivers `build.tcl` and `views.tcl`, `netlist.tcl`, and `describe.tcl`, which writes the layout check's descriptor |
 | `prim/params/` | one parameter dictionary per primitive with its reference instances |
+| `cells/` | ADC blocks drawn from the primitives, each with its dictionary in the Tcl file and its hand-written SPICE schematic |
 | `benches/` | ngspice decks judged by signoff |
 | `check/` | the project's own checks: output sizes, the layout check and the hand calculations |
 | `signoff/` | configurations, the locked limits files and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | the design-review table |
+| `doc/` | the design-review table and the crossing report |
