@@ -4,22 +4,26 @@
 * ----------------------------------------------------------------------
 
 .option num_threads=1
-.param vin=0 vcm={vdd/2} step=0 rs=1 prev=50m high=4.5n
+.param vin=0 vcm={vdd/2} step=0 rs=1 prev=100m
 
 * ------------------------------------------------------------ device
 * Each run of the search holds four decisions: a large positive input,
 * the probe after it, a large negative input, and the probe after that.
 * The two probes bisect separate windows, so the threshold is found
-* after either previous decision.
+* after either previous decision. A probe near the threshold regenerates
+* slowly, so the probes get 8 ns to decide and the large inputs 3 ns.
 Xdut vdd 0 inp inn clk outp outn valid heida_cmp
 Vdd  vdd 0 {vdd}
-Vclk clk 0 pulse(0 {vdd} 2n 100p 100p {high} 8n)
+Vclk clk 0 pwl(0 0 1.5n 0 1.6n {vdd} 4.5n {vdd} 4.6n 0 7n 0 7.1n {vdd} 15n {vdd} 15.1n 0
++              18n 0 18.1n {vdd} 21n {vdd} 21.1n 0 23.5n 0 23.6n {vdd} 31.5n {vdd} 31.6n 0)
 Rp   inp src_p {rs}
 Rn   inn src_n {rs}
 Cp   inp 0 200f
 Cn   inn 0 200f
-Vp   src_p cm pwl(0 {prev} 6.8n {prev} 7.3n {vin/2} 14.8n {vin/2} 15.3n {-prev} 22.8n {-prev} 23.3n {vin/2+step/2})
-Vn   src_n cm pwl(0 {-prev} 6.8n {-prev} 7.3n {-vin/2} 14.8n {-vin/2} 15.3n {prev} 22.8n {prev} 23.3n {-vin/2-step/2})
+Vp   src_p cm pwl(0 {prev/2} 4.7n {prev/2} 5.2n {vin/2} 15.2n {vin/2} 15.7n {-prev/2}
++                 21.2n {-prev/2} 21.7n {vin/2+step/2})
+Vn   src_n cm pwl(0 {-prev/2} 4.7n {-prev/2} 5.2n {-vin/2} 15.2n {-vin/2} 15.7n {prev/2}
++                 21.2n {prev/2} 21.7n {-vin/2-step/2})
 Vcm  cm 0 {vcm}
 Cop  outp 0 5f
 Con  outn 0 5f
@@ -40,10 +44,10 @@ while probe < 11
   alterparam vin = $&mid_a
   alterparam step = $&step
   reset
-  tran 100p 33n 0 100p
+  tran 100p 31.5n
   meas tran after_high find v(outp) at=17.9n
-  meas tran after_low find v(outp) at=33n
-    if after_high > v(cm)[0]
+  meas tran after_low find v(outp) at=31.5n
+  if after_high > v(cm)[0]
     let high_a = mid_a
   else
     let low_a = mid_a
@@ -62,34 +66,36 @@ let hysteresis_mv = 500 * (offset_b - offset_a)
 print offset_mv hysteresis_mv
 
 * ------------------------------------------------ delay at 1 mV
-* The probe sits 1 mV past the threshold on the side it reached after
-* the large negative input, so the latch must leave its held state.
+* The first decision takes the large negative input and the probe sits
+* 1 mV above the threshold, so the latch must flip. The delay runs to
+* VALID, and latch_ns to the flip of OUTP.
 let over = offset_b + 1m
-let held = over / 2
 set over = $&over
-set held = $&held
 alterparam vin = $over
 alterparam step = 0
+alterparam prev = -100m
 reset
-tran 20p 17n 0 50p
+tran 20p 16n
 meas tran clock_edge when v(clk)=v(cm) rise=2
 meas tran valid_edge when v(valid)=v(cm) rise=2
+meas tran latch_edge when v(outp)=v(cm) td=7n rise=1
 let delay_ns = 1e9 * (valid_edge - clock_edge)
-print delay_ns
+let latch_ns = 1e9 * (latch_edge - clock_edge)
+print delay_ns latch_ns
 
 * ------------------------------------------------ kickback
 * The inputs float on 200 fF behind 1 Mohm, as node A does on Cser,
 * and hold the 1 mV probe from the start.
 alterparam rs = 1e6
-alterparam prev = $held
+alterparam prev = $over
 reset
-tran 20p 17n 0 50p
+tran 20p 16n
 let kick = v(inp) - v(inn)
-meas tran rest find kick at=9.9n
-meas tran kick_high max kick from=9.9n to=16.9n
-meas tran kick_low min kick from=9.9n to=16.9n
-meas tran common_high max v(inp) from=9.9n to=16.9n
-meas tran common_low min v(inp) from=9.9n to=16.9n
+meas tran rest find kick at=6.9n
+meas tran kick_high max kick from=6.9n to=15n
+meas tran kick_low min kick from=6.9n to=15n
+meas tran common_high max v(inp) from=6.9n to=15n
+meas tran common_low min v(inp) from=6.9n to=15n
 let kick_mv = 1000 * max(abs(kick_high - rest), abs(kick_low - rest))
 let kick_common_mv = 1000 * (common_high - common_low)
 print kick_mv kick_common_mv

@@ -18,10 +18,10 @@ XPA   XP  XN   VDD  VDD  sky130_fd_pr__pfet_01v8  w=1 l=0.36 m=2
 XPB   XN  XP   VDD  VDD  sky130_fd_pr__pfet_01v8  w=1 l=0.36 m=2
 
 * ------------------------------------------------------------ reset
-XRP   XP  CLK  VDD  VDD  sky130_fd_pr__pfet_01v8  w=1 l=0.36 m=1
-XRN   XN  CLK  VDD  VDD  sky130_fd_pr__pfet_01v8  w=1 l=0.36 m=1
-XRDP  DP  CLK  VDD  VDD  sky130_fd_pr__pfet_01v8  w=1 l=0.36 m=1
-XRDN  DN  CLK  VDD  VDD  sky130_fd_pr__pfet_01v8  w=1 l=0.36 m=1
+XRP   XP  CLK  VDD  VDD  sky130_fd_pr__pfet_01v8  w=1 l=0.36 m=2
+XRN   XN  CLK  VDD  VDD  sky130_fd_pr__pfet_01v8  w=1 l=0.36 m=2
+XRDP  DP  CLK  VDD  VDD  sky130_fd_pr__pfet_01v8  w=1 l=0.36 m=2
+XRDN  DN  CLK  VDD  VDD  sky130_fd_pr__pfet_01v8  w=1 l=0.36 m=2
 
 * ------------------------------------------------------------ NAND latch
 * XP and XN drive the device next to VSS, whose channel sits at VSS
@@ -53,11 +53,6 @@ XDN3  XP    VSS  VALID  VSS  sky130_fd_pr__nfet_01v8  w=1 l=0.36 m=1
 XDN4  XN    VSS  VALID  VSS  sky130_fd_pr__nfet_01v8  w=1 l=0.36 m=1
 XDN5  XN    VSS  VSS    VSS  sky130_fd_pr__nfet_01v8  w=1 l=0.36 m=1
 XDN6  OUTN  VSS  OUTN   VSS  sky130_fd_pr__nfet_01v8  w=1 l=0.36 m=1
-XDP1  OUTP  VDD  OUTP   VDD  sky130_fd_pr__pfet_01v8  w=1 l=0.36 m=1
-XDP2  OUTP  VDD  DP     VDD  sky130_fd_pr__pfet_01v8  w=1 l=0.36 m=1
-XDP3  XP    VDD  VDD    VDD  sky130_fd_pr__pfet_01v8  w=1 l=0.36 m=1
-XDP4  XN    VDD  VDD    VDD  sky130_fd_pr__pfet_01v8  w=1 l=0.36 m=1
-XDP5  DN    VDD  VDD    VDD  sky130_fd_pr__pfet_01v8  w=1 l=0.36 m=1
-XDP6  VDD   VDD  VDD    VDD  sky130_fd_pr__pfet_01v8  w=1 l=0.36 m=1
+XDP   VDD   VDD  VDD    VDD  sky130_fd_pr__pfet_01v8  w=1 l=0.36 m=6
 
 .ends heida_cmp

@@ -58,8 +58,9 @@ dict set heida::params heida_cmp heida_cmp {
         device   pfet_01v8
         w        1.0
         l        0.36
-        pattern  dHIdCEAAdLMdBBFGdKJd
+        pattern  dHIdCCEEAAdLMdBBFFGGdKJd
         tracks   {OUTP XP DP VDD VALID DN XN OUTN}
+        buses    {XP XN OUTP OUTN CLK VDD}
         devices {
             C {d DP    g CLK  s VDD}
             E {d XP    g CLK  s VDD}

@@ -153,6 +153,20 @@ proc mos_row::gate_nets {params fingers} {
 # first gate net nearest the diffusion on top. Source and drain tracks run
 # on met2 centred on the diffusion.
 
+# A given order of tracks or buses must name every net once, and may
+# hold underscores for empty slots.
+proc mos_row::ordered {params key nets} {
+    if {![dict exists $params $key]} {
+        return $nets
+    }
+    set order [dict get $params $key]
+    set named [lsearch -all -inline -not -exact $order _]
+    if {[lsort $named] ne [lsort $nets]} {
+        error "mos_row: $key $order must name each of $nets once"
+    }
+    return $order
+}
+
 proc mos_row::geometry {params} {
     set width [dict get $params w]
     set length [dict get $params l]
@@ -189,32 +203,38 @@ proc mos_row::geometry {params} {
     set track_pitch [heida::field $params track_pitch $least_pitch]
     set bus_pitch [heida::field $params bus_pitch $least_pitch]
 
-    set tracks [diffusion_nets $fingers]
-    if {[dict exists $params tracks]} {
-        set order [dict get $params tracks]
-        if {[lsort $order] ne [lsort $tracks]} {
-            error "mos_row: tracks $order must name each of $tracks once"
-        }
-        set tracks $order
-    }
+    set tracks [ordered $params tracks [diffusion_nets $fingers]]
     set span [expr {[llength $tracks] * $track_pitch - [heida::r m2_space]}]
     set track_y {}
+    set spare {}
+    set k 0
     foreach net $tracks {
-        set k [lsearch $tracks $net]
-        set centre [expr {$width / 2.0 + ($k - ([llength $tracks] - 1) / 2.0) * $track_pitch}]
-        lappend track_y $net [heida::on_grid $centre]
+        set centre [heida::on_grid [expr {$width / 2.0 + ($k - ([llength $tracks] - 1) / 2.0) * $track_pitch}]]
+        if {$net eq "_"} {
+            lappend spare $centre
+        } else {
+            lappend track_y $net $centre
+        }
+        incr k
     }
     set strip_bottom [expr {min(0.0, $width / 2.0 - $span / 2.0 - [heida::r via1_metal_ext])}]
     set strip_top [expr {max($width, $width / 2.0 + $span / 2.0 + [heida::r via1_metal_ext])}]
 
     set buses {}
-    set gates [gate_nets $params $fingers]
+    set gates [ordered $params buses [gate_nets $params $fingers]]
     set above 0
     set below 0
     set pc_space [dict get [kind $params] pc_space]
     set first [expr {$width + $pc_space}]
+    set k 0
     foreach net $gates {
-        if {[lsearch $gates $net] % 2 == 0} {
+        set top [expr {$k % 2 == 0}]
+        incr k
+        if {$net eq "_"} {
+            incr [expr {$top ? "above" : "below"}]
+            continue
+        }
+        if {$top} {
             set y0 [expr {$first + $above * $bus_pitch}]
             incr above
             dict set buses $net [list top [heida::on_grid $y0]]
@@ -234,6 +254,7 @@ proc mos_row::geometry {params} {
         columns     $columns \
         right       [heida::on_grid [expr {$columns * $contact + [llength $fingers] * $length}]] \
         tracks      $track_y \
+        spare       $spare \
         strip       [list [heida::on_grid $strip_bottom] [heida::on_grid $strip_top]] \
         buses       $buses]
 }
