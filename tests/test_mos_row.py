@@ -123,3 +123,74 @@ class Netlist(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Orders(unittest.TestCase):
+
+    def geometry(self, extra):
+        script = f"""
+            set geometry [mos_row::geometry {{{PAIR} {extra}}}]
+            puts [dict get $geometry tracks]
+            puts [dict get $geometry spare]
+            set flat {{}}
+            dict for {{net bus}} [dict get $geometry buses] {{ lappend flat $net {{*}}$bus }}
+            puts $flat
+        """
+        return tcl(script)
+
+    def test_first_use_by_default(self):
+        result = self.geometry("")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        tracks = result.stdout.splitlines()[0].split()
+        self.assertEqual(tracks[0::2], ["DA", "S", "DB"])
+
+    def test_given_tracks_from_the_bottom(self):
+        result = self.geometry("tracks {DB S DA}")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        tracks = result.stdout.splitlines()[0].split()
+        self.assertEqual(tracks[0::2], ["DB", "S", "DA"])
+        heights = [float(y) for y in tracks[1::2]]
+        self.assertEqual(heights, sorted(heights))
+
+    def test_empty_track_slot_is_spare(self):
+        result = self.geometry("tracks {DA _ S DB}")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        lines = result.stdout.splitlines()
+        tracks = lines[0].split()
+        spare = [float(y) for y in lines[1].split()]
+        heights = dict(zip(tracks[0::2], map(float, tracks[1::2])))
+        self.assertEqual(len(spare), 1)
+        self.assertLess(heights["DA"], spare[0])
+        self.assertLess(spare[0], heights["S"])
+
+    def test_missing_track_fails(self):
+        result = self.geometry("tracks {DA S}")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("tracks DA S must name each of", result.stderr)
+
+    def test_repeated_track_fails(self):
+        result = self.geometry("tracks {DA S DB DA}")
+        self.assertNotEqual(result.returncode, 0)
+
+    def test_given_buses_alternate_from_the_top(self):
+        result = self.geometry("buses {GB GA VSS}")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        buses = result.stdout.splitlines()[2].split()
+        sides = dict(zip(buses[0::3], buses[1::3]))
+        self.assertEqual(sides, {"GB": "top", "GA": "bottom", "VSS": "top"})
+
+    def test_empty_bus_level_moves_the_next_out(self):
+        plain = self.geometry("buses {GA GB VSS}")
+        spaced = self.geometry("buses {GA GB _ _ VSS}")
+        self.assertEqual(spaced.returncode, 0, spaced.stderr)
+
+        def levels(result):
+            fields = result.stdout.splitlines()[2].split()
+            return {net: float(y) for net, y in zip(fields[0::3], fields[2::3])}
+        self.assertEqual(levels(plain)["GB"], levels(spaced)["GB"])
+        self.assertAlmostEqual(levels(spaced)["VSS"] - levels(plain)["VSS"], 0.40)
+
+    def test_missing_bus_fails(self):
+        result = self.geometry("buses {GA GB}")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("buses GA GB must name each of", result.stderr)
