@@ -1,0 +1,179 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# probit.py  comparator noise from the noise bench's decisions
+# ------------------------------------------------------------------
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+MIN_INPUTS = 5
+MIN_MIXED  = 2
+ITERATIONS = 100
+
+LINE = re.compile(r"probit\s+vin=(?P<vin>\S+)\s+high=(?P<high>\S+)\s+total=(?P<total>\S+)"
+                  r"\s+invalid=(?P<invalid>\S+)")
+
+
+class Failure(Exception):
+    pass
+
+
+# ------------------------------------------------------------------ log
+def read_count(text, what, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise Failure(f"{where}: {what} is not a number: {text!r}")
+    if not math.isfinite(value) or value < 0 or value != int(value):
+        raise Failure(f"{where}: {what} is not a count: {text!r}")
+    return int(value)
+
+
+def read_points(path):
+    """(input in V, high decisions, decisions) for each probit line of a log."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise Failure(f"log {path} missing")
+    except (OSError, UnicodeDecodeError) as error:
+        raise Failure(f"log {path} unreadable ({error})")
+
+    points = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.startswith("probit"):
+            continue
+        where = f"{path}:{number}"
+        match = LINE.fullmatch(line.strip())
+        if not match:
+            raise Failure(f"{where} is not a probit line: {line.strip()!r}")
+        try:
+            vin = float(match["vin"])
+        except ValueError:
+            raise Failure(f"{where}: input is not a number: {match['vin']!r}")
+        if not math.isfinite(vin):
+            raise Failure(f"{where}: input is not finite: {match['vin']!r}")
+        high = read_count(match["high"], "high", where)
+        total = read_count(match["total"], "total", where)
+        invalid = read_count(match["invalid"], "invalid", where)
+        if total == 0:
+            raise Failure(f"{where}: no decisions at {vin:g} V")
+        if high > total:
+            raise Failure(f"{where}: {high} high decisions out of {total}")
+        if invalid:
+            raise Failure(f"{where}: {invalid} of {total} decisions at {vin:g} V left VALID low")
+        if vin in points:
+            raise Failure(f"{where}: input {vin:g} V given twice")
+        points[vin] = (high, total)
+
+    if len(points) < MIN_INPUTS:
+        raise Failure(f"log {path} holds {len(points)} probit inputs, fewer than {MIN_INPUTS}")
+    return [(vin, *points[vin]) for vin in sorted(points)]
+
+
+# ------------------------------------------------------------------ fit
+def cdf(z):
+    return 0.5 * math.erfc(-z / math.sqrt(2))
+
+
+def pdf(z):
+    return math.exp(-z * z / 2) / math.sqrt(2 * math.pi)
+
+
+def likelihood(points, a, b):
+    value = 0.0
+    for x, high, total in points:
+        p = min(max(cdf(a + b * x), 1e-300), 1 - 1e-16)
+        value += high * math.log(p) + (total - high) * math.log(1 - p)
+    return value
+
+
+def information(points, a, b):
+    """Gradient and Fisher information of the log-likelihood in (a, b)."""
+    gradient = [0.0, 0.0]
+    matrix = [[0.0, 0.0], [0.0, 0.0]]
+    for x, high, total in points:
+        z = a + b * x
+        p = min(max(cdf(z), 1e-300), 1 - 1e-16)
+        density = pdf(z)
+        score = density * (high - total * p) / (p * (1 - p))
+        weight = total * density * density / (p * (1 - p))
+        for i, term in enumerate((1.0, x)):
+            gradient[i] += score * term
+            for j, other in enumerate((1.0, x)):
+                matrix[i][j] += weight * term * other
+    return gradient, matrix
+
+
+def fit(points):
+    """Threshold, sigma and sigma's standard error, all in V, by maximum likelihood."""
+    points = sorted(points)
+    if not any(high for _, high, _ in points):
+        raise Failure("no high decision at any input")
+    if all(high == total for _, high, total in points):
+        raise Failure("no low decision at any input")
+    mixed = sum(0 < high < total for _, high, total in points)
+    if mixed < MIN_MIXED:
+        raise Failure(f"{mixed} inputs with both decisions, fewer than {MIN_MIXED}: sigma is not bounded")
+
+    # inputs scaled to the sweep
+    inputs = [x for x, _, _ in points]
+    centre = (inputs[0] + inputs[-1]) / 2
+    scale = (inputs[-1] - inputs[0]) / 2
+    scaled = [((x - centre) / scale, high, total) for x, high, total in points]
+
+    a, b = 0.0, 1.0
+    value = likelihood(scaled, a, b)
+    for _ in range(ITERATIONS):
+        gradient, matrix = information(scaled, a, b)
+        determinant = matrix[0][0] * matrix[1][1] - matrix[0][1] * matrix[1][0]
+        if determinant <= 0:
+            raise Failure("the fit's information matrix is singular")
+        step_a = (matrix[1][1] * gradient[0] - matrix[0][1] * gradient[1]) / determinant
+        step_b = (matrix[0][0] * gradient[1] - matrix[1][0] * gradient[0]) / determinant
+        length = 1.0
+        while True:
+            trial = likelihood(scaled, a + length * step_a, b + length * step_b)
+            if trial >= value or length < 1e-6:
+                break
+            length /= 2
+        a, b, value = a + length * step_a, b + length * step_b, trial
+        if abs(length * step_a) < 1e-12 and abs(length * step_b) < 1e-12:
+            break
+    else:
+        raise Failure(f"the fit did not converge in {ITERATIONS} steps")
+
+    if b <= 0:
+        raise Failure("high decisions fall as the input rises")
+    _, matrix = information(scaled, a, b)
+    determinant = matrix[0][0] * matrix[1][1] - matrix[0][1] * matrix[1][0]
+    variance_b = matrix[0][0] / determinant
+    sigma = scale / b
+    return centre - a * scale / b, sigma, sigma * math.sqrt(variance_b) / b
+
+
+# ------------------------------------------------------------------ main
+def main(argv):
+    if len(argv) > 1:
+        raise Failure("usage: probit.py [LOG]; without LOG, $SIGNOFF_DIR/run.log")
+    if argv:
+        path = Path(argv[0])
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    else:
+        raise Failure("no log given and SIGNOFF_DIR not set")
+    threshold, sigma, error = fit(read_points(path))
+    print(f"noise_uv = {1e6 * sigma:.6g}")
+    print(f"noise_error_uv = {1e6 * error:.6g}")
+    print(f"noise_threshold_uv = {1e6 * threshold:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except Failure as failure:
+        print(f"probit: FAIL  {failure}")
+        sys.exit(1)

@@ -1,0 +1,4 @@
+* a deck whose last line is not .end
+.control
+op
+.endc

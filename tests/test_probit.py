@@ -1,0 +1,192 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# test_probit.py  probit fit of the noise bench's decisions
+# ------------------------------------------------------------------
+import math
+import os
+import random
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT   = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "benches" / "probit.py"
+CASES  = ROOT / "tests" / "cases" / "probit"
+
+sys.path.insert(0, str(ROOT / "benches"))
+import probit                                         # noqa: E402
+
+
+def run(*arguments, directory=None):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if directory is not None:
+        environment["SIGNOFF_DIR"] = str(directory)
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], capture_output=True,
+                          text=True, timeout=60, env=environment)
+
+
+def figures(result):
+    values = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        values[name] = float(value)
+    return values
+
+
+class Known(unittest.TestCase):
+
+    def test_known_sigma(self):
+        result = run(CASES / "known.log")
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        values = figures(result)
+        self.assertAlmostEqual(values["noise_uv"], 400, delta=0.4)
+        self.assertAlmostEqual(values["noise_threshold_uv"], 50, delta=0.4)
+        self.assertLess(values["noise_error_uv"], 1.0)
+
+    def test_both_orders(self):
+        forward = run(CASES / "known.log")
+        backward = run(CASES / "known_reversed.log")
+        self.assertEqual(forward.returncode, 0, forward.stdout)
+        self.assertEqual(forward.stdout, backward.stdout)
+
+    def test_shuffled_points(self):
+        points = probit.read_points(CASES / "sweep.log")
+        shuffled = points[:]
+        random.Random(3).shuffle(shuffled)
+        self.assertNotEqual(shuffled, points)
+        self.assertEqual(probit.fit(points), probit.fit(shuffled))
+
+    def test_thirty_decisions(self):
+        # 0 2 8 15 23 28 30 of 30 at 100 uV steps; a grid search of the
+        # likelihood at 0.1 uV puts its peak at 128.8 uV and -3.2 uV
+        threshold, sigma, error = probit.fit(probit.read_points(CASES / "sweep.log"))
+        self.assertAlmostEqual(1e6 * sigma, 128.8, delta=0.2)
+        self.assertAlmostEqual(1e6 * threshold, -3.2, delta=0.2)
+        self.assertGreater(error, 0.05 * sigma)
+
+    def test_signoff_dir(self):
+        with tempfile.TemporaryDirectory() as folder:
+            shutil.copy(CASES / "known.log", Path(folder) / "run.log")
+            result = run(directory=folder)
+        self.assertEqual(result.returncode, 0, result.stdout)
+        self.assertAlmostEqual(figures(result)["noise_uv"], 400, delta=0.4)
+
+
+class Scatter(unittest.TestCase):
+
+    # 7 inputs of 30 decisions, drawn with a fixed seed; the fits'
+    # spread must match the standard error the fit reports
+    def test_standard_error(self):
+        generator = random.Random(11)
+        sigma, threshold = 300e-6, -40e-6
+        fits, errors = [], []
+        for _ in range(200):
+            points = []
+            for step in range(-3, 4):
+                vin = step * sigma
+                chance = 0.5 * math.erfc(-(vin - threshold) / (sigma * math.sqrt(2)))
+                points.append((vin, sum(generator.random() < chance for _ in range(30)), 30))
+            try:
+                _, fitted, error = probit.fit(points)
+            except probit.Failure:
+                continue
+            fits.append(fitted)
+            errors.append(error)
+        self.assertGreater(len(fits), 190)
+        mean = sum(fits) / len(fits)
+        spread = math.sqrt(sum((fit - mean) ** 2 for fit in fits) / len(fits))
+        self.assertAlmostEqual(mean / sigma, 1.0, delta=0.05)
+        self.assertAlmostEqual(spread / (sum(errors) / len(errors)), 1.0, delta=0.2)
+
+
+class Limits(unittest.TestCase):
+
+    def assert_fails(self, case, message):
+        result = run(CASES / case)
+        self.assertEqual(result.returncode, 1, result.stdout + result.stderr)
+        last = result.stdout.splitlines()[-1]
+        self.assertTrue(last.startswith("probit: FAIL"), result.stdout)
+        self.assertIn(message, last)
+        self.assertNotIn("noise_uv", result.stdout)
+
+    def assert_passes(self, case):
+        result = run(CASES / case)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        self.assertGreater(figures(result)["noise_uv"], 0)
+
+    def test_five_inputs(self):
+        self.assert_passes("five_inputs.log")
+
+    def test_four_inputs(self):
+        self.assert_fails("four_inputs.log", "holds 4 probit inputs, fewer than 5")
+
+    def test_two_mixed(self):
+        self.assert_passes("two_mixed.log")
+
+    def test_one_mixed(self):
+        self.assert_fails("one_mixed.log", "1 inputs with both decisions, fewer than 2")
+
+    def test_all_low(self):
+        self.assert_fails("all_low.log", "no high decision at any input")
+
+    def test_all_high(self):
+        self.assert_fails("all_high.log", "no low decision at any input")
+
+    def test_falling(self):
+        self.assert_fails("falling.log", "high decisions fall as the input rises")
+
+    def test_invalid(self):
+        self.assert_fails("invalid.log", "1 of 30 decisions at 0 V left VALID low")
+
+    def test_over_total(self):
+        self.assert_fails("over_total.log", "31 high decisions out of 30")
+
+    def test_zero_total(self):
+        self.assert_fails("zero_total.log", "no decisions at 0 V")
+
+    def test_duplicate(self):
+        self.assert_fails("duplicate.log", "input 0.0001 V given twice")
+
+
+class Inputs(unittest.TestCase):
+
+    def assert_fails(self, arguments, message, directory=None):
+        result = run(*arguments, directory=directory)
+        self.assertEqual(result.returncode, 1, result.stdout + result.stderr)
+        self.assertIn(message, result.stdout)
+        self.assertNotIn("noise_uv", result.stdout)
+
+    def test_missing_log(self):
+        self.assert_fails([CASES / "absent.log"], "absent.log missing")
+
+    def test_missing_run_log(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.assert_fails([], "run.log missing", directory=folder)
+
+    def test_no_log_named(self):
+        self.assert_fails([], "no log given and SIGNOFF_DIR not set")
+
+    def test_no_probit_lines(self):
+        self.assert_fails([CASES / "no_lines.log"], "holds 0 probit inputs")
+
+    def test_garbled_count(self):
+        self.assert_fails([CASES / "garbled_count.log"], "garbled_count.log:6: high is not a number: '1x'")
+
+    def test_garbled_fields(self):
+        self.assert_fails([CASES / "garbled_fields.log"], "garbled_fields.log:6 is not a probit line")
+
+    def test_fractional_count(self):
+        self.assert_fails([CASES / "fractional.log"], "high is not a count: '15.5'")
+
+    def test_nan_input(self):
+        self.assert_fails([CASES / "nan_input.log"], "input is not finite: 'nan'")
+
+    def test_two_logs(self):
+        self.assert_fails([CASES / "known.log", CASES / "sweep.log"], "usage: probit.py [LOG]")
+
+
+if __name__ == "__main__":
+    unittest.main()
