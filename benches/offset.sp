@@ -75,7 +75,7 @@ alterparam vin = $over
 alterparam step = 0
 alterparam prev = -100m
 reset
-tran 20p 16n
+tran 100p 16n
 meas tran clock_edge when v(clk)=v(cm) rise=2
 meas tran valid_edge when v(valid)=v(cm) rise=2
 meas tran latch_edge when v(outp)=v(cm) td=7n rise=1
@@ -89,7 +89,7 @@ print delay_ns latch_ns
 alterparam rs = 1e6
 alterparam prev = $over
 reset
-tran 20p 16n
+tran 50p 16n
 let kick = v(inp) - v(inn)
 meas tran rest find kick at=6.9n
 meas tran kick_high max kick from=6.9n to=15n
