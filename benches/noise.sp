@@ -4,16 +4,19 @@
 * ----------------------------------------------------------------------
 
 .option num_threads=1 noinit
-.param vin=0 vcm={vdd/2} cycles=30 devnoise=1 innoise=0 delay=55p tmax=10p
+.param vin=0 vcm={vdd/2} cycles=30 devnoise=1 innoise=0 delay=55p tmax=20p window=3n
 .param hold=0 hdp={vdd} hdn={vdd} hxp={vdd} hxn={vdd} ht=0
 .param nt=10n latch=0 ainput=0 axa=0 axb=0 axt=0 axna=0 axnb=0 axpa=0 axpb=0
 
 * ------------------------------------------------------------ device
 * Every decision is one transient from the reset operating point, and
-* CLK rises once, after the delay. The NAND latch loads XP and XN
+* CLK rises once, after the delay. The decision is the sign of XN - XP
+* at the end of a 3 ns window. The latch regenerates on from there
+* without noise, so even a split of a few mV decides, and only one within
+* 10 uV of zero counts as undecided. The NAND latch loads XP and XN
 * unequally with its held decision, which moves the threshold, so the
 * operating point always holds OUTP low, as after a negative decision.
-* The delay of 55 ps keeps CLK's corners off the 10 ps grid of the
+* The delay of 55 ps keeps CLK's corners off the 20 ps grid of the
 * noise sources: ngspice stops with too small a step where two
 * breakpoints nearly coincide.
 Xdut vdd 0 inp inn clk outp outn valid heida_cmp
@@ -53,9 +56,9 @@ Vht  ht  0 {ht}
 
 * ------------------------------------------------------------ device noise
 * Each source carries one device's drain-current noise, white up to
-* 1/(2 nt). The sweep sets nt = 10 ps, so 50 GHz, 9 to 25 times the
-* noise bandwidth 1/(2 t) of the 90 to 250 ps integration over the
-* corners. The input pair and tail are switched on with CLK, the latch
+* 1/(2 nt). The sweep sets nt = 20 ps, so 25 GHz, 7 to 20 times the
+* noise bandwidth 1/(2 t) of the 150 to 400 ps integration of the
+* extracted cell over the corners. The input pair and tail are switched on with CLK, the latch
 * only from the moment it conducts: before then XP and XN float, and a
 * constant source would integrate on them. The sources stay silent and
 * coarse until the sweep.
@@ -83,6 +86,7 @@ Vdevice kdevice 0 {devnoise}
 Vinput  kinput  0 {innoise}
 Vdelay  kdelay  0 {delay}
 Vtmax   ktmax   0 {tmax}
+Vwindow kwindow 0 {window}
 
 * ------------------------------------------------------------ figures
 .control
@@ -115,7 +119,7 @@ let devnoise = v(kdevice)
 let innoise = v(kinput)
 let delay = v(kdelay)
 let midrail = v(vdd) / 2
-let stop = delay + 1.6n
+let stop = delay + v(kwindow)
 let tmax = v(ktmax)
 set stop = "$&stop"
 set tmax = "$&tmax"
@@ -218,7 +222,7 @@ while probe < 12
   reset
   tran 10p $stop 0 $tmax
   let last = length(time) - 1
-  if v(outp)[last] gt midrail
+  if v(xdut.xn)[last] gt v(xdut.xp)[last]
     let high = middle
   else
     let low = middle
@@ -235,7 +239,7 @@ print threshold_uv
 * threshold, each with its own fresh decisions. With 30 decisions an
 * input the fitted sigma scatters by about 12 % (one sigma) from run to
 * run; probit.py prints its standard error as noise_error_uv.
-let nt = 10p
+let nt = 20p
 let guess = sqrt((devnoise * estimate)^2 + innoise^2)
 foreach device xa xb xt xna xnb xpa xpb
   let amplitude = devnoise * sqrt(s_$device / (2 * nt))
@@ -262,10 +266,11 @@ foreach step -3 -2 -1 0 1 2 3
   while cycle lt cycles
     tran 10p $stop 0 $tmax
     let last = length(time) - 1
-    if v(valid)[last] lt midrail
+    let split = v(xdut.xn)[last] - v(xdut.xp)[last]
+    if abs(split) lt 1e-5
       let invalid = invalid + 1
     end
-    if v(outp)[last] gt midrail
+    if split gt 0
       let highs = highs + 1
     end
     destroy all

@@ -63,7 +63,7 @@ def read_points(path):
         if high > total:
             raise Failure(f"{where}: {high} high decisions out of {total}")
         if invalid:
-            raise Failure(f"{where}: {invalid} of {total} decisions at {vin:g} V left VALID low")
+            raise Failure(f"{where}: {invalid} of {total} decisions at {vin:g} V left XP and XN unsplit")
         if vin in points:
             raise Failure(f"{where}: input {vin:g} V given twice")
         points[vin] = (high, total)

@@ -11,6 +11,11 @@ XA    DP  INP  T    VSS  sky130_fd_pr__nfet_01v8  w=2 l=0.5 m=4
 XB    DN  INN  T    VSS  sky130_fd_pr__nfet_01v8  w=2 l=0.5 m=4
 XT    T   CLK  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2 l=0.5 m=4
 
+* ------------------------------------------------------------ integration capacitors
+* Gate capacitors on DP and DN, in inversion while the nodes integrate
+XKP   VSS DP   VSS  VSS  sky130_fd_pr__nfet_01v8  w=2 l=0.5 m=4
+XKN   VSS DN   VSS  VSS  sky130_fd_pr__nfet_01v8  w=2 l=0.5 m=4
+
 * ------------------------------------------------------------ latch
 XNA   XP  XN   DP   VSS  sky130_fd_pr__nfet_01v8  w=1 l=0.36 m=2
 XNB   XN  XP   DN   VSS  sky130_fd_pr__nfet_01v8  w=1 l=0.36 m=2

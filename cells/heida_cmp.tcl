@@ -12,7 +12,8 @@ namespace eval heida_cmp {
 
 # ------------------------------------------------------------ heida_cmp
 # The input row holds the pair round the tail, so both inputs and the
-# tail share one centroid. Rows stack input, NMOS latch and logic, then
+# tail share one centroid. Gate capacitors K and L on DP and DN lengthen
+# the integration, which lowers the input-referred noise. Rows stack input, NMOS latch and logic, then
 # the PMOS row in its n-well ring. Letters of a row name its devices
 # only within that row.
 
@@ -21,12 +22,15 @@ dict set heida::params heida_cmp heida_cmp {
         device   nfet_01v8
         w        2.0
         l        0.5
-        pattern  dAACCBBBBCCAAd
+        pattern  dAACKKKKCBBBBCLLLLCAAd
         devices {
-            A {d DP g INP s T}
-            B {d DN g INN s T}
-            C {d T  g CLK s VSS}
+            A {d DP  g INP s T}
+            B {d DN  g INN s T}
+            C {d T   g CLK s VSS}
+            K {d VSS g DP  s VSS}
+            L {d VSS g DN  s VSS}
         }
+        buses    {INP INN DP DN _ _ CLK VSS}
         matched  {A B}
         tracks   {DP T DN VSS}
         dummy    VSS
@@ -80,7 +84,7 @@ dict set heida::params heida_cmp heida_cmp {
         bulk     VDD
     }
     left     {OUTP XP DP VALID DN XN OUTN}
-    right    {INP XP OUTP CLK OUTN XN INN}
+    right    {INP DP XP OUTP CLK OUTN XN DN INN}
     labels   {T SP SN SV1 SV2}
     ports    {VDD VSS INP INN CLK OUTP OUTN VALID}
 }
