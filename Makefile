@@ -130,6 +130,7 @@ hand-checks: signoff
 	    --segment 5.73 20 --segments 8 --tap 1 --figure spec.ladder_eighth_sigma
 	$(PYTHON) check/offset_cross.py --bench benches/offset.sp --netlist cells/heida_cmp.spice \
 	    --models $(MODELS)
+	$(PYTHON) check/noise_cross.py --models $(MODELS) --netlist cells/heida_cmp.spice
 
 test: check-sizes check-layout unit-tests signoff hand-checks
 
