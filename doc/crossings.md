@@ -2,24 +2,31 @@
 
 ## 1 Method
 
-Each block's shortest bench is run once outside CI at two crossings of process, temperature and supply that no sign-off corner covers: ss at -40 °C and 1.62 V, where the PMOS latch has the least headroom, and ff at 125 °C and 1.62 V. The runs use signoff's corner with a changed temperature (and supply), on the extracted netlist without mismatch. Passives against transistors (ss with low R and C, ff with high R and C) are not run yet, because no block with a kit resistor or capacitor is in heida_adc so far.
+Each block's shortest bench is run once outside CI at two crossings of process, temperature and supply that no sign-off corner covers: ss at -40 °C and 1.62 V, where the PMOS latch has the least headroom, and ff at 125 °C and 1.62 V. The runs take signoff's corner with a changed temperature (and supply), on the extracted netlist without mismatch. Passives against transistors (ss with low R and C, ff with high R and C) are not run yet, because no block of heida_adc so far holds a kit resistor or capacitor.
 
 ## 2 Comparator (heida_cmp)
 
-The offset bench was run at both crossings with these commands, from the project's root after `signoff run signoff/heida_adc.toml` had extracted heida_cmp.
+The offset bench was run at both crossings with the commands below, from the project's root after `signoff run signoff/heida_adc.toml` had extracted heida_cmp.
 
 ```
 signoff sim signoff/heida_adc.toml offset --corner ss_hot --at temp=-40 --samples 0
 signoff sim signoff/heida_adc.toml offset --corner ff_cold --at temp=125 --at vdd=1.62 --samples 0
 ```
 
-The figures are given in the table below with the three sign-off corners beside them from the same build (offset and hysteresis without mismatch).
+The figures are listed in the table below with the three sign-off corners from the same build (offset and hysteresis without mismatch, delay and latch flip for 1 mV past the threshold with the latch holding the opposite decision, kickback for 1 mV on inputs floating on 200 fF).
 
-| Case | Offset (mV) | Hysteresis (mV) | Delay at 1 mV (ns) | Kickback (mV) |
-|---|---|---|---|---|
-| ss, -40 °C, 1.62 V | 0.00 | 5.05 | 3.79 | 5.3 |
-| ff, 125 °C, 1.62 V | 0.44 | 0.37 | 2.60 | 6.1 |
+| Case | Offset (mV) | Hysteresis (mV) | CLK to VALID (ns) | CLK to latch flip (ns) | Kickback, differential (mV) | Kickback, common (mV) |
+|---|---|---|---|---|---|---|
+| tt, 27 °C, 1.8 V | 0.55 | 0.11 | 2.84 | 3.19 | 7.2 | 72.9 |
+| ss_hot, 125 °C, 1.62 V | 0.41 | -0.05 | 4.63 | 5.10 | 7.8 | 66.3 |
+| ff_cold, -40 °C, 1.98 V | 0.72 | 0.23 | 1.74 | 1.98 | 7.0 | 82.1 |
+| ss, -40 °C, 1.62 V | -0.07 | 0.58 | 5.93 | 6.53 | 8.1 | 45.0 |
+| ff, 125 °C, 1.62 V | 0.56 | -0.05 | 3.44 | 3.81 | 7.9 | 71.0 |
 
-The comparator decides at both crossings, and its delay stays far below the 15 ns row. The delay at the cold slow crossing is 0.7 ns longer than at ss_hot, so the PMOS latch's 1.14 V of gate drive is not what limits it.
+The comparator decides at both crossings, and its delay stays well below the 15 ns row. The cold slow crossing is the slowest case, 1.3 ns behind ss_hot, because the input pair there has the least overdrive at an input common mode of VDD/2.
 
-The hysteresis at the cold slow crossing is the weakness found here. The bench finds the threshold once after a large positive decision and once after a large negative one, and prints half their difference. That is 5.05 mV at -40 °C, against 1.68 to 2.20 mV at ss_hot over 40 mismatch samples. A second run of the same deck with the reset phase lengthened from 3.5 ns to 11.5 ns still gave 3.66 mV, so the memory is not an incomplete reset. It comes from the NAND latch. When a decision flips the latch, the rising output couples back onto the latch node that is falling (about 6.8 fF between XP and OUTP in the extraction), which opposes the change and favours the previous decision. The case is kept as this report's figure and listed in the README's weaknesses. Because the offset rows take the mean of the two thresholds, the rows do not show it. The fix is to shield OUTP and OUTN from XP and XN, or to drive the latch through inverters.
+## 3 Findings on the comparator
+
+The first comparator drawn showed a hysteresis of up to 9 mV at ss_hot and 5 mV at the cold slow crossing, measured as half the difference between the threshold after a high decision and after a low one. Bisecting the extracted netlist's capacitances, then its devices, traced it to an incomplete reset: after a decision the winning latch node starts 0.1 V low when the next evaluation begins, because one 1 um reset device had to recharge it together with DP through the NMOS latch. In that test, on an intermediate version of the cell, doubling the width of the four reset devices in the extracted netlist took the hysteresis at ss_hot from 13.1 mV to 0.44 mV. The cell now has two fingers on each. The offset bench now starts each decision from the reset operating point with the output latch set, which matches the ADC, where the comparator stays in reset for the 8 ns of DAC settling.
+
+The same cell's noise on the extracted netlist was 322 uV at tt against the 300 uV row. Gate capacitors of 8 um² on DP and on DN lengthen the integration to 0.69 ns at tt (as the noise bench prints it), which took the noise to 181 uV at tt, 238 uV at ss_hot and 199 uV at ff_cold, at the cost of 0.8 ns more delay at ss_hot (3.85 ns before, 4.63 ns after).
