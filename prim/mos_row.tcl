@@ -392,24 +392,38 @@ proc mos_row::draw_column {name params geometry} {
     heida::rect m1 [expr {$centre - $half}] $strip_bottom [expr {$centre + $half}] $strip_top
 }
 
-proc mos_row::draw_gate {name params geometry side y0} {
+# One gate finger over the diffusion, the same for every finger of the
+# row, so the row places it as one array.
+proc mos_row::draw_finger {name params geometry} {
     set kind [kind $params]
+    set width [dict get $geometry w]
+    set length [dict get $geometry l]
+    set endcap [heida::r poly_endcap]
+
+    heida::new_cell $name
+    heida::rect poly 0 -$endcap $length [expr {$width + $endcap}]
+    heida::rect [dict get $kind gate] 0 0 $length $width
+}
+
+# The poly that runs from a finger's end to its gate bus, with the poly
+# contact on the bus, one cell for each bus
+proc mos_row::draw_pad {name params geometry side y0} {
     set width [dict get $geometry w]
     set length [dict get $geometry l]
     set licon [heida::r licon_size]
     set end [heida::r poly_pc_end]
+    set endcap [heida::r poly_endcap]
     set pad [expr {max($length, $licon + 2 * [heida::r poly_pc_encl])}]
     set x0 [expr {($length - $pad) / 2.0}]
     set centre [expr {$length / 2.0}]
 
     heida::new_cell $name
     if {$side eq "top"} {
-        heida::rect poly 0 -[heida::r poly_endcap] $length [expr {$y0 + $licon + $end}]
+        heida::rect poly 0 [expr {$width + $endcap}] $length [expr {$y0 + $licon + $end}]
     } else {
-        heida::rect poly 0 [expr {$y0 - $end}] $length [expr {$width + [heida::r poly_endcap]}]
+        heida::rect poly 0 [expr {$y0 - $end}] $length -$endcap
     }
     heida::rect poly $x0 [expr {$y0 - $end}] [expr {$x0 + $pad}] [expr {$y0 + $licon + $end}]
-    heida::rect [dict get $kind gate] 0 0 $length $width
     heida::rect pc [expr {$centre - $licon / 2.0}] $y0 [expr {$centre + $licon / 2.0}] [expr {$y0 + $licon}]
 }
 
@@ -473,11 +487,12 @@ proc mos_row::draw_row {parent params origin_x origin_y {tie ""} {tag ""}} {
 
     # ------------------------------------------------ subcells
     draw_column ${parent}${tag}_c $params $geometry
+    draw_finger ${parent}${tag}_f $params $geometry
     set gate_cells [dict create]
     dict for {net bus} $buses {
         lassign $bus side y0
         set name ${parent}${tag}_g[dict size $gate_cells]
-        draw_gate $name $params $geometry $side $y0
+        draw_pad $name $params $geometry $side $y0
         dict set gate_cells $net $name
     }
     # every row of the parent shares the cut cells
@@ -488,7 +503,9 @@ proc mos_row::draw_row {parent params origin_x origin_y {tie ""} {tag ""}} {
     magic::load $parent
     set x [expr {$origin_x}]
     set y [expr {$origin_y}]
+    set x_gate [expr {$x + $contact}]
     heida::place_array ${parent}${tag}_c ${tag}c0 $x $y [dict get $geometry columns] 1 $pitch 1.0
+    place_run ${parent}${tag}_f ${tag}g $x_gate $y [llength $fingers] $pitch
     set gates {}
     foreach finger $fingers {
         lappend gates [dict get $finger gate]

@@ -72,7 +72,7 @@ The reference instances are in `prim/params/mim_array.tcl` and are listed below.
 
 A row is one diffusion strip of gate fingers in the order of a pattern string, such as `dABBAd`, where each letter is a finger of that device and `d` is a dummy. Neighbouring fingers share their source or drain. The generator assigns a net to every diffusion between fingers so that each finger sees its own source and drain, and gives each dummy its neighbours' net where it can, so that the dummy is shorted. A pattern that would need a diffusion break is refused. Dummy gates are tied to the dummy net, which is the ring's tap net when the row sits in a ring.
 
-Each diffusion column holds a licon column on li, an mcon column and a met1 strip, and reaches its met2 track through one via1. The source and drain tracks run on met2 over the diffusion and leave the cell at its left edge. Gate fingers end in a poly contact on an li bus, one bus per gate net, with the first gate net above the diffusion, the second below it and so on outwards. Each bus ends right of the row in an mcon, a met1 pad and a via1, and leaves the cell at its right edge on met2. The dummies' bus joins the ring's li on the left instead. Every port is labelled on met2, or on the ring's met1 for the ring's net, so a block can reach each one over the ring. The contact column is one subcell placed as an array, and each gate finger is a subcell per gate bus.
+Each diffusion column holds a licon column on li, an mcon column and a met1 strip, and reaches its met2 track through one via1. The source and drain tracks run on met2 over the diffusion and leave the cell at its left edge. Gate fingers end in a poly contact on an li bus, one bus per gate net, with the first gate net above the diffusion, the second below it and so on outwards. Each bus ends right of the row in an mcon, a met1 pad and a via1, and leaves the cell at its right edge on met2. The dummies' bus joins the ring's li on the left instead. Every port is labelled on met2, or on the ring's met1 for the ring's net, so a block can reach each one over the ring. The contact column is one subcell placed as an array, and so is the gate finger, the same for the whole row. One pad subcell per gate bus carries the poly from the finger's end to its contact on the bus, and is placed once for each run of fingers on that bus.
 
 A finger must be at least 0.29 um wide, to hold its contact column, and at least 0.2 um long, so that the gate pads of neighbouring fingers keep the poly spacing. Where two neighbouring fingers share a gate net, their poly contacts sit side by side on one bus, and Magic grows each into its own NPC area without merging those of two cells, so such a row needs fingers of at least 0.36 um (npc.2). The comparator's rows at 0.2 um failed KLayout's npc.2 before this limit was added. The generator refuses shorter or narrower fingers. The reference instances use nfet_01v8 and pfet_01v8. An nfet_01v8_lvt row (`dABBAd`, 1 um by 0.2 um fingers) was built once outside CI in a scratch configuration and passed signoff's drc, lvs, pex and lef there, before the npc.2 limit was known. It is not a reference instance.
 
