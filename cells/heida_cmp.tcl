@@ -183,14 +183,20 @@ proc heida_cmp::right_x {params layout net} {
 
 # ================================================================ drawing
 
-# A via2 on a strap, with its met2 pad
-proc heida_cmp::via2 {x y} {
+# A via2 with its met2 pad, centred on the cell's origin and placed on
+# the straps by reference
+proc heida_cmp::draw_via2 {name} {
     set half [expr {[heida::r via2_size] / 2.0}]
     set ext [heida::r via2_m2_ext]
-    heida::rect m2 [expr {$x - $half - $ext}] [expr {$y - $half}] \
-        [expr {$x + $half + $ext}] [expr {$y + $half}]
-    heida::rect via2 [expr {$x - $half}] [expr {$y - $half}] \
-        [expr {$x + $half}] [expr {$y + $half}]
+    heida::new_cell $name
+    heida::rect m2 [expr {-$half - $ext}] -$half [expr {$half + $ext}] $half
+    heida::rect via2 -$half -$half $half $half
+}
+
+proc heida_cmp::via2 {x y} {
+    variable via2_cell
+    variable via2_count
+    heida::place $via2_cell w[incr via2_count] $x $y
 }
 
 proc heida_cmp::via3 {x y} {
@@ -214,6 +220,9 @@ proc heida_cmp::draw {cell params} {
     set left_nets [dict get $params left]
     set right_nets [dict get $params right]
 
+    variable via2_cell ${cell}_w
+    variable via2_count 0
+    draw_via2 $via2_cell
     heida::new_cell $cell
     set stubs [dict create]
     foreach name [row_names] tag {i n p} {

@@ -427,6 +427,18 @@ proc mos_row::draw_pad {name params geometry side y0} {
     heida::rect pc [expr {$centre - $licon / 2.0}] $y0 [expr {$centre + $licon / 2.0}] [expr {$y0 + $licon}]
 }
 
+# The stack from a gate bus to met2, centred on the cell's origin: an
+# mcon, a met1 pad and a via1
+proc mos_row::draw_pad_stack {name} {
+    set half [expr {[heida::r via1_size] / 2.0}]
+    set mcon [expr {[heida::r mcon_size] / 2.0}]
+    set pad [expr {[pad_width] / 2.0}]
+    heida::new_cell $name
+    heida::rect mcon -$mcon -$mcon $mcon $mcon
+    heida::rect m1 -$pad -$half $pad $half
+    heida::rect via1 -$half -$half $half $half
+}
+
 # Evenly spaced columns that hold the same name, as a flat list of
 # name, first column, step and count. Each run is placed as one array.
 proc mos_row::runs {names} {
@@ -495,9 +507,9 @@ proc mos_row::draw_row {parent params origin_x origin_y {tie ""} {tag ""}} {
         draw_pad $name $params $geometry $side $y0
         dict set gate_cells $net $name
     }
-    # every row of the parent shares the cut cells
+    # every row of the parent shares the via1 cut and the gate pad
     heida::cut_cell ${parent}_v via1 [heida::r via1_size]
-    heida::cut_cell ${parent}_m mcon [heida::r mcon_size]
+    draw_pad_stack ${parent}_p
 
     # ------------------------------------------------ placement
     magic::load $parent
@@ -567,9 +579,7 @@ proc mos_row::draw_row {parent params origin_x origin_y {tie ""} {tag ""}} {
         heida::rect li $first $by0 $pad_x1 $by1
         set cy [expr {($by0 + $by1) / 2.0}]
         set cx [expr {($pad_x0 + $pad_x1) / 2.0}]
-        heida::place ${parent}_m ${tag}m_$net $cx $cy
-        heida::rect m1 $pad_x0 [expr {$cy - $half}] $pad_x1 [expr {$cy + $half}]
-        heida::place ${parent}_v ${tag}v_$net $cx $cy
+        heida::place ${parent}_p ${tag}p_$net $cx $cy
         lappend stubs [list $net m2 right [expr {$cy - $half}] [expr {$cy + $half}] $pad_x0]
     }
     return $stubs
