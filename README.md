@@ -192,6 +192,75 @@ The reference instance is in `prim/params/pnp.tcl`.
 |---|---|---|
 | prim_pnp_068 | 0.68 um square | n-tap on B, p-tap on C |
 
+## 4 Comparator
+
+heida_cmp is the ADC's Strong-ARM comparator, drawn by `cells/heida_cmp.tcl` from three mos_rows in a p-tap ring, with the PMOS row in its own n-well ring. `cells/heida_cmp.spice` is its hand-written schematic, which LVS compares with pins and sizes. CLK low resets DP, DN, XP and XN to VDD. CLK high turns on the tail, the input pair discharges DP and DN at rates set by INP and INN, and the NMOS and PMOS latch pairs regenerate on XP and XN. A NAND latch holds the decision through the next reset, and VALID rises when either latch node falls. Its ports are listed below.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V and ground, on the n-well and p-tap rings' met1 |
+| INP, INN | in | differential input, common mode VDD/2 |
+| CLK | in | reset when low, evaluate when high |
+| OUTP, OUTN | out | held decision, OUTP high when INP > INN |
+| VALID | out | high once the decision is made, low in reset |
+
+The devices are listed below. Every finger of a row has the row's size.
+
+| Devices | Type | Finger | Fingers | Row |
+|---|---|---|---|---|
+| input pair XA, XB | nfet_01v8 | 2 um by 0.5 um | 4 each, common centroid with the tail | input, `dAACKKKKCBBBBCLLLLCAAd` |
+| tail XT | nfet_01v8 | 2 um by 0.5 um | 4 | input |
+| gate capacitors on DP and DN | nfet_01v8 | 2 um by 0.5 um | 4 each | input |
+| NMOS latch XNA, XNB, NAND and VALID pull-downs | nfet_01v8 | 1 um by 0.36 um | 2 each for the latch, 1 for the rest | logic, mirrored about its centre |
+| PMOS latch XPA, XPB, resets, NAND and VALID pull-ups | pfet_01v8 | 1 um by 0.36 um | 2 each for the latch and the resets, 1 for the rest | PMOS, mirrored about its centre |
+
+The gate capacitors (8 um² on each of DP and DN) lengthen the integration to 0.69 ns at tt, which keeps the noise within its row at every corner. The four reset devices have two fingers each, because with one the winning latch node had not recovered when the next evaluation began, and the threshold moved by up to 9 mV with the previous decision at ss_hot. The NAND latch's inputs at XP and XN drive the NMOS next to VSS, whose channel sits at VSS whatever the held decision. VALID comes from two NAND stacks in opposite order, so it loads XP and XN alike.
+
+Each row's tracks and gate buses are placed in a given order (the mos_row keys `tracks` and `buses`, where an underscore leaves a slot empty) so that DP and DN, and XP and XN, see the same wiring. The rows' source and drain tracks leave on the left to met3 straps, their gate buses leave on the right to met3 straps, and the nets that are both (XP, XN, OUTP, OUTN, DP, DN) are joined over the rows on met4. An underscore in the strap lists keeps the outputs' straps away from the latch nodes' and inputs'. OUTP, OUTN and VALID are ports on their straps at the bottom edge, INP, INN and CLK on theirs.
+
+The comparator's figures are listed below, from `signoff run signoff/heida_adc.toml` on 2026-12-20 (SIGNOFF OPEN, every failure on the pending list, 4 min 18 s of wall time and 18.6 CPU minutes on 8 cores), on the extracted netlist. The rows marked locked are the specification's. The offset rows take 40 Monte Carlo samples at each corner.
+
+| Row | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| offset_sigma (locked) | at most 5 mV | 3.70 mV | 3.70 mV | 3.70 mV |
+| offset_mean (locked) | within 2 mV | 1.01 mV | 0.90 mV | 1.19 mV |
+| noise (locked) | at most 300 uV | 207 uV | 227 uV | 179 uV |
+| cmp_delay (own) | below 15 ns | 2.84 ns | 4.63 ns | 1.74 ns |
+
+The figures below are printed by the benches and gate nothing. They were taken without mismatch in the same build with `signoff sim signoff/heida_adc.toml offset --samples 0 --corner C`.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| offset without mismatch | 0.55 mV | 0.41 mV | 0.72 mV |
+| hysteresis (half the threshold difference after a high and a low decision) | 0.11 mV | -0.05 mV | 0.23 mV |
+| CLK to the latch flip, 1 mV past the threshold | 3.19 ns | 5.10 ns | 1.98 ns |
+| kickback at the inputs floating on 200 fF, differential, 1 mV input | 7.2 mV | 7.8 mV | 7.0 mV |
+| kickback, common mode | 72.9 mV | 66.3 mV | 82.1 mV |
+| area (signoff's figure) | 551 um² | | |
+
+### 4.1 Benches
+
+The offset bench (`benches/offset.sp`) bisects the input over ±150 mV in 11 decisions, each a transient of 9 ns from the reset operating point with the output latch set low by `.ic`, CLK rising at 1 ns and the decision read 8 ns later. It then searches the threshold with the latch set high, within 2 mV of the first, in 6 decisions. `offset_mv` is the mean of the two thresholds, and `hysteresis_mv` half their difference. A threshold beyond the range prints the range's edge. The input is changed with `alter` rather than `alterparam`, because each `alterparam` parses the model files again, which took more time than a decision. One sample takes 3.5 to 4.2 s of one core, model loading included. The bench then takes the delay for 1 mV past the threshold with the latch holding the opposite decision, and the kickback with each input floating on 200 fF behind 1 Mohm, as node A does on Cser.
+
+The noise bench (`benches/noise.sp`, with `benches/probit.py` as its post script) holds DP, DN, XP, XN and T at two moments of the evaluation for a `.noise` analysis, which gives each device's drain-current noise density. trnoise current sources of those densities, white to 25 GHz, are placed across the input pair, tail and latch devices, and 30 fresh decisions at each of 7 inputs around the noiseless threshold give the decision probability, to which `probit.py` fits a normal distribution. The decision is the sign of XN - XP at the end of a 3 ns window, from which the latch regenerates without noise. trnoise does not repeat between runs, so the result scatters by about 12 % (one sigma), which `probit.py` prints as `noise_error_uv`. A corner takes 60 to 80 s of one core.
+
+Two cross-checks run after sign-off with the hand checks. `check/offset_cross.py` runs the offset bench on the schematic with mismatch off and a known source in series with INP: +3 mV must move the offset by -3 mV and -3 mV by +3 mV, each within 0.2 mV, so a swapped sign fails. `check/noise_cross.py` runs the noise bench on the schematic with device noise off and a known 500 uV rms input trnoise, which the probit must find within 10 %, compares the result with device noise against the `.noise` estimate (ratio within 0.7 to 1.4), and compares each device's density with ngspice's own. It takes about 4 minutes of wall time.
+
+### 4.2 Fault
+
+The fault finger_narrowed (`tests/faults/finger_narrowed.patch`) redraws the first INP finger with a 0.42 um gate in the layout and the schematic alike, so that XA has 6.42 um against XB's 8 um. Its comments expect about +25 mV from the 20 % current-factor loss at 0.25 V of overdrive, and a run of the patched cell at tt without mismatch gave +25.5 mV. Signoff reruns offset_mean with the patch and must see it fail.
+
+### 4.3 Weaknesses
+
+The known weaknesses of the comparator are listed below.
+
+- The GDS is 27,492 bytes against the block's 10 KB budget, and the projected heida_adc total is 66,492 bytes against 50,000. Both stand in `signoff/pending`.
+- offset_mean over 40 samples lies 0.9 to 1.2 mV from zero, of which 0.4 to 0.7 mV is the layout's systematic offset and the rest the scatter of a 40-sample mean (0.59 mV, one sigma). The margin to the 2 mV limit is therefore about 1.5 sigma of that scatter, and a layout change can move it.
+- VALID comes from XP and XN directly, so it rises 0.24 to 0.47 ns before the NAND latch has flipped. The SAR logic must take the decision with that much delay after VALID.
+- The offset bench starts every decision from a complete reset. Its hysteresis figure therefore leaves out a reset shorter than the ADC's 8 ns of DAC settling.
+- The noise result scatters by 12 % from run to run, and the 300 uV limit lies only about 2.7 sigma of that scatter above the 227 uV measured at ss_hot, so a CI run can fail the row by chance.
+- The kickback of 7 to 8 mV differential on 200 fF comes after the decision, during regeneration, and is not yet seen by any ADC bench.
+
 ## 5 Results
 
 ### 5.1 Specification rows
