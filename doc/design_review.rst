@@ -87,8 +87,11 @@ The table below lists every finding with its coverage and status.
      - Each ring's dictionary names the devices it guards, and the ring
        must enclose those (sections 3 and 6.3).
      - The layout check's tests, including a ring around part of a cell
-       (step 2).
-     - Built in step 2, with the fault ring_segment_deleted.
+       (step 2), and the check on heida_cmp, whose n-well ring guards the
+       PMOS row only (step 4).
+     - Built in step 2, with the fault ring_segment_deleted. heida_cmp
+       passes the check with both rings closed around the devices they
+       name.
    * - 5
      - MiM spacing fault could not fail DRC
      - high
@@ -145,7 +148,9 @@ The table below lists every finding with its coverage and status.
        total is about 102 CPU minutes (section 7).
      - CI prints each configuration's time, checked at steps 4, 5, 8 and
        10.
-     - The time print is built and runs on heida_prims. The budget is not
+     - The time print is built and runs on heida_prims and heida_adc. The
+       comparator's offset sample takes 3.5 to 4.2 s of one core with its
+       model loading, within the 5 s per sample. The whole budget is not
        measured yet, open in ``signoff/pending`` as
        ``plan:ci:time_budget``.
    * - 9
@@ -321,9 +326,12 @@ The table below lists every finding with its coverage and status.
        the top-level ports, ring and wiring at 8 KB. A block over its
        budget, a named block without a GDS, or a projection over
        50,000 bytes fails. Its cases are in ``tests/test_sizes.py``.
-     - The check and its tests are built. It sees heida_cmp only once
-       the build passes that GDS to it, open in ``signoff/pending`` as
-       ``plan:check:gds_projection``. The 18 control ports wait for
+     - The check and its tests are built, and the build passes it
+       heida_cmp's GDS. heida_cmp writes 27,492 bytes against its
+       10,000, so the projection is 66,492 bytes. Both stand in
+       ``signoff/pending`` as ``plan:size:heida_cmp`` and
+       ``plan:size:heida_adc``, which the size check reads so that they
+       are listed misses. The 18 control ports wait for
        ``plan:cell:heida_cdac``.
    * - 20
      - A 1.98 V device-voltage limit fails ordinary edges at ff_cold
@@ -367,12 +375,14 @@ signed off: the mim_array, mos_row, ring, mirror, res_ladder and pnp
 primitives with their reference instances, heida_prims at SIGNOFF PASS with
 its benches and hand checks, the layout check for rings and centroids, the
 output-size check with the projected heida_adc total, and the faults
-mim_spacing_cut and ring_segment_deleted. The comparator heida_cmp is being
-built, and its GDS budget is 10 KB. Rows 4, 5 and 6 are covered in full.
-Row 3 is covered in part, and so are rows 8, 19 and 21, whose checks and
-time print are built while the parts they measure are not. Every other row
-stays open through the named row in ``signoff/pending`` until its part is
-built and its coverage runs.
+mim_spacing_cut and ring_segment_deleted. The comparator heida_cmp is built
+and meets its rows offset_sigma, offset_mean, noise and cmp_delay at the
+three corners in ``signoff/heida_adc.toml``, with the fault finger_narrowed
+caught. Its GDS is over its 10 KB budget. Rows 4, 5 and 6 are covered in
+full. Row 3 is covered in part, and so are rows 8, 19 and 21, whose checks
+and time print are built while the parts they measure are not all built.
+Every other row stays open through the named row in ``signoff/pending``
+until its part is built and its coverage runs.
 
 Note on row 5. The 1.48 um capm-to-capm spacing holds in one direction
 only. Where a via2 strip sits on one side of each unit, the strip sets the
