@@ -139,7 +139,7 @@ class Limits(unittest.TestCase):
         self.assert_fails("falling.log", "high decisions fall as the input rises")
 
     def test_invalid(self):
-        self.assert_fails("invalid.log", "1 of 30 decisions at 0 V left VALID low")
+        self.assert_fails("invalid.log", "1 of 30 decisions at 0 V left XP and XN unsplit")
 
     def test_over_total(self):
         self.assert_fails("over_total.log", "31 high decisions out of 30")
