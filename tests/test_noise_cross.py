@@ -63,7 +63,7 @@ class BenchLog(unittest.TestCase):
         return noise_cross.read_bench((CASES / case).read_text(), case)
 
     def test_values(self):
-        estimate, densities, held = self.read("device.log")
+        estimate, densities, held = self.read("device.txt")
         self.assertAlmostEqual(estimate, 539.9937e-6, places=12)
         self.assertAlmostEqual(densities["xa"] / (5.239655e-12) ** 2, 1, places=9)
         self.assertAlmostEqual(densities["xpb"] / (0.1531339e-12) ** 2, 1, places=9)
@@ -77,22 +77,22 @@ class BenchLog(unittest.TestCase):
         self.assertIn(message, str(caught.exception))
 
     def test_no_estimate(self):
-        self.assert_fails("device_no_estimate.log", "gives estimate_uv 0 times, not once")
+        self.assert_fails("device_no_estimate.txt", "gives estimate_uv 0 times, not once")
 
     def test_estimate_twice(self):
-        self.assert_fails("device_estimate_twice.log", "gives estimate_uv 2 times, not once")
+        self.assert_fails("device_estimate_twice.txt", "gives estimate_uv 2 times, not once")
 
     def test_negative_estimate(self):
-        self.assert_fails("device_negative.log", "gives a .noise estimate of")
+        self.assert_fails("device_negative.txt", "gives a .noise estimate of")
 
     def test_garbled_density(self):
-        self.assert_fails("device_nan.log", "gives noise_xna_pa = nan")
+        self.assert_fails("device_nan.txt", "gives noise_xna_pa = nan")
 
     def test_short_held(self):
-        self.assert_fails("device_short_held.log", "holds 9 held voltages, not 10")
+        self.assert_fails("device_short_held.txt", "holds 9 held voltages, not 10")
 
     def test_split_log(self):
-        own, gm = noise_cross.read_split((CASES / "split.log").read_text(), "split.log")
+        own, gm = noise_cross.read_split((CASES / "split.txt").read_text(), "split.txt")
         self.assertAlmostEqual(own["xa"] / (5.239643e-12) ** 2, 1, places=9)
         self.assertAlmostEqual(own["xpa"] / (7.626852e-14) ** 2, 1, places=9)
         self.assertEqual(gm, 8.060933e-04)
@@ -103,27 +103,27 @@ class BenchLog(unittest.TestCase):
         self.assertIn(message, str(caught.exception))
 
     def test_split_missing_device(self):
-        self.assert_split_fails("split_no_xpb.log", "gives the noise of xpb 0 times, not once")
+        self.assert_split_fails("split_no_xpb.txt", "gives the noise of xpb 0 times, not once")
 
     def test_split_device_twice(self):
-        self.assert_split_fails("split_xa_twice.log", "gives the noise of xa 2 times, not once")
+        self.assert_split_fails("split_xa_twice.txt", "gives the noise of xa 2 times, not once")
 
     def test_split_no_gm(self):
-        self.assert_split_fails("split_no_gm.log", "gives gm_xa 0 times, not once")
+        self.assert_split_fails("split_no_gm.txt", "gives gm_xa 0 times, not once")
 
 
 class Fit(unittest.TestCase):
 
     def test_device_log(self):
-        sigma, error = noise_cross.fit_log(CASES / "device.log")
+        sigma, error = noise_cross.fit_log(CASES / "device.txt")
         self.assertGreater(sigma, 300e-6)
         self.assertLess(sigma, 900e-6)
         self.assertGreater(error, 0)
 
     def test_failed_fit(self):
         with self.assertRaises(Failure) as caught:
-            noise_cross.fit_log(ROOT / "tests" / "cases" / "probit" / "all_low.log")
-        self.assertIn("probit of all_low.log: no high decision at any input", str(caught.exception))
+            noise_cross.fit_log(ROOT / "tests" / "cases" / "probit" / "all_low.txt")
+        self.assertIn("probit of all_low.txt: no high decision at any input", str(caught.exception))
 
     def test_missing_log(self):
         with self.assertRaises(Failure) as caught:

@@ -29,7 +29,7 @@ def offset(name):
     return offset_cross.read_log(CASES / name, RANGE)
 
 
-def outcome(plus, minus, baseline="baseline.log"):
+def outcome(plus, minus, baseline="baseline.txt"):
     runs = [(0.0, offset(baseline)), (3.0, offset(plus)), (-3.0, offset(minus))]
     shifts, worst = offset_cross.judge(runs)
     offset_cross.check(worst)
@@ -45,33 +45,33 @@ class Logs(unittest.TestCase):
         self.assertIn(message, str(caught.exception))
 
     def test_baseline(self):
-        self.assertEqual(offset("baseline.log"), -0.2)
+        self.assertEqual(offset("baseline.txt"), -0.2)
 
     def test_missing_log(self):
         self.assert_fails("absent.log", "absent.log missing")
 
     def test_no_offset(self):
-        self.assert_fails("no_offset.log", "has no offset_mv")
+        self.assert_fails("no_offset.txt", "has no offset_mv")
 
     def test_twice(self):
-        self.assert_fails("twice.log", "gives offset_mv 2 times")
+        self.assert_fails("twice.txt", "gives offset_mv 2 times")
 
     def test_garbled(self):
-        self.assert_fails("garbled.log", "not a number: '2.8.1e+00'")
+        self.assert_fails("garbled.txt", "not a number: '2.8.1e+00'")
 
     def test_blank(self):
-        self.assert_fails("blank.log", "not a number: ''")
+        self.assert_fails("blank.txt", "not a number: ''")
 
     def test_not_finite(self):
-        self.assert_fails("not_finite.log", "not finite")
+        self.assert_fails("not_finite.txt", "not finite")
 
     def test_edge_plus(self):
-        self.assertEqual(offset("near_edge_plus.log"), 148.99)
-        self.assert_fails("edge_plus.log", "offset_mv 149.01, within 1 mV of the search's 150 mV edge")
+        self.assertEqual(offset("near_edge_plus.txt"), 148.99)
+        self.assert_fails("edge_plus.txt", "offset_mv 149.01, within 1 mV of the search's 150 mV edge")
 
     def test_edge_minus(self):
-        self.assertEqual(offset("near_edge_minus.log"), -148.99)
-        self.assert_fails("edge_minus.log", "offset_mv -149.01, within 1 mV")
+        self.assertEqual(offset("near_edge_minus.txt"), -148.99)
+        self.assert_fails("edge_minus.txt", "offset_mv -149.01, within 1 mV")
 
 
 # ------------------------------------------------------------------ judge
@@ -83,46 +83,46 @@ class Judge(unittest.TestCase):
         self.assertIn(message, str(caught.exception))
 
     def test_exact(self):
-        shifts, worst = outcome("plus.log", "minus.log")
+        shifts, worst = outcome("plus.txt", "minus.txt")
         self.assertEqual([shift.added for shift in shifts], [-3.0, 3.0])
         self.assertAlmostEqual(shifts[0].shift, 3.0)
         self.assertAlmostEqual(shifts[1].shift, -3.0)
         self.assertAlmostEqual(abs(worst.error), 0.0)
 
     def test_plus_above(self):
-        _, worst = outcome("plus_above_inside.log", "minus.log")
+        _, worst = outcome("plus_above_inside.txt", "minus.txt")
         self.assertAlmostEqual(worst.error, 0.19)
-        self.assert_fails("plus_above_past.log", "minus.log",
+        self.assert_fails("plus_above_past.txt", "minus.txt",
                           "+3 mV run shifts the offset by -2.790 mV, expected -3.000 mV, 0.210 mV off")
 
     def test_plus_below(self):
-        _, worst = outcome("plus_below_inside.log", "minus.log")
+        _, worst = outcome("plus_below_inside.txt", "minus.txt")
         self.assertAlmostEqual(worst.error, -0.19)
-        self.assert_fails("plus_below_past.log", "minus.log", "+3 mV run shifts the offset by -3.210 mV")
+        self.assert_fails("plus_below_past.txt", "minus.txt", "+3 mV run shifts the offset by -3.210 mV")
 
     def test_minus_above(self):
-        _, worst = outcome("plus.log", "minus_above_inside.log")
+        _, worst = outcome("plus.txt", "minus_above_inside.txt")
         self.assertAlmostEqual(worst.error, 0.19)
-        self.assert_fails("plus.log", "minus_above_past.log", "-3 mV run shifts the offset by +3.210 mV")
+        self.assert_fails("plus.txt", "minus_above_past.txt", "-3 mV run shifts the offset by +3.210 mV")
 
     def test_minus_below(self):
-        _, worst = outcome("plus.log", "minus_below_inside.log")
+        _, worst = outcome("plus.txt", "minus_below_inside.txt")
         self.assertAlmostEqual(worst.error, -0.19)
-        self.assert_fails("plus.log", "minus_below_past.log", "-3 mV run shifts the offset by +2.790 mV")
+        self.assert_fails("plus.txt", "minus_below_past.txt", "-3 mV run shifts the offset by +2.790 mV")
 
     def test_sign_swapped(self):
-        self.assert_fails("minus.log", "plus.log", "6.000 mV off (limit 0.2 mV), opposite in sign")
+        self.assert_fails("minus.txt", "plus.txt", "6.000 mV off (limit 0.2 mV), opposite in sign")
 
     # Both runs off by unequal amounts, given in both orders
     def test_worst_either_order(self):
-        plus, minus = offset("plus_above_inside.log"), offset("minus_above_past.log")
-        runs = [(0.0, offset("baseline.log")), (3.0, plus), (-3.0, minus)]
+        plus, minus = offset("plus_above_inside.txt"), offset("minus_above_past.txt")
+        runs = [(0.0, offset("baseline.txt")), (3.0, plus), (-3.0, minus)]
         for order in (runs, runs[::-1], [runs[1], runs[0], runs[2]]):
             _, worst = offset_cross.judge(order)
             self.assertEqual(worst.added, -3.0)
             self.assertAlmostEqual(worst.error, 0.21)
-        runs = [(0.0, offset("baseline.log")), (3.0, offset("plus_below_past.log")),
-                (-3.0, offset("minus_above_inside.log"))]
+        runs = [(0.0, offset("baseline.txt")), (3.0, offset("plus_below_past.txt")),
+                (-3.0, offset("minus_above_inside.txt"))]
         for order in (runs, runs[::-1]):
             _, worst = offset_cross.judge(order)
             self.assertEqual(worst.added, 3.0)

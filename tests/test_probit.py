@@ -39,7 +39,7 @@ def figures(result):
 class Known(unittest.TestCase):
 
     def test_known_sigma(self):
-        result = run(CASES / "known.log")
+        result = run(CASES / "known.txt")
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
         values = figures(result)
         self.assertAlmostEqual(values["noise_uv"], 400, delta=0.4)
@@ -47,13 +47,13 @@ class Known(unittest.TestCase):
         self.assertLess(values["noise_error_uv"], 1.0)
 
     def test_both_orders(self):
-        forward = run(CASES / "known.log")
-        backward = run(CASES / "known_reversed.log")
+        forward = run(CASES / "known.txt")
+        backward = run(CASES / "known_reversed.txt")
         self.assertEqual(forward.returncode, 0, forward.stdout)
         self.assertEqual(forward.stdout, backward.stdout)
 
     def test_shuffled_points(self):
-        points = probit.read_points(CASES / "sweep.log")
+        points = probit.read_points(CASES / "sweep.txt")
         shuffled = points[:]
         random.Random(3).shuffle(shuffled)
         self.assertNotEqual(shuffled, points)
@@ -62,14 +62,14 @@ class Known(unittest.TestCase):
     def test_thirty_decisions(self):
         # 0 2 8 15 23 28 30 of 30 at 100 uV steps; a grid search of the
         # likelihood at 0.1 uV puts its peak at 128.8 uV and -3.2 uV
-        threshold, sigma, error = probit.fit(probit.read_points(CASES / "sweep.log"))
+        threshold, sigma, error = probit.fit(probit.read_points(CASES / "sweep.txt"))
         self.assertAlmostEqual(1e6 * sigma, 128.8, delta=0.2)
         self.assertAlmostEqual(1e6 * threshold, -3.2, delta=0.2)
         self.assertGreater(error, 0.05 * sigma)
 
     def test_signoff_dir(self):
         with tempfile.TemporaryDirectory() as folder:
-            shutil.copy(CASES / "known.log", Path(folder) / "run.log")
+            shutil.copy(CASES / "known.txt", Path(folder) / "run.log")
             result = run(directory=folder)
         self.assertEqual(result.returncode, 0, result.stdout)
         self.assertAlmostEqual(figures(result)["noise_uv"], 400, delta=0.4)
@@ -118,37 +118,37 @@ class Limits(unittest.TestCase):
         self.assertGreater(figures(result)["noise_uv"], 0)
 
     def test_five_inputs(self):
-        self.assert_passes("five_inputs.log")
+        self.assert_passes("five_inputs.txt")
 
     def test_four_inputs(self):
-        self.assert_fails("four_inputs.log", "holds 4 probit inputs, fewer than 5")
+        self.assert_fails("four_inputs.txt", "holds 4 probit inputs, fewer than 5")
 
     def test_two_mixed(self):
-        self.assert_passes("two_mixed.log")
+        self.assert_passes("two_mixed.txt")
 
     def test_one_mixed(self):
-        self.assert_fails("one_mixed.log", "1 inputs with both decisions, fewer than 2")
+        self.assert_fails("one_mixed.txt", "1 inputs with both decisions, fewer than 2")
 
     def test_all_low(self):
-        self.assert_fails("all_low.log", "no high decision at any input")
+        self.assert_fails("all_low.txt", "no high decision at any input")
 
     def test_all_high(self):
-        self.assert_fails("all_high.log", "no low decision at any input")
+        self.assert_fails("all_high.txt", "no low decision at any input")
 
     def test_falling(self):
-        self.assert_fails("falling.log", "high decisions fall as the input rises")
+        self.assert_fails("falling.txt", "high decisions fall as the input rises")
 
     def test_invalid(self):
-        self.assert_fails("invalid.log", "1 of 30 decisions at 0 V left XP and XN unsplit")
+        self.assert_fails("invalid.txt", "1 of 30 decisions at 0 V left XP and XN unsplit")
 
     def test_over_total(self):
-        self.assert_fails("over_total.log", "31 high decisions out of 30")
+        self.assert_fails("over_total.txt", "31 high decisions out of 30")
 
     def test_zero_total(self):
-        self.assert_fails("zero_total.log", "no decisions at 0 V")
+        self.assert_fails("zero_total.txt", "no decisions at 0 V")
 
     def test_duplicate(self):
-        self.assert_fails("duplicate.log", "input 0.0001 V given twice")
+        self.assert_fails("duplicate.txt", "input 0.0001 V given twice")
 
 
 class Inputs(unittest.TestCase):
@@ -170,22 +170,22 @@ class Inputs(unittest.TestCase):
         self.assert_fails([], "no log given and SIGNOFF_DIR not set")
 
     def test_no_probit_lines(self):
-        self.assert_fails([CASES / "no_lines.log"], "holds 0 probit inputs")
+        self.assert_fails([CASES / "no_lines.txt"], "holds 0 probit inputs")
 
     def test_garbled_count(self):
-        self.assert_fails([CASES / "garbled_count.log"], "garbled_count.log:6: high is not a number: '1x'")
+        self.assert_fails([CASES / "garbled_count.txt"], "garbled_count.txt:6: high is not a number: '1x'")
 
     def test_garbled_fields(self):
-        self.assert_fails([CASES / "garbled_fields.log"], "garbled_fields.log:6 is not a probit line")
+        self.assert_fails([CASES / "garbled_fields.txt"], "garbled_fields.txt:6 is not a probit line")
 
     def test_fractional_count(self):
-        self.assert_fails([CASES / "fractional.log"], "high is not a count: '15.5'")
+        self.assert_fails([CASES / "fractional.txt"], "high is not a count: '15.5'")
 
     def test_nan_input(self):
-        self.assert_fails([CASES / "nan_input.log"], "input is not finite: 'nan'")
+        self.assert_fails([CASES / "nan_input.txt"], "input is not finite: 'nan'")
 
     def test_two_logs(self):
-        self.assert_fails([CASES / "known.log", CASES / "sweep.log"], "usage: probit.py [LOG]")
+        self.assert_fails([CASES / "known.txt", CASES / "sweep.txt"], "usage: probit.py [LOG]")
 
 
 if __name__ == "__main__":
