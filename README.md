@@ -218,13 +218,13 @@ The gate capacitors (8 um² on each of DP and DN) lengthen the integration to 0.
 
 Each row's tracks and gate buses are placed in a given order (the mos_row keys `tracks` and `buses`, where an underscore leaves a slot empty) so that DP and DN, and XP and XN, see the same wiring. The rows' source and drain tracks leave on the left to met3 straps, their gate buses leave on the right to met3 straps, and the nets that are both (XP, XN, OUTP, OUTN, DP, DN) are joined over the rows on met4. An underscore in the strap lists keeps the outputs' straps away from the latch nodes' and inputs'. OUTP, OUTN and VALID are ports on their straps at the bottom edge, INP, INN and CLK on theirs.
 
-The comparator's figures are listed below, from `signoff run signoff/heida_adc.toml` on 2026-12-20 (SIGNOFF OPEN, every failure on the pending list, 4 min 18 s of wall time and 18.6 CPU minutes on 8 cores), on the extracted netlist. The rows marked locked are the specification's. The offset rows take 40 Monte Carlo samples at each corner.
+The comparator's figures are listed below, from `make signoff` on 2026-12-20, in which `signoff run signoff/heida_adc.toml` ended SIGNOFF OPEN with every failure on the pending list and took 247 s of wall time on 8 cores (the whole `make signoff` took 20.6 CPU minutes). They are taken on the extracted netlist. The rows marked locked are the specification's. The offset rows take 40 Monte Carlo samples at each corner. An earlier run of the same cell gave 207, 227 and 179 uV of noise, which shows the run-to-run scatter of the trnoise bench.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | offset_sigma (locked) | at most 5 mV | 3.70 mV | 3.70 mV | 3.70 mV |
 | offset_mean (locked) | within 2 mV | 1.01 mV | 0.90 mV | 1.19 mV |
-| noise (locked) | at most 300 uV | 207 uV | 227 uV | 179 uV |
+| noise (locked) | at most 300 uV | 201 uV | 202 uV | 195 uV |
 | cmp_delay (own) | below 15 ns | 2.84 ns | 4.63 ns | 1.74 ns |
 
 The figures below are printed by the benches and gate nothing. They were taken without mismatch in the same build with `signoff sim signoff/heida_adc.toml offset --samples 0 --corner C`.
@@ -258,14 +258,14 @@ The known weaknesses of the comparator are listed below.
 - offset_mean over 40 samples lies 0.9 to 1.2 mV from zero, of which 0.4 to 0.7 mV is the layout's systematic offset and the rest the scatter of a 40-sample mean (0.59 mV, one sigma). The margin to the 2 mV limit is therefore about 1.5 sigma of that scatter, and a layout change can move it.
 - VALID comes from XP and XN directly, so it rises 0.24 to 0.47 ns before the NAND latch has flipped. The SAR logic must take the decision with that much delay after VALID.
 - The offset bench starts every decision from a complete reset. Its hysteresis figure therefore leaves out a reset shorter than the ADC's 8 ns of DAC settling.
-- The noise result scatters by 12 % from run to run, and the 300 uV limit lies only about 2.7 sigma of that scatter above the 227 uV measured at ss_hot, so a CI run can fail the row by chance.
+- The noise result scatters by 12 % from run to run, and the 300 uV limit lies only about 2.7 sigma of that scatter above the highest value seen at ss_hot (227 uV), so a CI run can fail the row by chance.
 - The kickback of 7 to 8 mV differential on 200 fF comes after the decision, during regeneration, and is not yet seen by any ADC bench.
 
 ## 5 Results
 
 ### 5.1 Specification rows
 
-The figures below come from one `make test` on 2026-12-20, in which `signoff run signoff/heida_prims.toml` ended `SIGNOFF PASS` and took 62 s of wall time on 8 cores (the whole `make test` took 184 s, 5.9 CPU minutes). Every row is simulated on the extracted netlists. The Monte Carlo rows take 40 samples at tt. The locked rows of the specification are listed first.
+The primitives' figures below come from `make signoff` on 2026-12-20, in which `signoff run signoff/heida_prims.toml` ended `SIGNOFF PASS` and took 56 s of wall time on 8 cores. That run came after every GDS was rewritten with merged polygons and the mos_row gate fingers were split into finger and pad cells, and every figure was the same as in the run before. Every row is simulated on the extracted netlists. The Monte Carlo rows take 40 samples at tt. The locked rows of the specification are listed first.
 
 | Row | Limit | Measured | Hand calculation |
 |---|---|---|---|
@@ -318,26 +318,29 @@ The pair bench (`benches/pair.sp`) feeds 10 uA from VDD into each diode-connecte
 
 `make check-layout` runs `check/layout.py` with KLayout's Python module on each built GDS and the descriptor that `prim/describe.tcl` writes from the cell's dictionary. The check traces the nets from the top cell's labels and finds every MOS finger, MiM unit, res_xhigh_po body and pnp emitter. A MOS group that gives `w` and `l` (every mos_row and mirror group does) takes only fingers of that gate width and length, so two rows with the same nets but other sizes are told apart. It fails a cell when a ring that the dictionary asks for is not one closed loop of tap of its kind on its net with the guarded devices inside its hole, when a matched group of two or more units has its centroid more than 0.01 um from the array's centroid, or when the single-unit groups of an array do not form one point-symmetric set with its centroid within 0.01 um of the array's and every unit within 1.6 pitches. The array's centroid is the centre of the box around all of its devices, dummies included. Every drawn group must also have the unit count that the dictionary gives.
 
-In the run above every cell passed. Every matched group, those of both mirror rows included, lay 0.0000 um from its array's centroid. The single units of prim_mim_full lay 0.71 pitches (P side) and 1.58 pitches (N side) from the centre. The ladder's segments are described as unmatched single units, so the check holds them inside the ring but does not compare the centroids of the two halves.
+In the run above every cell passed. Every matched group, those of both mirror rows and the comparator's input pair included, lay 0.0000 um from its array's centroid. heida_cmp's p-tap ring closes around all 64 of its devices and its n-well ring around the 24 of the PMOS row, which is all that ring names. The single units of prim_mim_full lay 0.71 pitches (P side) and 1.58 pitches (N side) from the centre. The ladder's segments are described as unmatched single units, so the check holds them inside the ring but does not compare the centroids of the two halves.
 
 ### 5.3 File sizes
 
-Each built GDS, LEF and SPICE file must be at most 50,000 bytes (`check/sizes.py`). The GDS sizes in the run above are listed below.
+Each built GDS, LEF and SPICE file must be at most 50,000 bytes (`check/sizes.py`). The GDS sizes of the run above are listed below.
 
 | Cell | GDS bytes |
 |---|---|
-| prim_mim_cc | 7,960 |
-| prim_mim_full | 42,432 |
-| prim_pair_n | 9,398 |
-| prim_pair_p | 9,462 |
-| prim_ring_ptap | 6,612 |
-| prim_ring_dnw | 8,862 |
-| prim_mirror_n | 15,260 |
-| prim_mirror_p | 15,324 |
-| prim_ladder_8 | 8,660 |
-| prim_pnp_068 | 5,526 |
+| prim_mim_cc | 7,672 |
+| prim_mim_full | 41,968 |
+| prim_pair_n | 7,140 |
+| prim_pair_p | 7,204 |
+| prim_ring_ptap | 5,694 |
+| prim_ring_dnw | 7,224 |
+| prim_mirror_n | 11,208 |
+| prim_mirror_p | 11,272 |
+| prim_ladder_8 | 7,956 |
+| prim_pnp_068 | 4,374 |
+| heida_cmp | 27,492 |
 
-Runs of fingers with the same gate net, and of source or drain vias on the same track at an even step, are placed as one array reference each, which took 746 bytes off each pair.
+Runs of fingers with the same gate net, and of source or drain vias on the same track at an even step, are placed as one array reference each. GDS is written with merged polygons and without the implant patches that Magic otherwise adds to the parent where subcells meet, which took 1.4 KB off each pair and 2.1 KB off each mirror, and the gate finger, the gate pad stack and the comparator's strap via2 are each one cell placed by reference.
+
+The size check also prints each ADC block's GDS against its budget and the projected heida_adc total, which counts built blocks as measured and the rest at their budget. In the run above the projection was 66,492 bytes against 50,000, because heida_cmp is 27,492 bytes against its 10,000. Both stand in `signoff/pending` as `plan:size:heida_cmp` and `plan:size:heida_adc`. The size check reads that list, prints them as listed misses, and fails on any block over budget that is not listed.
 
 ## 6 Repository
 
