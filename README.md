@@ -338,7 +338,7 @@ Each built GDS, LEF and SPICE file must be at most 50,000 bytes (`check/sizes.py
 | prim_pnp_068 | 4,374 |
 | heida_cmp | 27,492 |
 
-Runs of fingers with the same gate net, and of source or drain vias on the same track at an even step, are placed as one array reference each. GDS is written with merged polygons and without the implant patches that Magic otherwise adds to the parent where subcells meet, which took 1.4 KB off each pair and 2.1 KB off each mirror, and the gate finger, the gate pad stack and the comparator's strap via2 are each one cell placed by reference.
+Runs of fingers with the same gate net, and of source or drain vias on the same track at an even step, are placed as one array reference each. GDS is written without the implant patches that Magic otherwise adds to the parent where subcells meet, which took 1.4 KB off each pair and 2.2 KB off each mirror, and with merged polygons, which took another 0.7 KB and 1.3 KB. The gate finger, the gate pad stack and the comparator's strap via2 are each one cell placed by reference.
 
 The size check also prints each ADC block's GDS against its budget and the projected heida_adc total, which counts built blocks as measured and the rest at their budget. In the run above the projection was 66,492 bytes against 50,000, because heida_cmp is 27,492 bytes against its 10,000. Both stand in `signoff/pending` as `plan:size:heida_cmp` and `plan:size:heida_adc`. The size check reads that list, prints them as listed misses, and fails on any block over budget that is not listed.
 
