@@ -12,10 +12,13 @@ namespace eval heida_cmp {
 
 # ------------------------------------------------------------ heida_cmp
 # The input row holds the pair round the tail, so both inputs and the
-# tail share one centroid. Gate capacitors K and L on DP and DN lengthen
-# the integration, which lowers the input-referred noise. Rows stack input, NMOS latch and logic, then
-# the PMOS row in its n-well ring. Letters of a row name its devices
-# only within that row.
+# tail share one centroid, and gate capacitors K and L on DP and DN, which
+# lengthen the integration and so lower the input-referred noise. Above
+# it sit the NMOS latch and logic row, then the PMOS row in its n-well
+# ring. Those two rows are mirrored about their centres, P side to the
+# left, and every row's tracks and buses are ordered so that mirrored
+# nets see the same neighbours. Letters of a row name its devices only
+# within that row.
 
 dict set heida::params heida_cmp heida_cmp {
     input {

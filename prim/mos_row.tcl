@@ -488,7 +488,6 @@ proc mos_row::place_run {cell instance x y count pitch} {
 proc mos_row::draw_row {parent params origin_x origin_y {tie ""} {tag ""}} {
     set geometry [geometry $params]
     set fingers [dict get $geometry fingers]
-    set width [dict get $geometry w]
     set length [dict get $geometry l]
     set contact [dict get $geometry contact]
     set pitch [dict get $geometry pitch]
