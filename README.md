@@ -38,7 +38,7 @@ Each primitive is drawn by `PRIMITIVE::draw` in Magic and written as a subcircui
 | Primitive | Reference instances | Dictionary keys |
 |---|---|---|
 | mim_array | prim_mim_cc, prim_mim_full | `unit`, `half`, `spacing`, `core`, `dummy`, `groups` |
-| mos_row | prim_pair_n, prim_pair_p | `device`, `w`, `l`, `pattern`, `devices`, `dummy`, `bulk`, `matched`, `track_pitch`, `tracks`, `bus_pitch`, `ring`, `ports` |
+| mos_row | prim_pair_n, prim_pair_p | `device`, `w`, `l`, `pattern`, `devices`, `dummy`, `bulk`, `matched`, `track_pitch`, `tracks`, `buses`, `bus_pitch`, `ring`, `ports` |
 | ring | prim_ring_ptap, prim_ring_dnw | `kind`, `net`, `well`, `row`, `ports` |
 | mirror | prim_mirror_n, prim_mirror_p | `device`, `w`, `l`, `cascode`, `pattern`, `devices`, `gate`, `source`, `dummy`, `bulk`, `track_pitch`, `ring`, `ports` |
 | res_ladder | prim_ladder_8 | `width`, `length`, `segments`, `order`, `dummies`, `ring`, `ports` |
@@ -88,7 +88,8 @@ The dictionary keys are listed below.
 | `bulk` | body net written into the netlist |
 | `matched` | letters held to a common centroid (default: every device) |
 | `track_pitch` | met2 track pitch in um (default 0.40) |
-| `tracks` | order of the source and drain tracks from the bottom (default: order of first use) |
+| `tracks` | order of the source and drain tracks from the bottom, an underscore leaving a slot empty (default: order of first use) |
+| `buses` | order of the gate buses, the first above the diffusion, the second below it and so on outwards, an underscore leaving a level empty (default: order of first use, the dummy net last) |
 | `bus_pitch` | gate bus pitch in um (default 0.40) |
 | `ring` | optional ring around the row, as in section 3.3 |
 | `ports` | port order of the subcircuit |
