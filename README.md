@@ -219,7 +219,7 @@ The gate capacitors (8 um² on each of DP and DN) lengthen the integration to 0.
 
 Each row's tracks and gate buses are placed in a given order (the mos_row keys `tracks` and `buses`, where an underscore leaves a slot empty) so that DP and DN, and XP and XN, see the same wiring. The rows' source and drain tracks leave on the left to met3 straps, their gate buses leave on the right to met3 straps, and the nets that are both (XP, XN, OUTP, OUTN, DP, DN) are joined over the rows on met4. An underscore in the strap lists keeps the outputs' straps away from the latch nodes' and inputs'. OUTP, OUTN and VALID are ports on their straps at the bottom edge, INP, INN and CLK on theirs.
 
-The comparator's figures are listed below, from `make signoff` on 2026-12-20, in which `signoff run signoff/heida_adc.toml` ended SIGNOFF OPEN with every failure on the pending list and took 247 s of wall time on 8 cores (the whole `make signoff` took 20.6 CPU minutes). They are taken on the extracted netlist. The rows marked locked are the specification's. The offset rows take 40 Monte Carlo samples at each corner. An earlier run of the same cell gave 207, 227 and 179 uV of noise, which shows the run-to-run scatter of the trnoise bench.
+The comparator's figures are listed below, from `make signoff` on 2026-12-20, in which `signoff run signoff/heida_adc.toml` ended SIGNOFF OPEN with every failure on the pending list and took 247 s of wall time on 8 cores (the whole `make signoff` took 20.6 CPU minutes). They are taken on the extracted netlist. The rows marked locked are the specification's. The offset rows take 40 Monte Carlo samples at each corner. Over six runs of the same cell the noise at ss_hot ranged from 202 to 273 uV (mean 239 uV), because trnoise does not repeat between runs.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -259,7 +259,7 @@ The known weaknesses of the comparator are listed below.
 - offset_mean over 40 samples lies 0.9 to 1.2 mV from zero, of which 0.4 to 0.7 mV is the layout's systematic offset and the rest the scatter of a 40-sample mean (0.59 mV, one sigma). The margin to the 2 mV limit is therefore about 1.5 sigma of that scatter, and a layout change can move it.
 - VALID comes from XP and XN directly, so it rises 0.24 to 0.47 ns before the NAND latch has flipped. The SAR logic must take the decision with that much delay after VALID.
 - The offset bench starts every decision from a complete reset. Its hysteresis figure therefore leaves out a reset shorter than the ADC's 8 ns of DAC settling.
-- The noise result scatters by 12 % from run to run, and the 300 uV limit lies only about 2.7 sigma of that scatter above the highest value seen at ss_hot (227 uV), so a CI run can fail the row by chance.
+- The noise at ss_hot scatters from run to run with a sigma of about 26 uV around 239 uV, so the 300 uV limit lies only about 2.4 sigma away and a CI run can fail the row by chance. Six gate-capacitor fingers a side instead of four lowered the `.noise` estimate at ss_hot by 10 % but gave 272 and 251 uV in two runs, so the cell keeps four.
 - The kickback of 7 to 8 mV differential on 200 fF comes after the decision, during regeneration, and is not yet seen by any ADC bench.
 
 ## 5 Results
