@@ -32,11 +32,11 @@ Cva  valid 0 5f
 .ic v(outp)=0 v(outn)={vdd}
 
 * ------------------------------------------------------------ input noise
-* For the cross-check only. trnoise starts from zero and takes its
-* first sample one period later. The period ends 50 ps after CLK crosses
-* half the supply, so with a delay of some ns the integration sees one
-* sample of the input noise. It is silent until the sweep.
-Vinn sum 0 dc 0 trnoise({ainput} {innoise > 0 ? delay+100p : 1} 0 0)
+* For the cross-check only: one Gaussian draw per decision, held for the
+* whole of it. A trnoise source ramps between its samples, which spread
+* over an integration of 0.7 ns averaged the input noise down by 7 %. It
+* is silent until the sweep.
+Vinn sum 0 dc 0 trrandom(2 1 0 {ainput} 0)
 
 * ------------------------------------------------------------ hold
 * For .noise the inner nets are held at one moment of the evaluation

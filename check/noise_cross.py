@@ -308,9 +308,9 @@ def main(argv):
         raise Failure(f"netlist {args.netlist} missing")
     models_of = read_devices(netlist, args.cell)
     # Without device noise, 50 ps steps move the noiseless threshold by
-    # 3 uV at tt and leave the 5 ns wait before CLK short.
+    # 3 uV at tt.
     known = bench_deck(models, netlist, args.deck,
-                       f"devnoise=0 innoise={KNOWN_NOISE:g} delay=5n tmax=50p cycles={args.known_cycles}")
+                       f"devnoise=0 innoise={KNOWN_NOISE:g} tmax=50p cycles={args.known_cycles}")
     device = bench_deck(models, netlist, args.deck, f"cycles={args.device_cycles}")
 
     # scale: 1e-22 A^2/Hz into 1 pF over 1 ns
@@ -336,7 +336,7 @@ def main(argv):
     table = [
         ("trnoise scale", f"{scale:.4g}", "V", f"expected {expected_scale:.4g}, {args.samples} runs"),
         ("known input", f"{1e6 * known_sigma:.4g}", "uV",
-         f"+-{1e6 * known_error:.2g} uV, trnoise {1e6 * KNOWN_NOISE:g} uV, {args.known_cycles} decisions an input"),
+         f"+-{1e6 * known_error:.2g} uV, input draw {1e6 * KNOWN_NOISE:g} uV rms, {args.known_cycles} decisions an input"),
         ("device noise", f"{1e6 * device_sigma:.4g}", "uV",
          f"+-{1e6 * device_error:.2g} uV, {args.device_cycles} decisions an input"),
         (".noise estimate", f"{1e6 * estimate:.4g}", "uV", "boxcar of the integration time"),

@@ -245,7 +245,7 @@ The offset bench (`benches/offset.sp`) bisects the input over ±150 mV in 11 dec
 
 The noise bench (`benches/noise.sp`, with `benches/probit.py` as its post script) holds DP, DN, XP, XN and T at two moments of the evaluation for a `.noise` analysis, which gives each device's drain-current noise density. trnoise current sources of those densities, white to 25 GHz, are placed across the input pair, tail and latch devices, and 30 fresh decisions at each of 7 inputs around the noiseless threshold give the decision probability, to which `probit.py` fits a normal distribution. The decision is the sign of XN - XP at the end of a 3 ns window, from which the latch regenerates without noise. trnoise does not repeat between runs, so the result scatters by about 12 % (one sigma), which `probit.py` prints as `noise_error_uv`. A corner takes 60 to 80 s of one core.
 
-Two cross-checks run after sign-off with the hand checks. `check/offset_cross.py` runs the offset bench on the schematic with mismatch off and a known source in series with INP: +3 mV must move the offset by -3 mV and -3 mV by +3 mV, each within 0.2 mV, so a swapped sign fails. `check/noise_cross.py` runs the noise bench on the schematic with device noise off and a known 500 uV rms input trnoise, which the probit must find within 10 %, compares the result with device noise against the `.noise` estimate (ratio within 0.7 to 1.4), and compares each device's density with ngspice's own. It takes about 4 minutes of wall time.
+Two cross-checks run after sign-off with the hand checks. `check/offset_cross.py` runs the offset bench on the schematic with mismatch off and a known source in series with INP: +3 mV must move the offset by -3 mV and -3 mV by +3 mV, each within 0.2 mV, so a swapped sign fails. `check/noise_cross.py` runs the noise bench on the schematic with device noise off and a known input noise of 500 uV rms (one Gaussian draw from a trrandom source per decision), which the probit must find within 10 %, compares the result with device noise against the `.noise` estimate (ratio within 0.7 to 1.4), and compares each device's density with ngspice's own. It takes about 4 minutes of wall time.
 
 ### 4.2 Fault
 
