@@ -62,14 +62,19 @@ def positive_int(text):
     return value
 
 
+# a file's text, or a failure that names it
+def read_text(path, what):
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise Failure(f"{what} {path} missing")
+    except (OSError, UnicodeDecodeError) as error:
+        raise Failure(f"{what} {path} unreadable ({error})")
+
+
 # measured figure
 def read_figure(path, name):
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise Failure(f"report {path} missing")
-    except (OSError, UnicodeDecodeError) as error:
-        raise Failure(f"report {path} unreadable ({error})")
+    text = read_text(path, "report")
     try:
         report = json.loads(text)
     except json.JSONDecodeError as error:
@@ -95,12 +100,7 @@ def read_figure(path, name):
 
 # one corner's value of a row, from signoff's spec/values.csv
 def read_value(path, row, where, signed=False):
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise Failure(f"values {path} missing")
-    except (OSError, UnicodeDecodeError) as error:
-        raise Failure(f"values {path} unreadable ({error})")
+    text = read_text(path, "values")
 
     records = list(csv.reader(text.splitlines()))
     if not records or records[0][:3] != ["row", "where", "value"]:
@@ -134,12 +134,7 @@ def models_folder(path):
 
 
 def read_model(path):
-    try:
-        return path.read_text()
-    except FileNotFoundError:
-        raise Failure(f"model file {path} missing")
-    except (OSError, UnicodeDecodeError) as error:
-        raise Failure(f"model file {path} unreadable ({error})")
+    return read_text(path, "model file")
 
 
 def read_parameter(folder, file, name):

@@ -11,7 +11,7 @@ import tempfile
 from pathlib import Path
 
 from hand import (Failure, check_window, models_folder, print_table, read_figure,
-                  read_parameter, read_value, run, window_row)
+                  read_parameter, read_text, read_value, run, window_row)
 from pair_hand import GLOBAL_FILE, LIBRARY_FILE, mismatch_gain
 
 REFERENCE = "R"
@@ -37,12 +37,7 @@ class Row:
 
 def read_fingers(path, cell):
     """Fingers of the mirror row M and the cascode row C, by device letter."""
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise Failure(f"netlist {path} missing")
-    except (OSError, UnicodeDecodeError) as error:
-        raise Failure(f"netlist {path} unreadable ({error})")
+    text = read_text(path, "netlist")
 
     rows = {"M": Row(), "C": Row()}
     inside = False

@@ -12,7 +12,8 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from hand import Failure, check_window, models_folder, positive_int, print_table, run, window_row
+from hand import (Failure, check_window, models_folder, positive_int, print_table, read_text, run,
+                  window_row)
 from pair_hand import subcircuit
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -95,12 +96,7 @@ def header(models):
 
 
 def bench_body(path):
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise Failure(f"deck {path} missing")
-    except (OSError, UnicodeDecodeError) as error:
-        raise Failure(f"deck {path} unreadable ({error})")
+    text = read_text(path, "deck")
     lines = text.rstrip().splitlines()
     if not lines or lines[-1].strip().lower() != ".end":
         raise Failure(f"deck {path} does not end with .end")

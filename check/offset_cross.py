@@ -11,7 +11,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from hand import Failure, models_folder, run
+from hand import Failure, models_folder, read_text, run
 
 PIN       = "INP"
 NODE      = "inp_cross"
@@ -32,15 +32,6 @@ ERROR  = re.compile(r"error|aborted|timestep too small", re.IGNORECASE)
 
 
 # ------------------------------------------------------------------ inputs
-def read_text(path, what):
-    try:
-        return Path(path).read_text()
-    except FileNotFoundError:
-        raise Failure(f"{what} {path} missing")
-    except (OSError, UnicodeDecodeError) as error:
-        raise Failure(f"{what} {path} unreadable ({error})")
-
-
 def subcircuit_ports(text, cell, path):
     found = [line.split()[2:] for line in text.splitlines()
              if len(line.split()) > 1 and line.split()[0].lower() == ".subckt"

@@ -9,7 +9,7 @@ import re
 from pathlib import Path
 
 from hand import (OPERATORS, Failure, device_name, models_folder, positive_float, print_table,
-                  read_figure, read_model, read_parameter, run)
+                  read_figure, read_model, read_parameter, read_text, run)
 
 BJT_FILE     = "models_bjt.spice"
 GLOBAL_FILE  = "models_global.spice"
@@ -200,12 +200,7 @@ def hand_vbe(card, current):
 # ------------------------------------------------------------------ measured value
 def read_log(report, bench, corner, figure):
     path = Path(report).parent / "spec" / bench / corner / "run.log"
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise Failure(f"run log {path} missing")
-    except (OSError, UnicodeDecodeError) as error:
-        raise Failure(f"run log {path} unreadable ({error})")
+    text = read_text(path, "run log")
 
     temperatures = re.findall(rf"Doing analysis at TEMP = ({NUMBER})", text)
     if len(set(temperatures)) != 1:
