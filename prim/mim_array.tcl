@@ -4,38 +4,56 @@
 
 namespace eval mim_array {
     variable device sky130_fd_pr__cap_mim_m3_1
+    variable shield 0.400
 }
+# met4.5a sets the shield's gap to the top plate, as the shield is wider than 3 um
 
 # ================================================================ geometry
 # Every unit is a capm rectangle on its own met3 plate. The plate carries
 # a strip below the capm that holds the bottom-plate via2, because Magic
 # forbids via2 within 0.1 um of capm. Facing a neighbour, that strip sets
 # the row spacing, while the column spacing comes from the dictionary.
+#
+# Each unit's top plate is a met4 square inset from the capm, and a met4
+# shield on the dummy net covers the rest of the unit's pitch box, 0.4 um
+# from the top plate. The shield's inner edge meets the met3 plate's
+# edge, so no bottom-plate track below met3 sees a top plate, and every
+# unit sees the same top-plate wiring whatever its group or neighbours.
 
 proc mim_array::geometry {params} {
+    variable shield
     lassign [dict get $params unit] width length
     set spacing [dict get $params spacing]
+    set enclosure [heida::r capm_m3_encl]
 
     set strip [expr {[heida::r capm_via2_space] + [heida::r via2_size] \
                      + [heida::r via2_m3_encl]}]
     set row_gap [expr {max($spacing, $strip + [heida::r capm_m3_space])}]
+    set gap_x [expr {$spacing - 2 * $enclosure}]
+    set gap_y [expr {$row_gap - $enclosure - $strip}]
     set via_half [expr {[heida::r via2_size] / 2.0}]
     set slot_pitch [expr {$via_half + [heida::r m2_space] \
                           + [heida::r m2_width] / 2.0}]
-    set slot_span [expr {$width + 2 * ([heida::r capm_m3_encl] \
+    set slot_span [expr {$width + 2 * ($enclosure \
                           - [heida::r via2_m3_encl] - $via_half)}]
     set slots [expr {int(floor($slot_span / $slot_pitch + 1e-9)) + 1}]
-    set bus_width [heida::r via1_size]
-    set bus_pitch [expr {$bus_width + 2 * [heida::r via1_metal_ext] \
-                         + [heida::r m2_space]}]
+    set bus_width [expr {[heida::r via1_size] + 2 * [heida::r via1_metal_ext]}]
+    set bus_pitch [heida::field $params bus_pitch \
+                   [expr {$bus_width + [heida::r m1_space]}]]
 
     return [dict create \
         width      $width \
         length     $length \
-        enclosure  [heida::r capm_m3_encl] \
+        enclosure  $enclosure \
+        inset      [heida::on_grid [expr {max(0.0, $shield - $enclosure)}]] \
         strip      [heida::on_grid $strip] \
         pitch_x    [heida::on_grid [expr {$width + $spacing}]] \
         pitch_y    [heida::on_grid [expr {$length + $row_gap}]] \
+        box        [list [heida::on_grid [expr {-$enclosure - $gap_x / 2.0}]] \
+                         [heida::on_grid [expr {-$strip - $gap_y / 2.0}]] \
+                         [heida::on_grid [expr {$width + $enclosure + $gap_x / 2.0}]] \
+                         [heida::on_grid [expr {$length + $enclosure + $gap_y / 2.0}]]] \
+        via2_y     [expr {-[heida::r capm_via2_space] - $via_half}] \
         slots      $slots \
         slot_pitch [heida::on_grid $slot_pitch] \
         bus_width  $bus_width \
@@ -50,10 +68,13 @@ proc mim_array::slot_x {geometry slot} {
 }
 
 # ================================================================ placement
-# Positions are full-grid indices (i, j) with the dummy ring at i = 0,
-# i = cols + 1, j = 0 and j = rows + 1. Matched groups are built from
-# point-symmetric pairs of core positions, so each group's centroid is
-# the array's. Single-unit groups take the pairs nearest the centre.
+# The matched core has cols columns and rows rows. Every column belongs
+# to one side (top plate), and column c pairs with column cols - 1 - c.
+# A position (c, r) is point-symmetric with (cols - 1 - c, rows - 1 - r),
+# and each matched group takes whole pairs of such positions, so its
+# centroid is the array's. Groups fill the column pairs of their side
+# from the outside in, largest first, and the single-unit groups sit in
+# the middle rows of the innermost pair.
 
 proc mim_array::sides {params} {
     set tops {}
@@ -76,8 +97,68 @@ proc mim_array::column_side {params column} {
     return [lindex {0 1 1 0} [expr {$column % 4}]]
 }
 
+# Within one column the tokens go to mirrored rows r and rows - 1 - r as
+# couples of one group, or of two groups with an odd count each. The
+# image column then holds the same row pattern, so both use one cell.
+proc mim_array::arrange {tokens free rows} {
+    set couples {}
+    set single {}
+    set counts [dict create]
+    foreach name $tokens {
+        dict incr counts $name
+    }
+    dict for {name count} $counts {
+        for {set k 0} {$k < $count / 2} {incr k} {
+            lappend couples [list $name $name]
+        }
+        if {$count % 2} {
+            lappend single $name
+        }
+    }
+    while {[llength $single] >= 2} {
+        lappend couples [lrange $single 0 1]
+        set single [lrange $single 2 end]
+    }
+
+    set row_couples {}
+    set loose {}
+    foreach r $free {
+        set mirror [expr {$rows - 1 - $r}]
+        if {$r < $mirror && $mirror in $free} {
+            lappend row_couples [list $r $mirror]
+        } elseif {$mirror ni $free || $r == $mirror} {
+            lappend loose $r
+        }
+    }
+
+    set result [dict create]
+    foreach couple $couples {
+        if {[llength $row_couples]} {
+            set row_couples [lassign $row_couples pair]
+            dict set result [lindex $pair 0] [lindex $couple 0]
+            dict set result [lindex $pair 1] [lindex $couple 1]
+        } else {
+            lappend single {*}$couple
+        }
+    }
+    foreach pair $row_couples {
+        lappend loose {*}$pair
+    }
+    foreach name $single r [lrange $loose 0 [expr {[llength $single] - 1}]] {
+        if {$r eq ""} {
+            error "mim_array: no row left for $name"
+        }
+        dict set result $r $name
+    }
+    return $result
+}
+
+# Returns a dict: core columns and rows, spare rows at each end, the
+# name at every matched position (core column, row) with "" for a spare,
+# and the unmatched units as full-grid positions.
 proc mim_array::place {params} {
     lassign [dict get $params core] cols rows
+    set spare [heida::field $params spare 0]
     set tops [sides $params]
     if {$cols % 2 || $rows % 2} {
         error "mim_array: core $cols x $rows must be even in both directions"
@@ -85,20 +166,25 @@ proc mim_array::place {params} {
     if {[llength $tops] == 2 && $cols % 4} {
         error "mim_array: two top plates need a multiple of 4 columns"
     }
-    set centre_x [expr {($cols - 1) / 2.0}]
-    set centre_y [expr {($rows - 1) / 2.0}]
+    set middle [expr {$rows / 2 - 1}]
 
-    # ------------------------------------------------ pairs per side
-    foreach side {0 1} {
-        set column_pairs($side) {}
-    }
-    for {set c 0} {$c < $cols / 2} {incr c} {
-        lappend column_pairs([column_side $params $c]) $c
+    set core [dict create]
+    for {set c 0} {$c < $cols} {incr c} {
+        for {set r 0} {$r < $rows} {incr r} {
+            dict set core [list $c $r] ""
+        }
     }
 
-    set placed [dict create]
     foreach top $tops {
         set side [lsearch $tops $top]
+        set pairs {}
+        for {set c 0} {$c < $cols / 2} {incr c} {
+            if {[column_side $params $c] == $side} {
+                lappend pairs $c
+            }
+        }
+
+        # ------------------------------------------------ groups
         set singles {}
         set multiples {}
         foreach group [dict get $params groups] {
@@ -118,148 +204,168 @@ proc mim_array::place {params} {
             error "mim_array: side $top needs an even number of single-unit groups"
         }
 
-        # free rows per column pair
-        set ranked {}
-        foreach c $column_pairs($side) {
-            set free($c) {}
+        # ------------------------------------------------ singles
+        # Each single takes a middle row of the innermost column, and the
+        # next single takes that position's point image.
+        set inner [lindex $pairs end]
+        set image [expr {$cols - 1 - $inner}]
+        set order {}
+        for {set k 0} {$k < $rows / 2} {incr k} {
+            lappend order [expr {$middle - $k}] [expr {$middle + 1 + $k}]
+        }
+        set order [lsort -integer -command {apply {{a b} {
+            upvar 1 middle m
+            expr {abs(2 * $a - 2 * $m - 1) - abs(2 * $b - 2 * $m - 1)}
+        }}} $order]
+        foreach {first second} $singles r [lrange $order 0 [expr {[llength $singles] / 2 - 1}]] {
+            dict set core [list $inner $r] $first
+            dict set core [list $image [expr {$rows - 1 - $r}]] $second
+        }
+
+        # ------------------------------------------------ larger groups
+        # Groups of one size are dealt in alternate halves, so that two
+        # halves of one weight share the outer column next to the ring,
+        # which lacks a neighbour of its own side.
+        set tokens {}
+        set sizes {}
+        foreach entry $multiples {
+            set count [lindex $entry 1]
+            if {$count ni $sizes} {
+                lappend sizes $count
+            }
+        }
+        foreach count [lsort -integer -decreasing $sizes] {
+            set names {}
+            foreach entry $multiples {
+                if {[lindex $entry 1] == $count} {
+                    lappend names [lindex $entry 0]
+                }
+            }
+            set chunk [expr {[llength $names] > 1 && $count % 2 == 0 ? $count / 2 : $count}]
+            for {set dealt 0} {$dealt < $count} {incr dealt $chunk} {
+                foreach name $names {
+                    lappend tokens {*}[lrepeat $chunk $name]
+                }
+            }
+        }
+        foreach c $pairs {
+            set free {}
             for {set r 0} {$r < $rows} {incr r} {
-                lappend free($c) $r
-                set distance [expr {hypot($c - $centre_x, $r - $centre_y)}]
-                lappend ranked [list $distance $c $r]
-            }
-        }
-
-        # single units nearest the centre
-        set ranked [lsort -real -index 0 [lsort -integer -index 2 \
-                    [lsort -integer -index 1 $ranked]]]
-        foreach {first second} $singles pick [lrange $ranked 0 [expr {[llength $singles] / 2 - 1}]] {
-            lassign $pick distance c r
-            dict set placed [list [expr {$c + 1}] [expr {$r + 1}]] $first
-            dict set placed [list [expr {$cols - $c}] [expr {$rows - $r}]] $second
-            set free($c) [lsearch -all -inline -not -exact $free($c) $r]
-        }
-
-        # share out the pairs of every larger group
-        # Each group is split over the column pairs in proportion to their
-        # free rows, and the remainders go where the fewest nets run, to
-        # keep every column within its track slots.
-        foreach c $column_pairs($side) {
-            set share($c) {}
-        }
-        foreach entry [lsort -integer -decreasing -index 1 $multiples] {
-            lassign $entry name pairs
-            set total 0
-            foreach c $column_pairs($side) {
-                set room($c) [expr {[llength $free($c)] - [llength $share($c)]}]
-                incr total $room($c)
-            }
-            if {$pairs > $total} {
-                error "mim_array: side $top has too few core positions"
-            }
-            set left $pairs
-            set remainders {}
-            foreach c $column_pairs($side) {
-                set exact [expr {double($pairs) * $room($c) / $total}]
-                set count [expr {int(floor($exact))}]
-                for {set k 0} {$k < $count} {incr k} {
-                    lappend share($c) $name
-                }
-                incr left -$count
-                set distinct [llength [lsort -unique $share($c)]]
-                lappend remainders [list [expr {$exact - $count}] $distinct $c]
-            }
-            set remainders [lsort -integer -index 1 $remainders]
-            set remainders [lsort -real -decreasing -index 0 $remainders]
-            foreach item $remainders {
-                if {$left == 0} {
-                    break
-                }
-                set c [lindex $item 2]
-                if {[llength $free($c)] > [llength $share($c)]} {
-                    lappend share($c) $name
-                    incr left -1
+                if {[dict get $core [list $c $r]] eq ""} {
+                    lappend free $r
                 }
             }
+            set take [lrange $tokens 0 [expr {[llength $free] - 1}]]
+            set tokens [lrange $tokens [llength $take] end]
+            dict for {r name} [arrange $take $free $rows] {
+                dict set core [list $c $r] $name
+                dict set core [list [expr {$cols - 1 - $c}] [expr {$rows - 1 - $r}]] $name
+            }
         }
-
-        # interleave each column pair's groups along its rows
-        foreach c $column_pairs($side) {
-            set keyed {}
-            set order 0
-            foreach name [lsort -unique $share($c)] {
-                set count [llength [lsearch -all -exact $share($c) $name]]
-                for {set k 0} {$k < $count} {incr k} {
-                    lappend keyed [list [expr {($k + 0.5) / $count}] $order $name]
-                }
-                incr order
-            }
-            set keyed [lsort -real -index 0 [lsort -integer -index 1 $keyed]]
-            foreach item $keyed r [lrange $free($c) 0 [expr {[llength $keyed] - 1}]] {
-                set name [lindex $item 2]
-                dict set placed [list [expr {$c + 1}] [expr {$r + 1}]] $name
-                dict set placed [list [expr {$cols - $c}] [expr {$rows - $r}]] $name
-            }
+        if {[llength $tokens]} {
+            error "mim_array: side $top has too few core positions"
         }
     }
 
     # ------------------------------------------------ unmatched units
-    # They sit in the bottom dummy row, in a column of their own side
-    # as near the centre as is free.
+    # They sit in the outer spare row below the core, where dummies
+    # surround them, under the column of their side with the fewest
+    # nets, away from each other.
+    set loose {}
     foreach group [dict get $params groups] {
-        if {[heida::field $group matched 1]} {
-            continue
+        if {![heida::field $group matched 1]} {
+            lappend loose $group
         }
+    }
+    set halves {}
+    if {[llength $loose] && $spare < 2} {
+        error "mim_array: unmatched groups need two spare rows, so that dummies surround them"
+    }
+    foreach group $loose {
         if {[dict get $group units] != 1} {
             error "mim_array: unmatched group [dict get $group name] must be one unit"
         }
         set side [lsearch $tops [dict get $group top]]
         set choices {}
         for {set c 0} {$c < $cols} {incr c} {
-            if {[column_side $params $c] == $side && ![dict exists $placed [list [expr {$c + 1}] 0]]} {
-                lappend choices [list [expr {abs($c - $centre_x)}] $c]
+            if {[column_side $params $c] != $side} {
+                continue
             }
+            set crowded 0
+            foreach half $halves {
+                if {abs([lindex $half 1] - ($c + 1)) < 2} {
+                    set crowded 1
+                }
+            }
+            if {$crowded} {
+                continue
+            }
+            set nets {}
+            for {set r 0} {$r < $rows} {incr r} {
+                set name [dict get $core [list $c $r]]
+                if {$name ne "" && $name ni $nets} {
+                    lappend nets $name
+                }
+            }
+            lappend choices [list [llength $nets] [expr {abs($c - ($cols - 1) / 2.0)}] $c]
         }
         if {![llength $choices]} {
-            error "mim_array: no room for [dict get $group name] in the dummy row"
+            error "mim_array: no spare position for [dict get $group name]"
         }
-        set c [lindex [lsort -real -index 0 [lsort -integer -index 1 $choices]] 0 1]
-        dict set placed [list [expr {$c + 1}] 0] [dict get $group name]
+        set choices [lsort -integer -index 2 $choices]
+        set choices [lsort -real -index 1 $choices]
+        set c [lindex [lsort -integer -index 0 $choices] 0 2]
+        lappend halves [list [dict get $group name] [expr {$c + 1}] 1]
     }
 
-    # ------------------------------------------------ dummies
-    for {set i 0} {$i <= $cols + 1} {incr i} {
-        for {set j 0} {$j <= $rows + 1} {incr j} {
-            if {![dict exists $placed [list $i $j]]} {
-                dict set placed [list $i $j] ""
-            }
-        }
-    }
-    return $placed
+    return [dict create cols $cols rows $rows spare $spare core $core halves $halves]
 }
 
-# Bottom-plate nets of each column, in dictionary order, so that the
-# index of a net is its track slot in that column.
-proc mim_array::column_nets {params placed} {
-    set order {}
-    foreach group [dict get $params groups] {
-        lappend order [dict get $group name]
-    }
-    set nets [dict create]
-    dict for {position name} $placed {
-        if {$name eq ""} {
-            continue
+# Every full-grid position (i, j) and its name, "" for a dummy. The ring
+# is at i = 0, i = cols + 1, j = 0 and j = rows + 2 * spare + 1.
+proc mim_array::grid {placed} {
+    set cols [dict get $placed cols]
+    set rows [dict get $placed rows]
+    set spare [dict get $placed spare]
+    set positions [dict create]
+    for {set i 0} {$i <= $cols + 1} {incr i} {
+        for {set j 0} {$j <= $rows + 2 * $spare + 1} {incr j} {
+            dict set positions [list $i $j] ""
         }
-        dict lappend nets [lindex $position 0] $name
     }
+    dict for {position name} [dict get $placed core] {
+        lassign $position c r
+        dict set positions [list [expr {$c + 1}] [expr {$r + $spare + 1}]] $name
+    }
+    foreach half [dict get $placed halves] {
+        lassign $half name i j
+        dict set positions [list $i $j] $name
+    }
+    return $positions
+}
+
+# The row pattern of each core column, with the columns that share one
+# pattern. A pattern numbers its nets in order of first use from the
+# bottom, which is the track slot of each net in that column.
+proc mim_array::patterns {placed} {
+    set cols [dict get $placed cols]
+    set rows [dict get $placed rows]
     set result [dict create]
-    dict for {column names} $nets {
-        set sorted {}
-        foreach name $order {
-            if {$name in $names} {
-                lappend sorted $name
+    for {set c 0} {$c < $cols} {incr c} {
+        set nets {}
+        set slots {}
+        for {set r 0} {$r < $rows} {incr r} {
+            set name [dict get $placed core [list $c $r]]
+            if {$name eq ""} {
+                lappend slots -
+                continue
             }
+            if {$name ni $nets} {
+                lappend nets $name
+            }
+            lappend slots [lsearch $nets $name]
         }
-        dict set result $column $sorted
+        dict set result $c [dict create slots $slots nets $nets]
     }
     return $result
 }
@@ -278,6 +384,16 @@ proc mim_array::group_size {params name} {
     return [dict get $params [heida::field $group size unit]]
 }
 
+proc mim_array::dummy_count {params} {
+    set count 0
+    dict for {position name} [grid [place $params]] {
+        if {$name eq ""} {
+            incr count
+        }
+    }
+    return $count
+}
+
 # ================================================================ netlist
 
 proc mim_array::ports {params} {
@@ -289,12 +405,9 @@ proc mim_array::ports {params} {
     return $ports
 }
 
-proc mim_array::netlist {cell params} {
+proc mim_array::device_lines {params} {
     variable device
-    set placed [place $params]
-    set lines [list "* $cell: generated by prim/mim_array.tcl from prim/params/mim_array.tcl"]
-    lappend lines ".subckt $cell [join [ports $params]]"
-
+    set lines {}
     foreach group [dict get $params groups] {
         set name [dict get $group name]
         lassign [group_size $params $name] width length
@@ -304,17 +417,19 @@ proc mim_array::netlist {cell params} {
                 [heida::fmt $width] [heida::fmt $length]]
         }
     }
-
     set dummy [dict get $params dummy]
     lassign [dict get $params unit] width length
-    set k 0
-    foreach position [lsort -dictionary [dict keys $placed]] {
-        if {[dict get $placed $position] eq ""} {
-            lappend lines [format "XD%d %s %s %s w=%s l=%s" $k $dummy $dummy \
-                $device [heida::fmt $width] [heida::fmt $length]]
-            incr k
-        }
+    for {set k 0} {$k < [dummy_count $params]} {incr k} {
+        lappend lines [format "XD%d %s %s %s w=%s l=%s" $k $dummy $dummy \
+            $device [heida::fmt $width] [heida::fmt $length]]
     }
+    return $lines
+}
+
+proc mim_array::netlist {cell params} {
+    set lines [list "* $cell: generated by prim/mim_array.tcl from prim/params/mim_array.tcl"]
+    lappend lines ".subckt $cell [join [ports $params]]"
+    lappend lines {*}[device_lines $params]
     lappend lines ".ends $cell"
     return "[join $lines \n]\n"
 }
@@ -322,7 +437,7 @@ proc mim_array::netlist {cell params} {
 # ================================================================ descriptor
 # Groups as the layout check sees them, by top and bottom plate nets
 
-proc mim_array::describe {cell params} {
+proc mim_array::groups {params} {
     variable device
     set model [string map {sky130_fd_pr__ ""} $device]
     set groups {}
@@ -332,93 +447,110 @@ proc mim_array::describe {cell params} {
             nets [dict create top [dict get $group top] bottom $name] \
             units [dict get $group units] matched [heida::field $group matched 1]]
     }
-    set dummies 0
-    dict for {position name} [place $params] {
-        if {$name eq ""} {
-            incr dummies
-        }
-    }
     set dummy [dict get $params dummy]
     lappend groups [dict create name dummy device $model \
-        nets [dict create top $dummy bottom $dummy] units $dummies matched 0]
-    set array [dict create name array kind mim groups $groups]
+        nets [dict create top $dummy bottom $dummy] units [dummy_count $params] matched 0]
+    return $groups
+}
+
+proc mim_array::describe {cell params} {
+    set array [dict create name array kind mim groups [groups $params]]
     return [dict create cell $cell arrays [list $array] rings {}]
 }
 
-# ================================================================ drawing
+# ================================================================ cells
+# Every cell has its origin at the capm's lower left corner.
 
-proc mim_array::draw_unit {name geometry size kind slot} {
-    heida::new_cell $name
-    lassign $size width length
+# The shield covers the pitch box outside the top plate grown by 0.4 um.
+proc mim_array::draw_shield {geometry keep} {
+    lassign [dict get $geometry box] x0 y0 x1 y1
+    lassign $keep k0 k1 k2 k3
+    heida::rect m4 $x0 $y0 $k0 $y1
+    heida::rect m4 $k2 $y0 $x1 $y1
+    heida::rect m4 $k0 $y0 $k2 $k1
+    heida::rect m4 $k0 $k3 $k2 $y1
+}
+
+proc mim_array::draw_plate {geometry} {
     set e [dict get $geometry enclosure]
     set strip [dict get $geometry strip]
-    set cc [heida::r capm_cc_encl]
+    heida::rect m3 -$e -$strip [expr {[dict get $geometry width] + $e}] \
+        [expr {[dict get $geometry length] + $e}]
+}
 
-    # capm on its met3 plate
-    heida::rect m3 -$e -$strip [expr {$width + $e}] [expr {$length + $e}]
-    heida::rect mimcap 0 0 $width $length
-
-    if {$kind eq "dummy"} {
-        # top plate tied to its own bottom plate through a via3 in the strip
-        heida::rect mimcc $cc $cc [expr {$cc + [heida::cut_span [expr {$width - 2 * $cc}]]}] \
-            [expr {$cc + [heida::cut_span [expr {$length - 2 * $cc}]]}]
-        heida::rect m4 0 -$strip $width $length
-        set half [expr {[heida::r via3_size] / 2.0}]
-        set top [expr {-[heida::r capm_via3_space]}]
-        heida::rect via3 [expr {$width / 2.0 - $half}] [expr {$top - 2 * $half}] \
-            [expr {$width / 2.0 + $half}] $top
-        return
-    }
-
-    # bottom-plate via2 at this unit's track slot
-    set x [mim_array::slot_x $geometry $slot]
-    set half [expr {[heida::r via2_size] / 2.0}]
-    set top [expr {-[heida::r capm_via2_space]}]
-    set bottom [expr {$top - 2 * $half}]
-    set ext [heida::r via2_m2_ext]
-    heida::rect m2 [expr {$x - $half}] [expr {$bottom - $ext}] \
-        [expr {$x + $half}] [expr {$top + $ext}]
-    heida::rect via2 [expr {$x - $half}] $bottom [expr {$x + $half}] $top
-
-    # top plate up to met5
+# An active unit: capm, its top plate through mimcc to met4, via4 and a
+# met5 piece the height of the pitch box, so that units stacked in a
+# column form one stripe. A half unit keeps the full unit's met3 plate
+# and pitch box, with its capm at the bottom.
+proc mim_array::draw_unit {name geometry size} {
+    variable shield
+    lassign $size width length
+    set inset [dict get $geometry inset]
     set via4 [heida::r via4_size]
     set m5 [heida::r m5_width]
     set gap [heida::r m4_space]
-    lassign [via4_origin $size] v4_x0 v4_y0 stacked
-    heida::rect m4 0 0 $width $length
-    if {$stacked} {
-        heida::rect mimcc $cc $cc [expr {$cc + [heida::cut_span [expr {$width - 2 * $cc}]]}] \
-            [expr {$cc + [heida::cut_span [expr {$v4_y0 - $gap - $cc}]]}]
+    lassign [dict get $geometry box] x0 y0 x1 y1
+
+    heida::new_cell $name
+    draw_plate $geometry
+    heida::rect mimcap 0 0 $width $length
+
+    # top plate
+    set x_plate0 $inset
+    set x_plate1 [expr {$width - $inset}]
+    set v4_x0 [expr {($width - $via4) / 2.0}]
+    if {$length - 2 * $inset >= $via4 + $gap + [heida::r mimcc_size] + 0.1} {
+        set y_plate0 $inset
+        set y_plate1 [expr {$length - $inset}]
+        set v4_y0 [expr {$y_plate1 - $via4}]
+        heida::rect m4 $x_plate0 $y_plate0 $x_plate1 $y_plate1
+        heida::rect mimcc $x_plate0 $y_plate0 \
+            [expr {$x_plate0 + [heida::cut_span [expr {$x_plate1 - $x_plate0}]]}] \
+            [expr {$y_plate0 + [heida::cut_span [expr {$v4_y0 - $gap - $y_plate0}]]}]
     } else {
-        set side [heida::cut_span [expr {$v4_x0 - $gap - $cc}]]
-        set height [heida::cut_span [expr {$length - 2 * $cc}]]
-        heida::rect mimcc $cc $cc [expr {$cc + $side}] [expr {$cc + $height}]
-        heida::rect mimcc [expr {$width - $cc - $side}] $cc \
-            [expr {$width - $cc}] [expr {$cc + $height}]
+        # a short unit holds its contacts beside the via4
+        set cc [heida::r capm_cc_encl]
+        set y_plate0 $cc
+        set y_plate1 [expr {$length - $cc}]
+        set v4_y0 $cc
+        heida::rect m4 $x_plate0 $y_plate0 $x_plate1 $y_plate1
+        set side [heida::cut_span [expr {$v4_x0 - $gap - $x_plate0}]]
+        set height [heida::cut_span [expr {$y_plate1 - $y_plate0}]]
+        heida::rect mimcc $x_plate0 $y_plate0 [expr {$x_plate0 + $side}] [expr {$y_plate0 + $height}]
+        heida::rect mimcc [expr {$x_plate1 - $side}] $y_plate0 $x_plate1 [expr {$y_plate0 + $height}]
     }
     heida::rect via4 $v4_x0 $v4_y0 [expr {$v4_x0 + $via4}] [expr {$v4_y0 + $via4}]
-    set bottom [m5_bottom $size]
-    heida::rect m5 [expr {($width - $m5) / 2.0}] $bottom \
-        [expr {($width + $m5) / 2.0}] [expr {$bottom + $m5}]
+    heida::rect m5 [expr {($width - $m5) / 2.0}] $y0 [expr {($width + $m5) / 2.0}] $y1
+
+    draw_shield $geometry [list [expr {$x_plate0 - $shield}] [expr {$y_plate0 - $shield}] \
+        [expr {$x_plate1 + $shield}] [expr {$y_plate1 + $shield}]]
 }
 
-# A unit long enough holds its top-plate contact below the via4, and a
-# short one (the half unit) holds it on both sides of the via4.
-proc mim_array::via4_origin {size} {
-    lassign $size width length
+# A dummy: top plate and shield are one met4 sheet, tied to its own
+# met3 plate through a via3 in the strip.
+proc mim_array::draw_dummy {name geometry} {
+    set width [dict get $geometry width]
+    set length [dict get $geometry length]
     set cc [heida::r capm_cc_encl]
-    set via4 [heida::r via4_size]
-    set x0 [expr {($width - $via4) / 2.0}]
-    if {$length >= $via4 + [heida::r m4_space] + [heida::r mimcc_size] + 2 * $cc} {
-        return [list $x0 [expr {$length - $cc - $via4}] 1]
-    }
-    return [list $x0 $cc 0]
+    heida::new_cell $name
+    draw_plate $geometry
+    heida::rect mimcap 0 0 $width $length
+    heida::rect mimcc $cc $cc [expr {$cc + [heida::cut_span [expr {$width - 2 * $cc}]]}] \
+        [expr {$cc + [heida::cut_span [expr {$length - 2 * $cc}]]}]
+    heida::rect m4 {*}[dict get $geometry box]
+    set half [expr {[heida::r via3_size] / 2.0}]
+    set top [expr {-[heida::r capm_via3_space]}]
+    heida::rect via3 [expr {$width / 2.0 - $half}] [expr {$top - 2 * $half}] \
+        [expr {$width / 2.0 + $half}] $top
 }
 
-proc mim_array::m5_bottom {size} {
-    set via4 [heida::r via4_size]
-    set y0 [lindex [via4_origin $size] 1]
-    return [expr {$y0 + ($via4 - [heida::r m5_width]) / 2.0}]
+# A bottom-plate via2 with its met2 pad, centred on the cell's origin
+proc mim_array::draw_via2 {name} {
+    set half [expr {[heida::r via2_size] / 2.0}]
+    set ext [heida::r via2_m2_ext]
+    heida::new_cell $name
+    heida::rect m2 -$half [expr {-$half - $ext}] $half [expr {$half + $ext}]
+    heida::rect via2 -$half -$half $half $half
 }
 
 proc mim_array::draw_via1 {name} {
@@ -430,206 +562,341 @@ proc mim_array::draw_via1 {name} {
     heida::rect via1 -$half -$half $half $half
 }
 
-proc mim_array::draw {cell params} {
-    set geometry [geometry $params]
-    set placed [place $params]
-    set nets [column_nets $params $placed]
-    set tops [sides $params]
-    lassign [dict get $params core] cols rows
-    set width [dict get $geometry width]
-    set length [dict get $geometry length]
-    set e [dict get $geometry enclosure]
-    set strip [dict get $geometry strip]
-    set pitch_x [dict get $geometry pitch_x]
-    set pitch_y [dict get $geometry pitch_y]
+# Runs of equal, evenly spaced entries as name, first index, step and
+# count
+proc mim_array::runs {names} {
+    return [mos_row::runs $names]
+}
 
-    # ------------------------------------------------ subcells
-    set used [dict create]
-    dict for {position name} $placed {
-        if {$name eq ""} {
-            dict set used dummy ""
+# Sorted integers as arithmetic runs of first, step and count
+proc mim_array::progressions {values} {
+    set result {}
+    while {[llength $values]} {
+        set first [lindex $values 0]
+        set step 0
+        set count 1
+        if {[llength $values] > 1} {
+            set step [expr {[lindex $values 1] - $first}]
+            while {$count < [llength $values]
+                   && [lindex $values $count] == $first + $count * $step} {
+                incr count
+            }
+        }
+        lappend result $first $step $count
+        set values [lrange $values $count end]
+    }
+    return $result
+}
+
+# Runs of equal neighbours as value, first index and count
+proc mim_array::neighbours {values} {
+    set result {}
+    set start 0
+    for {set k 1} {$k <= [llength $values]} {incr k} {
+        if {$k == [llength $values] || [lindex $values $k] ne [lindex $values $start]} {
+            lappend result [lindex $values $start] $start [expr {$k - $start}]
+            set start $k
+        }
+    }
+    return $result
+}
+
+# One column of the matched core: its units as one array, a via2 per
+# unit at its net's slot, and one track per slot from the via2 of the
+# highest unit down to the bottom of the bus field. The met5 stripe runs
+# on to the top-plate buses.
+proc mim_array::draw_column {name prefix geometry pattern track_bottom stripe_top} {
+    set pitch_y [dict get $geometry pitch_y]
+    set slots [dict get $pattern slots]
+    set rows [llength $slots]
+    set via2_y [dict get $geometry via2_y]
+    set y1 [lindex [dict get $geometry box] 3]
+    set m5 [heida::r m5_width]
+    set width [dict get $geometry width]
+    set track [expr {[heida::r m2_width] / 2.0}]
+
+    heida::new_cell $name
+    heida::place_array ${prefix}u u 0 0 1 $rows 1.0 $pitch_y
+    foreach {slot first step count} [runs $slots] {
+        if {$slot eq "-"} {
             continue
         }
-        set column [lindex $position 0]
-        set slot [lsearch [dict get $nets $column] $name]
-        if {$slot >= [dict get $geometry slots]} {
-            error "mim_array: column $column needs more than [dict get $geometry slots] tracks"
-        }
-        set size [heida::field [group_of $params $name] size unit]
-        dict set used [list $size $slot] ""
-    }
-    foreach key [dict keys $used] {
-        if {$key eq "dummy"} {
-            draw_unit ${cell}_d $geometry [dict get $params unit] dummy 0
+        set x [slot_x $geometry $slot]
+        set y [expr {$first * $pitch_y + $via2_y}]
+        if {$count == 1} {
+            heida::place ${prefix}w v$first $x $y
         } else {
-            lassign $key size slot
-            draw_unit ${cell}_[string index $size 0]$slot $geometry [dict get $params $size] active $slot
+            heida::place_array ${prefix}w v$first $x $y 1 $count 1.0 [expr {$step * $pitch_y}]
         }
     }
-    draw_via1 ${cell}_v
+    set highest [dict create]
+    set r 0
+    foreach slot $slots {
+        if {$slot ne "-"} {
+            dict set highest $slot $r
+        }
+        incr r
+    }
+    dict for {slot r} $highest {
+        set x [slot_x $geometry $slot]
+        heida::rect m2 [expr {$x - $track}] $track_bottom [expr {$x + $track}] \
+            [expr {$r * $pitch_y + $via2_y}]
+    }
+    set top_of_rows [expr {($rows - 1) * $pitch_y + $y1}]
+    heida::rect m5 [expr {($width - $m5) / 2.0}] $top_of_rows \
+        [expr {($width + $m5) / 2.0}] $stripe_top
+}
 
-    # ------------------------------------------------ bottom-plate tracks
-    # Each column's tracks run from the bus to the top core row, so that
-    # columns with the same nets share one track cell.
-    set order {}
-    foreach group [dict get $params groups] {
-        lappend order [dict get $group name]
+# ================================================================ array
+# Draws the array into the cell already open, without pins, and returns
+# where its buses and plates lie for the caller. The bottom-plate buses
+# run on met1 below the array, one per net in bus order, each track
+# joining its bus through a via1. A side's top plate is a met5 bus above
+# the array, the second side's a met4 bus below it that its stripes
+# reach through via4.
+
+proc mim_array::draw_array {cell params {bus_left ""} {bus_right ""}} {
+    set geometry [geometry $params]
+    set placed [place $params]
+    set positions [grid $placed]
+    set patterns [patterns $placed]
+    set tops [sides $params]
+    set cols [dict get $placed cols]
+    set rows [dict get $placed rows]
+    set spare [dict get $placed spare]
+    set prefix [heida::field $params prefix ${cell}_]
+    set width [dict get $geometry width]
+    set pitch_x [dict get $geometry pitch_x]
+    set pitch_y [dict get $geometry pitch_y]
+    lassign [dict get $geometry box] box_x0 box_y0 box_x1 box_y1
+    set last_j [expr {$rows + 2 * $spare + 1}]
+    set m5 [heida::r m5_width]
+    set via4 [heida::r via4_size]
+
+    # ------------------------------------------------ outline
+    set left [expr {$box_x0}]
+    set right [expr {($cols + 1) * $pitch_x + $box_x1}]
+    set bottom [expr {$box_y0}]
+    set top [expr {$last_j * $pitch_y + $box_y1}]
+    if {$bus_left eq ""} {
+        set bus_left $left
+    }
+    if {$bus_right eq ""} {
+        set bus_right $right
+    }
+
+    # ------------------------------------------------ buses
+    set order [heida::field $params buses {}]
+    if {![llength $order]} {
+        foreach group [dict get $params groups] {
+            lappend order [dict get $group name]
+        }
     }
     set bus_width [dict get $geometry bus_width]
     set bus_pitch [dict get $geometry bus_pitch]
-    set bus_top [expr {-$strip - 1.0}]
-    set track [expr {[heida::r m2_width] / 2.0}]
-    set via_y [expr {$rows * $pitch_y - [heida::r capm_via2_space] \
-                     - [heida::r via2_size] / 2.0}]
-    set track_cells [dict create]
-    dict for {column names} $nets {
-        if {![dict exists $track_cells $names]} {
-            dict set track_cells $names ${cell}_t[dict size $track_cells]
-        }
+    set bus_top [expr {$bottom - 0.6}]
+    set bus_y [dict create]
+    set k 0
+    foreach net $order {
+        dict set bus_y $net [heida::on_grid [expr {$bus_top - $bus_width / 2.0 - $k * $bus_pitch}]]
+        incr k
     }
-    dict for {names name} $track_cells {
-        heida::new_cell $name
-        foreach net $names {
-            set x [slot_x $geometry [lsearch $names $net]]
-            set bus_y [expr {$bus_top - $bus_width / 2.0 - [lsearch $order $net] * $bus_pitch}]
-            heida::rect m2 [expr {$x - $track}] $bus_y [expr {$x + $track}] $via_y
-            heida::place ${cell}_v v_$net $x $bus_y
-        }
-    }
-    heida::new_cell $cell
+    set bus_bottom [expr {$bus_top - ($k - 1) * $bus_pitch - $bus_width}]
 
-    # ------------------------------------------------ units
-    # Dummy runs of the ring are placed as arrays to keep the GDS small.
-    foreach position [lsort -dictionary [dict keys $placed]] {
-        lassign $position i j
-        set name [dict get $placed $position]
-        if {$name eq ""} {
+    set n_bottom [expr {$top + 0.6}]
+    set n_top [expr {$n_bottom + $via4}]
+    if {[llength $tops] == 2} {
+        set p_bottom [expr {$n_top + [heida::r via4_m5_encl] + [heida::r m5_space]}]
+        set stripe_top [expr {$n_top + [heida::r via4_m5_encl]}]
+    } else {
+        set p_bottom $n_bottom
+        set stripe_top [expr {$p_bottom + $m5}]
+    }
+    set p_top [expr {$p_bottom + $m5}]
+
+    # ------------------------------------------------ subcells
+    set first_y [expr {($spare + 1) * $pitch_y}]
+    draw_unit ${prefix}u $geometry [dict get $params unit]
+    draw_dummy ${prefix}d $geometry
+    draw_via2 ${prefix}w
+    draw_via1 ${prefix}v
+    set column_cells [dict create]
+    set column_of [dict create]
+    dict for {c pattern} $patterns {
+        set slots [dict get $pattern slots]
+        if {[lsearch -exact -not $slots -] < 0} {
             continue
         }
-        set slot [lsearch [dict get $nets $i] $name]
-        set size [heida::field [group_of $params $name] size unit]
-        heida::place ${cell}_[string index $size 0]$slot u${i}_$j \
-            [expr {$i * $pitch_x}] [expr {$j * $pitch_y}]
-    }
-    set runs [list [list 0 1 1 $rows] [list [expr {$cols + 1}] 1 1 $rows] \
-        [list 0 [expr {$rows + 1}] [expr {$cols + 2}] 1]]
-    set start 0
-    for {set i 0} {$i <= $cols + 2} {incr i} {
-        if {$i == $cols + 2 || [dict get $placed [list $i 0]] ne ""} {
-            if {$i > $start} {
-                lappend runs [list $start 0 [expr {$i - $start}] 1]
-            }
-            set start [expr {$i + 1}]
+        if {[llength [dict get $pattern nets]] > [dict get $geometry slots]} {
+            error "mim_array: column $c needs more than [dict get $geometry slots] tracks"
         }
-    }
-    foreach run $runs {
-        lassign $run i j count_x count_y
-        heida::place_array ${cell}_d d${i}_$j [expr {$i * $pitch_x}] \
-            [expr {$j * $pitch_y}] $count_x $count_y $pitch_x $pitch_y
+        if {![dict exists $column_cells $slots]} {
+            set name ${prefix}k[dict size $column_cells]
+            draw_column $name $prefix $geometry $pattern \
+                [expr {$bus_bottom - $first_y}] [expr {$stripe_top - $first_y}]
+            dict set column_cells $slots $name
+        }
+        dict set column_of $c [dict get $column_cells $slots]
     }
 
-    # ------------------------------------------------ dummy frame
-    # The ring's plates are joined into one met3 frame that carries the
-    # dummy net, broken only around unmatched units in the bottom row.
-    set left -$e
-    set right [expr {($cols + 1) * $pitch_x + $width + $e}]
-    set top_edge [expr {($rows + 1) * $pitch_y + $length + $e}]
-    heida::rect m3 $left -$strip [expr {$width + $e}] $top_edge
-    heida::rect m3 [expr {($cols + 1) * $pitch_x - $e}] -$strip $right $top_edge
-    heida::rect m3 $left [expr {($rows + 1) * $pitch_y - $strip}] $right $top_edge
-    set start 0
-    for {set i 0} {$i <= $cols + 2} {incr i} {
-        if {$i == $cols + 2 || [dict get $placed [list $i 0]] ne ""} {
-            if {$i > $start} {
-                if {$start > 0 && $i < $cols + 2} {
-                    error "mim_array: dummies $start to [expr {$i - 1}] of the bottom row are cut off from the frame"
-                }
-                heida::rect m3 [expr {$start * $pitch_x - $e}] -$strip \
-                    [expr {($i - 1) * $pitch_x + $width + $e}] [expr {$length + $e}]
-            }
-            set start [expr {$i + 1}]
+    # half units share one cell, on a slot free in every column they sit under
+    set halves [dict get $placed halves]
+    if {[llength $halves]} {
+        set used {}
+        foreach half $halves {
+            set c [expr {[lindex $half 1] - 1}]
+            lappend used {*}[lsearch -all -inline -not -exact [dict get $patterns $c slots] -]
+        }
+        set half_slot 0
+        while {$half_slot in $used} {
+            incr half_slot
+        }
+        if {$half_slot >= [dict get $geometry slots]} {
+            error "mim_array: no free track slot for the half units"
+        }
+        set size [group_size $params [lindex $halves 0 0]]
+        draw_unit ${prefix}h $geometry $size
+        set x [slot_x $geometry $half_slot]
+        set y [dict get $geometry via2_y]
+        heida::place ${prefix}w w $x $y
+        set track [expr {[heida::r m2_width] / 2.0}]
+        heida::rect m2 [expr {$x - $track}] [expr {$bus_bottom - $pitch_y}] [expr {$x + $track}] $y
+        heida::rect m5 [expr {($width - $m5) / 2.0}] $box_y1 [expr {($width + $m5) / 2.0}] \
+            [expr {($spare - 1) * $pitch_y + $box_y1}]
+    }
+
+    # ------------------------------------------------ units
+    magic::load $cell
+    set names {}
+    for {set c 0} {$c < $cols} {incr c} {
+        lappend names [heida::field $column_of $c ""]
+    }
+    foreach {name first count} [neighbours $names] {
+        if {$name ne ""} {
+            heida::place_array $name k$first [expr {($first + 1) * $pitch_x}] $first_y \
+                $count 1 $pitch_x 1.0
         }
     }
-    set index 1
-    set pin_y [expr {($rows + 1) / 2 * $pitch_y}]
-    set dummy_pin [list [dict get $params dummy] m3 $left $pin_y \
-        [expr {$left + [heida::r m3_width]}] [expr {$pin_y + [heida::r m3_width]}]]
+    set k 0
+    foreach half $halves {
+        lassign $half name i j
+        heida::place ${prefix}h h$k [expr {$i * $pitch_x}] [expr {$j * $pitch_y}]
+        incr k
+    }
 
-    # ------------------------------------------------ track cells
-    dict for {column names} $nets {
-        heida::place [dict get $track_cells $names] t$column [expr {$column * $pitch_x}] 0
+    # ------------------------------------------------ dummies
+    # Runs of each grid row, with full rows stacked as one array
+    set row_runs [dict create]
+    for {set j 0} {$j <= $last_j} {incr j} {
+        set line {}
+        for {set i 0} {$i <= $cols + 1} {incr i} {
+            lappend line [dict get $positions [list $i $j]]
+        }
+        set run_list {}
+        set start -1
+        for {set i 0} {$i <= $cols + 2} {incr i} {
+            set empty [expr {$i <= $cols + 1 && [lindex $line $i] eq ""}]
+            if {$empty && $start < 0} {
+                set start $i
+            } elseif {!$empty && $start >= 0} {
+                lappend run_list [list $start [expr {$i - $start}]]
+                set start -1
+            }
+        }
+        dict lappend row_runs $run_list $j
+    }
+    set index 0
+    dict for {run_list js} $row_runs {
+        foreach {first step count} [progressions $js] {
+            foreach run $run_list {
+                lassign $run i width_count
+                heida::place_array ${prefix}d d$index [expr {$i * $pitch_x}] \
+                    [expr {$first * $pitch_y}] $width_count $count $pitch_x \
+                    [expr {max(1, $step) * $pitch_y}]
+                incr index
+            }
+        }
     }
 
     # ------------------------------------------------ top plates
-    # Side 0 stripes run up to a met5 bus. Side 1 stripes end on a met4
-    # bus below it through via4, so the two combs never cross on one layer.
-    set m5 [heida::r m5_width]
-    set via4 [heida::r via4_size]
-    set bus_n_bottom [expr {$top_edge + 0.6}]
-    set bus_n_top [expr {$bus_n_bottom + $via4}]
+    set stripe_x0 [expr {($width - $m5) / 2.0}]
     if {[llength $tops] == 2} {
-        set bus_p_bottom [expr {$bus_n_top + [heida::r via4_m5_encl] + [heida::r m5_space]}]
-    } else {
-        set bus_p_bottom $bus_n_bottom
-    }
-    set bus_p_top [expr {$bus_p_bottom + $m5}]
-    set reach(0) $left
-    set reach(1) $left
-    set stripes {}
-    for {set i 1} {$i <= $cols} {incr i} {
-        set lowest ""
-        for {set j 0} {$j <= $rows} {incr j} {
-            if {[dict get $placed [list $i $j]] ne ""} {
-                set lowest $j
-                break
-            }
+        heida::new_cell ${prefix}xp
+        heida::rect m5 $stripe_x0 $stripe_top [expr {$stripe_x0 + $m5}] $p_top
+        heida::new_cell ${prefix}xn
+        set v4_x0 [expr {($width - $via4) / 2.0}]
+        heida::rect via4 $v4_x0 $n_bottom [expr {$v4_x0 + $via4}] $n_top
+        magic::load $cell
+        set sides_list {}
+        for {set c 0} {$c < $cols} {incr c} {
+            lappend sides_list [column_side $params $c]
         }
-        set name [dict get $placed [list $i $lowest]]
-        set y0 [expr {$lowest * $pitch_y + [m5_bottom [group_size $params $name]]}]
-        set x0 [expr {$i * $pitch_x + $width / 2.0 - $m5 / 2.0}]
-        set side [column_side $params [expr {$i - 1}]]
-        set reach($side) [expr {$x0 + $m5}]
-        lappend stripes [list $side $x0 $y0]
-    }
-    if {[llength $tops] == 2} {
-        heida::rect m4 $left $bus_n_bottom $reach(1) $bus_n_top
-    }
-    heida::rect m5 $left $bus_p_bottom $reach(0) $bus_p_top
-    foreach stripe $stripes {
-        lassign $stripe side x0 y0
-        if {$side == 0} {
-            heida::rect m5 $x0 $y0 [expr {$x0 + $m5}] $bus_p_top
-        } else {
-            heida::rect m5 $x0 $y0 [expr {$x0 + $m5}] \
-                [expr {$bus_n_top + [heida::r via4_m5_encl]}]
+        foreach {side first count} [neighbours $sides_list] {
+            set piece [expr {$side == 0 ? "${prefix}xp" : "${prefix}xn"}]
+            heida::place_array $piece x$first [expr {($first + 1) * $pitch_x}] 0 \
+                $count 1 $pitch_x 1.0
         }
+        heida::rect m4 $left $n_bottom $right $n_top
     }
-    foreach stripe $stripes {
-        lassign $stripe side x0 y0
-        if {$side == 1} {
-            set v4_x0 [expr {$x0 + ($m5 - $via4) / 2.0}]
-            heida::rect via4 $v4_x0 $bus_n_bottom [expr {$v4_x0 + $via4}] $bus_n_top
-        }
-    }
-    set top_pins [list [list [lindex $tops 0] m5 $left $bus_p_bottom \
-        [expr {$left + $m5}] $bus_p_top]]
-    if {[llength $tops] == 2} {
-        lappend top_pins [list [lindex $tops 1] m4 $left $bus_n_bottom \
-            [expr {$left + $via4}] $bus_n_top]
-    }
+    heida::rect m5 $left $p_bottom $right $p_top
 
     # ------------------------------------------------ bottom-plate buses
-    set bus_pins {}
-    foreach name $order {
-        set y1 [expr {$bus_top - [lsearch $order $name] * $bus_pitch}]
-        set y0 [expr {$y1 - $bus_width}]
-        heida::rect m1 $left $y0 $right $y1
-        lappend bus_pins [list $name m1 $left $y0 [expr {$left + $bus_width}] $y1]
+    dict for {net y} $bus_y {
+        heida::rect m1 $bus_left [expr {$y - $bus_width / 2.0}] $bus_right [expr {$y + $bus_width / 2.0}]
     }
-
-    # ------------------------------------------------ pins in port order
-    foreach entry [concat $top_pins $bus_pins [list $dummy_pin]] {
-        heida::pin {*}$entry $index
+    set index 0
+    dict for {c pattern} $patterns {
+        foreach net [dict get $pattern nets] {
+            set slot [lsearch [dict get $pattern nets] $net]
+            set x [expr {($c + 1) * $pitch_x + [slot_x $geometry $slot]}]
+            heida::place ${prefix}v b$index $x [dict get $bus_y $net]
+            incr index
+        }
+    }
+    foreach half $halves {
+        lassign $half name i j
+        set x [expr {$i * $pitch_x + [slot_x $geometry $half_slot]}]
+        heida::place ${prefix}v b$index $x [dict get $bus_y $name]
         incr index
     }
+
+    return [dict create left $left right $right bottom $bottom top $top \
+        bus_y $bus_y bus_width $bus_width bus_left $bus_left bus_right $bus_right \
+        bus_bottom $bus_bottom tops $tops \
+        plates [list [list [lindex $tops 0] m5 $p_bottom $p_top] \
+                     [list [lindex $tops end] m4 $n_bottom $n_top]]]
+}
+
+# ================================================================ reference cell
+
+proc mim_array::draw {cell params} {
+    heida::new_cell $cell
+    set array [draw_array $cell $params]
+    set left [dict get $array left]
+    set tops [dict get $array tops]
+    set geometry [geometry $params]
+    set index 1
+
+    # ------------------------------------------------ top plates
+    foreach plate [lrange [dict get $array plates] 0 [expr {[llength $tops] - 1}]] {
+        lassign $plate net layer y0 y1
+        heida::pin $net $layer $left $y0 [expr {$left + ($y1 - $y0)}] $y1 $index
+        incr index
+    }
+
+    # ------------------------------------------------ bottom plates
+    set width [dict get $array bus_width]
+    foreach group [dict get $params groups] {
+        set net [dict get $group name]
+        set y [dict get $array bus_y $net]
+        heida::pin $net m1 $left [expr {$y - $width / 2.0}] [expr {$left + $width}] \
+            [expr {$y + $width / 2.0}] $index
+        incr index
+    }
+
+    # ------------------------------------------------ dummies
+    # The dummy net is the met4 sheet of the ring, labelled on its left column.
+    set y [expr {[dict get $array bottom] + 2 * [dict get $geometry pitch_y]}]
+    heida::pin [dict get $params dummy] m4 $left $y [expr {$left + [heida::r m4_width]}] \
+        [expr {$y + [heida::r m4_width]}] $index
 }

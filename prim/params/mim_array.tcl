@@ -21,13 +21,15 @@ dict set heida::params mim_array prim_mim_cc {
 
 # ------------------------------------------------------------ prim_mim_full
 # The CDAC's units for both sides: each binary weight from 64 to 2 split
-# into two halves, weight 1, termination and a half-size unit per side
+# into two halves, weight 1, termination and a half-size unit per side.
+# Two spare rows at each end hold the half units inside the ring.
 
 dict set heida::params mim_array prim_mim_full {
     unit     {3.0 3.0}
     half     {3.0 1.425}
     spacing  1.48
     core     {16 16}
+    spare    2
     dummy    VSS
     groups {
         {name P64A units 32 top TOPP}
