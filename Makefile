@@ -14,7 +14,7 @@ BUILD    := build
 
 PRIM_CELLS   := prim_mim_cc prim_mim_full prim_pair_n prim_pair_p prim_ring_ptap prim_ring_dnw \
                 prim_mirror_n prim_mirror_p prim_ladder_8 prim_pnp_068
-ADC_CELLS    := heida_cmp
+ADC_CELLS    := heida_cmp heida_cdac
 CELLS        := $(PRIM_CELLS) $(ADC_CELLS)
 PRIM_SOURCES := $(wildcard prim/*.tcl prim/params/*.tcl cells/*.tcl)
 CONFIGS      := signoff/heida_prims.toml signoff/heida_adc.toml

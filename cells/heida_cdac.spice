@@ -84,6 +84,6 @@ XN2A   N2A  P2B   VDD VSS heida_cdac_inv
 
 * ------------------------------------------------------------ driver
 .subckt heida_cdac_inv OUT IN VDD VSS
-XN  OUT IN VSS VSS sky130_fd_pr__nfet_01v8  w=2 l=0.2
-XP  OUT IN VDD VDD sky130_fd_pr__pfet_01v8  w=6 l=0.2
+XN  OUT IN VSS VSS sky130_fd_pr__nfet_01v8  w=1 l=0.2 m=3
+XP  OUT IN VDD VDD sky130_fd_pr__pfet_01v8  w=1 l=0.2 m=8
 .ends heida_cdac_inv
