@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# layout.py  guard ring and common-centroid check
+# layout.py  guard ring, dummy ring and common-centroid check
 # ------------------------------------------------------------------
 import argparse
+import collections
 import json
 import math
 import re
@@ -20,8 +21,10 @@ except ImportError as error:
 
 CENTROID_LIMIT = 0.01     # um
 PITCH_LIMIT    = 1.6      # pitches
+GRID_LIMIT     = 0.0      # um
 TOLERANCE      = 1e-6     # added to every limit
 PITCH_GRID     = 0.005    # um
+DUMMY_GROUP    = "dummy"
 
 LAYERS = {
     "diff":   (65, 20),
@@ -691,6 +694,152 @@ def check_array(array, dbu, lines, problems):
     return errors
 
 
+# ================================================================ dummy rings
+
+SIDES = (("to its left", -1, 0), ("to its right", 1, 0), ("below it", 0, -1), ("above it", 0, 1))
+
+
+def size_text(size, dbu):
+    return f"{size[0] * dbu:.3f} x {size[1] * dbu:.3f} um"
+
+
+def spot(position):
+    return f"column {position[0]}, row {position[1]}"
+
+
+def grid_step(values):
+    distinct = sorted(set(values))
+    if len(distinct) < 2:
+        return None
+    return statistics.median_low(b - a for a, b in zip(distinct, distinct[1:]))
+
+
+# The origin is the phase shared by most corners, so one stray unit is
+# reported alone instead of moving the grid under every other unit.
+def grid_origin(values, step):
+    reference = min(values)
+    return statistics.median_low(value - snap(value, reference, step)[0] * step for value in values)
+
+
+def snap(value, origin, step):
+    index = math.floor((value - origin) / step + 0.5)
+    return index, value - origin - index * step
+
+
+def check_dummy_ring(array, dbu, lines, problems):
+    title = f"dummy ring of {array.name}"
+    if array.kind != "mim":
+        lines.append(f"{title} not checked (kind {array.kind}, not mim)")
+        return
+    if not any(group.name == DUMMY_GROUP for group in array.groups):
+        lines.append(f"{title} not checked (no group named {DUMMY_GROUP})")
+        return
+    units = [(group, device) for group in array.groups for device in group.devices]
+    if not units:
+        lines.append(f"{title} not checked (no unit is drawn)")
+        return
+
+    # full size, the most common one
+    def size(device):
+        return (device.box.width(), device.box.height())
+
+    counts = collections.Counter(size(device) for _, device in units).most_common()
+    if len(counts) > 1 and counts[0][1] == counts[1][1]:
+        tied = " and ".join(f"{count} of {size_text(each, dbu)}" for each, count in sorted(counts, reverse=True)
+                            if count == counts[0][1])
+        lines.append(f"{title} not checked (no most common unit size)")
+        problems.append(f"{title}: no unit size is the most common ({tied})")
+        return
+    full = counts[0][0]
+
+    # pitches and origin from the full-size units
+    corners = [(device.box.left, device.box.bottom) for _, device in units if size(device) == full]
+    steps = []
+    origins = []
+    for axis, word in ((0, "column"), (1, "row")):
+        values = [corner[axis] for corner in corners]
+        step = grid_step(values)
+        if step is None:
+            lines.append(f"{title} not checked (one {word} of full-size units)")
+            problems.append(f"{title}: the full-size units stand in one {word}, so its pitch cannot be measured")
+            return
+        steps.append(step)
+        origins.append(grid_origin(values, step))
+
+    # grid positions from the lower-left corners
+    placed = {}
+    for group, device in units:
+        column, offset_x = snap(device.box.left, origins[0], steps[0])
+        row, offset_y = snap(device.box.bottom, origins[1], steps[1])
+        offset = math.hypot(offset_x, offset_y) * dbu
+        if offset > GRID_LIMIT + TOLERANCE:
+            problems.append(f"{title}: {group.full} with its corner at ({device.box.left * dbu:.3f}, "
+                            f"{device.box.bottom * dbu:.3f}) um is {offset:.4f} um off the grid of "
+                            f"{steps[0] * dbu:.3f} by {steps[1] * dbu:.3f} um")
+        placed.setdefault((column, row), []).append((group, device))
+    first_column = min(column for column, _ in placed)
+    first_row = min(row for _, row in placed)
+    # Of units sharing a position, a full-size one stands for it.
+    def rank(entry):
+        group, device = entry
+        return (size(device) != full, group.full, device.box.left, device.box.bottom)
+
+    placed = {(column - first_column, row - first_row): sorted(entries, key=rank)
+              for (column, row), entries in placed.items()}
+    columns = max(column for column, _ in placed) + 1
+    rows = max(row for _, row in placed) + 1
+    for position in sorted(placed, key=lambda position: (position[1], position[0])):
+        if len(placed[position]) > 1:
+            names = " and ".join(group.full for group, _ in placed[position])
+            problems.append(f"{title}: {len(placed[position])} units share {spot(position)} ({names})")
+
+    # boundary of dummies
+    boundary = [(column, row) for row in range(rows) for column in range(columns)
+                if column in (0, columns - 1) or row in (0, rows - 1)]
+    gaps = 0
+    for position in boundary:
+        if position not in placed:
+            problem = "no unit there"
+        else:
+            group, device = placed[position][0]
+            if group.name != DUMMY_GROUP:
+                problem = f"active unit {group.full} there"
+            elif size(device) != full:
+                problem = f"a dummy of {size_text(size(device), dbu)} there, not of {size_text(full, dbu)}"
+            else:
+                continue
+        gaps += 1
+        problems.append(f"{title} is open at {spot(position)} ({problem})")
+
+    # full-size neighbours of every active unit
+    actives = [position for position in sorted(placed, key=lambda position: (position[1], position[0]))
+               if placed[position][0][0].name != DUMMY_GROUP]
+    fewest = None
+    for position in actives:
+        group = placed[position][0][0]
+        count = 0
+        for side, step_x, step_y in SIDES:
+            neighbour = placed.get((position[0] + step_x, position[1] + step_y))
+            if neighbour is None:
+                problems.append(f"{title}: {group.full} at {spot(position)} has no unit {side}")
+            elif size(neighbour[0][1]) != full:
+                other, device = neighbour[0]
+                problems.append(f"{title}: {group.full} at {spot(position)} has {other.full} of "
+                                f"{size_text(size(device), dbu)} {side}")
+            else:
+                count += 1
+        if fewest is None or count < fewest[0]:
+            fewest = (count, group, position)
+
+    state = "closed" if not gaps else f"open at {gaps}"
+    if fewest:
+        least = f"fewest full-size neighbours {fewest[0]} ({fewest[1].full} at {spot(fewest[2])})"
+    else:
+        least = "no active unit"
+    lines.append(f"{title} {state}, {len(boundary)} boundary positions on the {columns} by {rows} grid, "
+                 f"{len(actives)} active units checked, {least}")
+
+
 def check_ring(ring, geometry, devices, lines, problems):
     taps = geometry.taps(ring.kind)
     if taps.is_empty():
@@ -793,6 +942,10 @@ def run(cell, gds, describe, problems, lines):
         lines.append(f"worst group {worst[0].full} {worst[1]:.4f} um")
     else:
         lines.append("worst group none (no matched group of two or more units is drawn)")
+
+    # dummy rings of MiM arrays
+    for array in arrays:
+        check_dummy_ring(array, geometry.dbu, lines, problems)
 
     # rings
     for ring in rings:
