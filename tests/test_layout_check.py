@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# test_layout_check.py  guard ring and centroid check cases
+# test_layout_check.py  guard ring, dummy ring and centroid cases
 # ------------------------------------------------------------------
 import copy
 import json
@@ -29,6 +29,8 @@ LAYERS = {
     "met3":   (70, 20),
     "via3":   (70, 44),
     "met4":   (71, 20),
+    "via4":   (71, 44),
+    "met5":   (72, 20),
     "capm":   (89, 44),
     "urpm":   (79, 20),
     "dnwell": (64, 18),
@@ -41,13 +43,20 @@ LABEL_DATATYPE = 5
 
 # A case file holds cells of boxes in um, instances (arrayed when seven
 # numbers are given), top-level boxes and labels, an optional grid of unit
-# instances with one label each, and the descriptor. A trailing string on
-# a top-level row is its tag, and grid positions are tagged "column,row"
-# from the lower left. Edits drop, move or relabel tagged rows, add boxes
-# or labels, override the grid pitch, and set, copy, delete or swap
-# descriptor entries by path.
+# instances with one label each, and the descriptor. A grid name listed
+# under kinds places that cell with that label, any other name places the
+# grid's cell labelled with the name. A trailing string on a top-level
+# row is its tag, and grid positions are tagged "column,row" from the
+# lower left. Edits drop, move or relabel tagged rows, add boxes or
+# labels, override the grid pitch or rows, reverse the order in which
+# shapes, labels, instances and descriptor groups are listed, and set,
+# copy, delete or swap descriptor entries by path.
 
 SINGLES = ["3,1", "4,1", "5,1", "6,1", "3,2", "4,2", "5,2", "6,2"]
+RING_BOUNDARY = "D D D D D D"
+RING_SPARE    = "D D D D D D"
+RING_CORE     = ["D A B B A D",
+                 "D B A A B D"]
 EMITTER = ["emitter", "emitter_psdm", "emitter_licon", "emitter_li", "emitter_label"]
 COLLECTOR = ["collector_bottom", "collector_top", "collector_left", "collector_right",
              "collector_psdm_bottom", "collector_psdm_top", "collector_psdm_left",
@@ -195,7 +204,79 @@ TABLE = [
     ("res_garbled_device", "ladder_ring",  {"set": {"arrays/0/groups/0/device": "res_xhigh_po"}},    "fail",  ["arrays[0].groups[0].device is res_xhigh_po, not res_xhigh_po_W"]),
     ("res_high_po",        "ladder_ring",  {"set": {"arrays/0/groups/0/device": "res_high_po_1p41"}},
                                                                                                      "fail",  ["arrays[0].groups[0].device is res_high_po_1p41, not res_xhigh_po_W"]),
+
+    ("mim_ring_closed",    "mim_ring",     {},                                                       "pass",  ["dummy ring of cdac closed, 24 boundary positions on the 6 by 8 grid, "
+                                                                                                                "9 active units checked, fewest full-size neighbours 4 (cdac.H at column 2, row 1)"]),
+    ("mim_ring_gap",       "mim_ring",     {"drop": ["0,3"], "set": {"arrays/0/groups/3/units": 38}},
+                                                                                                     "fail",  ["dummy ring of cdac is open at column 0, row 3 (no unit there)",
+                                                                                                                "dummy ring of cdac: cdac.B at column 1, row 3 has no unit to its left",
+                                                                                                                "dummy ring of cdac open at 1, 24 boundary positions"]),
+    ("mim_ring_corner",    "mim_ring",     {"drop": ["5,7"], "set": {"arrays/0/groups/3/units": 38}},
+                                                                                                     "fail",  ["dummy ring of cdac is open at column 5, row 7 (no unit there)"]),
+    ("mim_ring_active",    "mim_ring",     {"rows": [RING_BOUNDARY, RING_SPARE, RING_SPARE, "A D B B D A",
+                                                     RING_CORE[1], RING_SPARE, "D D H D D D", RING_BOUNDARY]},
+                                                                                                     "fail",  ["dummy ring of cdac is open at column 0, row 4 (active unit cdac.A there)",
+                                                                                                                "dummy ring of cdac is open at column 5, row 4 (active unit cdac.A there)",
+                                                                                                                "dummy ring of cdac: cdac.A at column 0, row 4 has no unit to its left",
+                                                                                                                "dummy ring of cdac: cdac.A at column 5, row 4 has no unit to its right"]),
+    ("mim_half_below",     "mim_ring",     {"rows": [RING_BOUNDARY, RING_SPARE, RING_SPARE, *RING_CORE,
+                                                     "D D H D D D", RING_SPARE, RING_BOUNDARY]},    "fail",  ["dummy ring of cdac: cdac.A at column 2, row 3 has cdac.H of 3.000 x 1.425 um below it",
+                                                                                                                "fewest full-size neighbours 3 (cdac.A at column 2, row 3)"]),
+    ("mim_half_above",     "mim_ring",     {"rows": [RING_BOUNDARY, RING_SPARE, "D D D H D D", *RING_CORE,
+                                                     RING_SPARE, RING_SPARE, RING_BOUNDARY]},       "fail",  ["dummy ring of cdac: cdac.B at column 3, row 4 has cdac.H of 3.000 x 1.425 um above it"]),
+    ("mim_fewest_left",    "mim_ring",     {"rows": [RING_BOUNDARY, RING_SPARE, RING_SPARE, "D A B B A D",
+                                                     "D B H A B D", "D d D D D D", RING_SPARE, RING_BOUNDARY],
+                                            "set": {"arrays/0/groups/0/units": 3, "arrays/0/groups/0/matched": False,
+                                                    "arrays/0/groups/3/units": 40}},                "fail",  ["dummy ring of cdac: cdac.B at column 1, row 3 has cdac.H of 3.000 x 1.425 um to its right",
+                                                                                                                "dummy ring of cdac: cdac.B at column 1, row 3 has cdac.dummy of 3.000 x 1.425 um below it",
+                                                                                                                "dummy ring of cdac: cdac.A at column 3, row 3 has cdac.H of 3.000 x 1.425 um to its left",
+                                                                                                                "fewest full-size neighbours 2 (cdac.B at column 1, row 3)"]),
+    ("mim_fewest_right",   "mim_ring",     {"rows": [RING_BOUNDARY, RING_SPARE, RING_SPARE, "D A B B A D",
+                                                     "D B A H B D", "D D D D d D", RING_SPARE, RING_BOUNDARY],
+                                            "set": {"arrays/0/groups/0/units": 3, "arrays/0/groups/0/matched": False,
+                                                    "arrays/0/groups/3/units": 40}},                "fail",  ["dummy ring of cdac: cdac.B at column 4, row 3 has cdac.H of 3.000 x 1.425 um to its left",
+                                                                                                                "dummy ring of cdac: cdac.B at column 4, row 3 has cdac.dummy of 3.000 x 1.425 um below it",
+                                                                                                                "dummy ring of cdac: cdac.A at column 2, row 3 has cdac.H of 3.000 x 1.425 um to its right",
+                                                                                                                "fewest full-size neighbours 2 (cdac.B at column 4, row 3)"]),
+    ("mim_half_on_ring",   "mim_ring",     {"rows": [RING_BOUNDARY, RING_SPARE, RING_SPARE, *RING_CORE,
+                                                     RING_SPARE, RING_SPARE, "D D D d D D"],
+                                            "set": {"arrays/0/groups/3/units": 40},
+                                            "delete": ["arrays/0/groups/2"]},                       "fail",  ["dummy ring of cdac is open at column 3, row 0 (a dummy of 3.000 x 1.425 um there, "
+                                                                                                                "not of 3.000 x 3.000 um)"]),
+    ("mim_off_grid_x",     "mim_ring",     {"move": {"3,0": [0.001, 0]}},                            "fail",  ["dummy ring of cdac: cdac.dummy with its corner at (13.501, 0.000) um is 0.0010 um "
+                                                                                                                "off the grid of 4.500 by 4.750 um"]),
+    ("mim_off_grid_y",     "mim_ring",     {"move": {"2,3": [0, -0.001]}},                           "fail",  ["dummy ring of cdac: cdac.A with its corner at (9.000, 14.249) um is 0.0010 um off the grid"]),
+    ("mim_off_grid_half",  "mim_ring",     {"move": {"2,1": [-0.003, 0.004]}},                       "fail",  ["dummy ring of cdac: cdac.H with its corner at (8.997, 4.754) um is 0.0050 um off the grid"]),
+    ("mim_off_grid_far",   "mim_ring",     {"move": {"0,0": [0, -2.0]}},                             "fail",  ["dummy ring of cdac: cdac.dummy with its corner at (0.000, -2.000) um is 2.0000 um off the grid"]),
+    ("mim_shared_place",   "mim_ring",     {"add": [["met3", -1.64, -2.9, -0.36, -0.86], ["capm", -1.5, -2.0, -0.5, -1.0],
+                                                    ["via3", -1.1, -1.6, -0.9, -1.4], ["met4", -1.5, -2.8, -0.5, -1.0],
+                                                    ["via3", -1.1, -2.7, -0.9, -2.5]],
+                                            "label": [["met3", "VSS", -1.0, -2.8]],
+                                            "set": {"arrays/0/groups/3/units": 40}},                "fail",  ["dummy ring of cdac: cdac.dummy with its corner at (-1.500, -2.000) um is 2.5000 um off the grid",
+                                                                                                                "dummy ring of cdac: 2 units share column 0, row 0 (cdac.dummy and cdac.dummy)"]),
+    ("mim_size_tie",       "mim_ring",     {"rows": ["d A", "A d"],
+                                            "set": {"arrays/0/groups": [
+                                                {"name": "A", "device": "cap_mim_m3_1", "nets": {"top": "TOP", "bottom": "A"},
+                                                 "units": 2, "matched": True},
+                                                {"name": "dummy", "device": "cap_mim_m3_1", "nets": {"top": "VSS", "bottom": "VSS"},
+                                                 "units": 2, "matched": False}]}},                  "fail",  ["dummy ring of cdac: no unit size is the most common "
+                                                                                                                "(2 of 3.000 x 3.000 um and 2 of 3.000 x 1.425 um)"]),
+    ("mim_one_column",     "mim_ring",     {"rows": ["D", "D", "D"],
+                                            "set": {"arrays/0/groups": [
+                                                {"name": "dummy", "device": "cap_mim_m3_1", "nets": {"top": "VSS", "bottom": "VSS"},
+                                                 "units": 3, "matched": False}]}},                  "fail",  ["dummy ring of cdac: the full-size units stand in one column, "
+                                                                                                                "so its pitch cannot be measured"]),
+    ("mim_dummy_nets",     "mim_ring",     {"set": {"arrays/0/groups/3/nets": {"top": "VDD", "bottom": "VDD"}}},
+                                                                                                     "fail",  ["group cdac.dummy named by the dictionary is not drawn",
+                                                                                                                "dummy ring of cdac is open at column 0, row 3 (active unit cdac.A there)"]),
+    ("mim_no_dummy_group", "mim_cc",       {},                                                       "pass",  ["dummy ring of cc not checked (no group named dummy)"]),
+    ("mos_no_dummy_ring",  "abba_ring",    {},                                                       "pass",  ["dummy ring of row not checked (kind mos, not mim)"]),
 ]
+
+# These are drawn again with every shape, label, instance and group listed
+# in the other order, and must report the same dummy ring lines.
+REORDERED = ["mim_ring_closed", "mim_ring_gap", "mim_ring_active", "mim_half_below", "mim_fewest_right",
+             "mim_off_grid_x", "mim_shared_place", "mim_size_tie"]
 
 # cases on the command line or the input files themselves
 SPECIAL = [
@@ -240,16 +321,18 @@ def expand(case, edits):
     if grid:
         (origin_x, origin_y), (pitch_x, pitch_y) = grid["origin"], edits.get("pitch", grid["pitch"])
         layer, offset_x, offset_y = grid["label"]
-        rows = grid["rows"]
+        kinds = grid.get("kinds", {})
+        rows = edits.get("rows", grid["rows"])
         for index, text in enumerate(rows):
             row = len(rows) - 1 - index
             for column, name in enumerate(text.split()):
                 if name == ".":
                     continue
+                cell, label = kinds.get(name, (grid["cell"], name))
                 x, y = origin_x + column * pitch_x, origin_y + row * pitch_y
                 tag = f"{column},{row}"
-                instances.append(([grid["cell"], x, y], tag))
-                labels.append(([layer, name, x + offset_x, y + offset_y], tag))
+                instances.append(([cell, x, y], tag))
+                labels.append(([layer, label, x + offset_x, y + offset_y], tag))
 
     # geometry edits
     dropped = set(edits.get("drop", []))
@@ -264,15 +347,20 @@ def expand(case, edits):
             row[column + 1] += dy
         return row
 
+    # Only placed cells are written, because any other would be a second top cell.
     spec = {
         "cell": case["cell"],
-        "cells": case.get("cells", {}),
+        "cells": {name: rows for name, rows in case.get("cells", {}).items()
+                  if any(row[0] == name for row, tag in instances if tag not in dropped)},
         "shapes": [shift(row, tag, (1, 3)) for row, tag in shapes if tag not in dropped]
                   + edits.get("add", []),
         "labels": [shift([row[0], names.get(tag, row[1]), *row[2:]], tag, (2,))
                    for row, tag in labels if tag not in dropped] + edits.get("label", []),
         "instances": [shift(row, tag, (1,)) for row, tag in instances if tag not in dropped],
     }
+    if edits.get("reverse"):
+        for key in ("shapes", "labels", "instances"):
+            spec[key].reverse()
 
     # descriptor edits
     describe = copy.deepcopy(case["describe"])
@@ -295,6 +383,9 @@ def expand(case, edits):
         record, key = walk(describe, path)
         items = record[key]
         items[first], items[second] = items[second], items[first]
+    if edits.get("reverse_groups"):
+        for array in describe["arrays"]:
+            array["groups"].reverse()
     return spec, describe
 
 
@@ -351,6 +442,8 @@ class LayoutCheck(unittest.TestCase):
 
         # every variant drawn in one klayout run
         variants = [(name, file, edits) for name, file, edits, *_ in TABLE]
+        variants += [(f"{name}_reordered", file, {**edits, "reverse": True, "reverse_groups": True})
+                     for name, file, edits, *_ in TABLE if name in REORDERED]
         variants += [(name, file, {}) for name, file, *_ in SPECIAL]
         for name, file, edits in variants:
             spec, describe = expand(cases[file], edits)
@@ -396,13 +489,24 @@ class LayoutCheck(unittest.TestCase):
         self.assertNotIn("internal error", output)
         for message in messages:
             found = any(message in line for line in problems) or \
-                any(message in line for line in lines if line.startswith(f"layout: {cell} worst group"))
+                any(message in line for line in lines if line.startswith(f"layout: {cell} worst group")) or \
+                any(message in line for line in lines if line.startswith(f"layout: {cell} dummy ring of"))
             self.assertTrue(found, f"{message!r} not in\n{output}")
 
     def run_case(self, name, outcome, messages):
         cell, gds, describe = self.files[name]
         result, output = self.run_check(cell, gds, describe)
         self.assert_outcome(result, output, cell, outcome, messages)
+
+    def run_reordered(self, name, outcome, messages):
+        rings = []
+        for variant in (name, f"{name}_reordered"):
+            cell, gds, describe = self.files[variant]
+            result, output = self.run_check(cell, gds, describe)
+            self.assert_outcome(result, output, cell, outcome, messages)
+            rings.append([line for line in result.stdout.splitlines() if "dummy ring of" in line])
+        self.assertTrue(rings[0], f"no dummy ring line for {name}")
+        self.assertEqual(rings[0], rings[1])
 
     def run_special(self, name, how, messages):
         cell, gds, describe = self.files[name]
@@ -430,6 +534,10 @@ class LayoutCheck(unittest.TestCase):
 for name, _, _, outcome, messages in TABLE:
     setattr(LayoutCheck, f"test_{name}",
             lambda self, name=name, outcome=outcome, messages=messages: self.run_case(name, outcome, messages))
+for name, _, _, outcome, messages in TABLE:
+    if name in REORDERED:
+        setattr(LayoutCheck, f"test_{name}_reordered",
+                lambda self, name=name, outcome=outcome, messages=messages: self.run_reordered(name, outcome, messages))
 for name, _, how, messages in SPECIAL:
     setattr(LayoutCheck, f"test_{name}",
             lambda self, name=name, how=how, messages=messages: self.run_special(name, how, messages))
