@@ -101,8 +101,18 @@ dict set heida::params heida_cdac heida_cdac {
 
 # ================================================================ descriptor
 
+# The bottom-plate nets have no port, so the descriptor names each bus
+# just inside the array's left edge, where only that bus runs on met1.
 proc heida_cdac::describe {cell params} {
-    return [mim_array::describe $cell [dict get $params array]]
+    set descriptor [mim_array::describe $cell [dict get $params array]]
+    set plan [floorplan $params]
+    set labels {}
+    dict for {net y} [dict get $plan buses] {
+        lappend labels [dict create net $net layer met1 \
+            x [expr {[dict get $plan array_left] + 0.5}] y $y]
+    }
+    dict set descriptor labels $labels
+    return $descriptor
 }
 
 # ================================================================ driver
@@ -285,6 +295,35 @@ proc heida_cdac::input_y {params} {
     return [lindex [pad_centre [dict get $params nfet] [dict get [columns $params] nfet_x] $row_y IN] 1]
 }
 
+# The array's pitch box starts at its own origin less the ring's margin.
+# The stacks' inner edges meet the array's sides, and the first bus lies
+# 0.6 um below the array. Each right-stack driver sits lower than its
+# left partner by the step from its output to its input.
+proc heida_cdac::floorplan {params} {
+    variable height
+    variable row_y
+    set aparams [dict get $params array]
+    set geometry [mim_array::geometry $aparams]
+    set width [dict get [columns $params] width]
+    set out_y [expr {$row_y + [dict get [mos_row::geometry [dict get $params nfet]] tracks OUT]}]
+    set shift [expr {[input_y $params] - $out_y}]
+    lassign [dict get $geometry box] box_x0 box_y0 box_x1 box_y1
+    lassign [dict get $aparams core] cols rows
+    set array_left $box_x0
+    set array_right [expr {($cols + 1) * [dict get $geometry pitch_x] + $box_x1}]
+    set top_y [heida::on_grid [expr {$box_y0 - 0.6 - [dict get $geometry bus_width] / 2.0 - $out_y}]]
+    set buses [dict create]
+    set k 0
+    foreach p [dict get $params left] n [dict get $params right] {
+        dict set buses $p [expr {$top_y - $k * $height + $out_y}]
+        dict set buses $n [expr {$top_y - $shift - $k * $height + $out_y}]
+        incr k
+    }
+    return [dict create array_left $array_left array_right $array_right \
+        left_x [expr {$array_left - $width}] length [expr {$array_right - $array_left}] \
+        top_y $top_y shift $shift buses $buses]
+}
+
 proc heida_cdac::draw {cell params} {
     variable height
     variable row_y
@@ -298,32 +337,9 @@ proc heida_cdac::draw {cell params} {
     set left_nets [dict get $params left]
     set right_nets [dict get $params right]
     set count [llength $left_nets]
-    set out_y [expr {$row_y + [dict get [mos_row::geometry [dict get $params nfet]] tracks OUT]}]
-    set shift [expr {[input_y $params] - $out_y}]
     set half [expr {[heida::r via1_size] / 2.0}]
-
-    # ------------------------------------------------ floor plan
-    # The array's pitch box starts at its own origin less the ring's
-    # margin. The stacks' inner edges meet the array's sides, and the
-    # first bus lies 0.6 um below the array.
-    lassign [dict get $geometry box] box_x0 box_y0 box_x1 box_y1
-    lassign [dict get $aparams core] cols rows
-    set array_left $box_x0
-    set array_right [expr {($cols + 1) * [dict get $geometry pitch_x] + $box_x1}]
-    set array_bottom $box_y0
-    set bus_width [dict get $geometry bus_width]
-    set left_x [expr {$array_left - $width}]
-    set right_x [expr {$array_right + $width}]
-    set top_y [heida::on_grid [expr {$array_bottom - 0.6 - $bus_width / 2.0 - $out_y}]]
-    set length [expr {$array_right - $array_left}]
-
-    set buses [dict create]
-    set k 0
-    foreach p $left_nets n $right_nets {
-        dict set buses $p [expr {$top_y - $k * $height + $out_y}]
-        dict set buses $n [expr {$top_y - $shift - $k * $height + $out_y}]
-        incr k
-    }
+    set plan [floorplan $params]
+    dict with plan {}
 
     # ------------------------------------------------ drivers
     mim_array::draw_via1 cd_v

@@ -200,9 +200,35 @@ class DescriptorReader:
 
         groups = {group.full: group for array in arrays for group in array.groups}
         rings  = self.read_rings(rings, groups)
+        labels = self.read_labels(data.get("labels", []))
         if self.faults:
             return None
-        return arrays, rings
+        return arrays, rings, labels
+
+    # Nets without a port, named by the dictionary at a point of their metal
+    def read_labels(self, records):
+        if not isinstance(records, list):
+            self.fault(f"labels is not a list ({json.dumps(records)})")
+            return []
+        labels = []
+        for index, record in enumerate(records):
+            where = f"labels[{index}]"
+            if not isinstance(record, dict):
+                self.fault(f"{where} is not an object")
+                continue
+            net   = self.field(record, "net", "text", where)
+            layer = self.field(record, "layer", "text", where)
+            point = [record.get(key) for key in ("x", "y")]
+            if layer is not None and layer not in LABEL_LAYERS:
+                self.fault(f"{where}.layer is {json.dumps(layer)}, not one of {', '.join(LABEL_LAYERS)}")
+                layer = None
+            if not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                       and math.isfinite(value) for value in point):
+                self.fault(f"{where} has no finite x and y ({json.dumps(point)})")
+                continue
+            if net is not None and layer is not None:
+                labels.append((net, layer, point[0], point[1]))
+        return labels
 
     def read_arrays(self, records):
         if records is None:
@@ -415,7 +441,7 @@ class Device:
 
 
 class Geometry:
-    def __init__(self, layout):
+    def __init__(self, layout, labels=()):
         self.dbu      = layout.dbu
         self.problems = []
         top = layout.top_cell()
@@ -453,6 +479,9 @@ class Geometry:
                 for shape in top.shapes(index).each():
                     if shape.is_text():
                         texts.insert(shape.text)
+            for net, layer, x, y in labels:
+                if layer == name:
+                    texts.insert(db.Text(net, db.Trans(round(x / self.dbu), round(y / self.dbu))))
             index = self.l2n.register(texts, f"{name}_label")
             self.l2n.connect(regions[name], texts)
             self.labels.append((name, texts, index))
@@ -898,9 +927,9 @@ def run(cell, gds, describe, problems, lines):
     layout = read_gds(gds, cell, problems)
     if descriptor is None or layout is None:
         return
-    arrays, rings = descriptor
+    arrays, rings, labels = descriptor
 
-    geometry = Geometry(layout)
+    geometry = Geometry(layout, labels)
     devices = (geometry.transistors() + geometry.capacitors() + geometry.resistors()
                + geometry.bipolars())
     problems.extend(geometry.problems)

@@ -74,8 +74,18 @@ foreach ring [dict get $descriptor rings] {
     lappend rings "\n    [ring_json $ring]"
 }
 
+set labels {}
+foreach label [heida::field $descriptor labels {}] {
+    lappend labels "\n    [object [list \
+        net   [quoted [dict get $label net]] \
+        layer [quoted [dict get $label layer]] \
+        x     [heida::fmt [dict get $label x]] \
+        y     [heida::fmt [dict get $label y]]]]"
+}
+
 set channel [open $output w]
 puts $channel "\{\n  \"cell\": [quoted $cell],"
 puts $channel "  \"arrays\": \[[join $arrays ,]\n  \],"
-puts $channel "  \"rings\": \[[join $rings ,]\n  \]\n\}"
+puts $channel "  \"rings\": \[[join $rings ,]\n  \],"
+puts $channel "  \"labels\": \[[join $labels ,]\n  \]\n\}"
 close $channel

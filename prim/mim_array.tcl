@@ -650,12 +650,13 @@ proc mim_array::draw_column {name prefix geometry pattern track_bottom stripe_to
 # ================================================================ array
 # Draws the array into the cell already open, without pins, and returns
 # where its buses and plates lie for the caller. The bottom-plate buses
-# run on met1 below the array, one per net in bus order, each track
-# joining its bus through a via1. A side's top plate is a met5 bus above
+# run on met1 below the array, one per net in group order, each track
+# joining its bus through a via1. A caller whose drivers carry the buses
+# gives each net's bus centre instead. A side's top plate is a met5 bus above
 # the array, the second side's a met4 bus below it that its stripes
 # reach through via4.
 
-proc mim_array::draw_array {cell params {bus_left ""} {bus_right ""}} {
+proc mim_array::draw_array {cell params {given {}}} {
     set geometry [geometry $params]
     set placed [place $params]
     set positions [grid $placed]
@@ -678,30 +679,25 @@ proc mim_array::draw_array {cell params {bus_left ""} {bus_right ""}} {
     set right [expr {($cols + 1) * $pitch_x + $box_x1}]
     set bottom [expr {$box_y0}]
     set top [expr {$last_j * $pitch_y + $box_y1}]
-    if {$bus_left eq ""} {
-        set bus_left $left
-    }
-    if {$bus_right eq ""} {
-        set bus_right $right
-    }
 
     # ------------------------------------------------ buses
-    set order [heida::field $params buses {}]
-    if {![llength $order]} {
-        foreach group [dict get $params groups] {
-            lappend order [dict get $group name]
-        }
-    }
+    # A caller that draws the buses itself gives their centres.
     set bus_width [dict get $geometry bus_width]
     set bus_pitch [dict get $geometry bus_pitch]
-    set bus_top [expr {$bottom - 0.6}]
-    set bus_y [dict create]
-    set k 0
-    foreach net $order {
-        dict set bus_y $net [heida::on_grid [expr {$bus_top - $bus_width / 2.0 - $k * $bus_pitch}]]
-        incr k
+    if {[llength $given]} {
+        set bus_y $given
+    } else {
+        set bus_top [expr {$bottom - 0.6}]
+        set bus_y [dict create]
+        set k 0
+        foreach group [dict get $params groups] {
+            dict set bus_y [dict get $group name] \
+                [heida::on_grid [expr {$bus_top - $bus_width / 2.0 - $k * $bus_pitch}]]
+            incr k
+        }
     }
-    set bus_bottom [expr {$bus_top - ($k - 1) * $bus_pitch - $bus_width}]
+    set lowest [lindex [lsort -real [dict values $bus_y]] 0]
+    set bus_bottom [expr {$lowest - $bus_width / 2.0}]
 
     set n_bottom [expr {$top + 0.6}]
     set n_top [expr {$n_bottom + $via4}]
@@ -841,8 +837,10 @@ proc mim_array::draw_array {cell params {bus_left ""} {bus_right ""}} {
     heida::rect m5 $left $p_bottom $right $p_top
 
     # ------------------------------------------------ bottom-plate buses
-    dict for {net y} $bus_y {
-        heida::rect m1 $bus_left [expr {$y - $bus_width / 2.0}] $bus_right [expr {$y + $bus_width / 2.0}]
+    if {![llength $given]} {
+        dict for {net y} $bus_y {
+            heida::rect m1 $left [expr {$y - $bus_width / 2.0}] $right [expr {$y + $bus_width / 2.0}]
+        }
     }
     set index 0
     dict for {c pattern} $patterns {
@@ -861,8 +859,7 @@ proc mim_array::draw_array {cell params {bus_left ""} {bus_right ""}} {
     }
 
     return [dict create left $left right $right bottom $bottom top $top \
-        bus_y $bus_y bus_width $bus_width bus_left $bus_left bus_right $bus_right \
-        bus_bottom $bus_bottom tops $tops \
+        bus_y $bus_y bus_width $bus_width bus_bottom $bus_bottom tops $tops \
         plates [list [list [lindex $tops 0] m5 $p_bottom $p_top] \
                      [list [lindex $tops end] m4 $n_bottom $n_top]]]
 }
