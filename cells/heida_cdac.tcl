@@ -428,7 +428,7 @@ proc heida_cdac::draw {cell params} {
             continue
         }
         lassign [dict get $pins $port] x y
-        heida::pin $port m2 $x [expr {$y - $half}] [expr {$x + 2 * $half}] [expr {$y + $half}] $index
+        heida::port_label $port m2 $x [expr {$y - $half}] [expr {$x + 2 * $half}] [expr {$y + $half}] $index
         incr index
     }
     heida::pin VDD m2 $vdd_left [expr {$vdd_y - $strap}] [expr {$vdd_left + $strap}] $vdd_y $index

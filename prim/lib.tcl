@@ -181,6 +181,16 @@ proc heida::pin {name layer x0 y0 x1 y1 index {use signal}} {
     port use $use
 }
 
+# A port on metal that a subcell already draws. Only the label and its
+# pin rectangle are written, which saves the top cell a metal rectangle.
+proc heida::port_label {name layer x0 y0 x1 y1 index {use signal}} {
+    box_um $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make $index
+    port class inout
+    port use $use
+}
+
 # A bare contact cut, centred on the cell's origin, placed by reference
 proc heida::cut_cell {name layer size} {
     new_cell $name

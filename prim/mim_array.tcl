@@ -842,12 +842,27 @@ proc mim_array::draw_array {cell params {given {}}} {
             heida::rect m1 $left [expr {$y - $bus_width / 2.0}] $right [expr {$y + $bus_width / 2.0}]
         }
     }
-    set index 0
+    # The vias of one net on one slot form runs across the columns, each
+    # placed as one array.
+    set crossings [dict create]
     dict for {c pattern} $patterns {
+        set slot 0
         foreach net [dict get $pattern nets] {
-            set slot [lsearch [dict get $pattern nets] $net]
-            set x [expr {($c + 1) * $pitch_x + [slot_x $geometry $slot]}]
-            heida::place ${prefix}v b$index $x [dict get $bus_y $net]
+            dict lappend crossings [list $net $slot] $c
+            incr slot
+        }
+    }
+    set index 0
+    dict for {key columns} $crossings {
+        lassign $key net slot
+        foreach {first step count} [progressions [lsort -integer $columns]] {
+            set x [expr {($first + 1) * $pitch_x + [slot_x $geometry $slot]}]
+            set y [dict get $bus_y $net]
+            if {$count == 1} {
+                heida::place ${prefix}v b$index $x $y
+            } else {
+                heida::place_array ${prefix}v b$index $x $y $count 1 [expr {$step * $pitch_x}] 1.0
+            }
             incr index
         }
     }
