@@ -25,7 +25,8 @@ SPICE := $(PRIM_CELLS:%=$(BUILD)/spice/%.spice)
 SCHEMATICS  := $(ADC_CELLS:%=cells/%.spice)
 DESCRIPTORS := $(CELLS:%=$(BUILD)/describe/%.json)
 
-.PHONY: all views netlists descriptors check-sizes check-layout test unit-tests signoff hand-checks clean
+.PHONY: all views netlists descriptors check-sizes check-layout test unit-tests signoff hand-checks \
+        cdac-wiring clean
 .DELETE_ON_ERROR:
 
 all: views netlists
@@ -100,11 +101,25 @@ signoff: views netlists
 	    test $$status -eq 0 || exit $$status; \
 	done
 
-REPORT := $(BUILD)/signoff/heida_prims/report.json
-VALUES := $(BUILD)/signoff/heida_prims/spec/values.csv
 MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/continuous
 
-hand-checks: signoff
+# ---------------------------------------------------------------- CDAC wiring
+# The weights of heida_cdac's half groups from its capacitance-only
+# extraction, and one charge-step simulation of the same netlist
+
+EXTRACTED := $(BUILD)/extracted
+
+$(EXTRACTED)/heida_cdac.spice: $(BUILD)/gds/heida_cdac.gds cells/heida_cdac.spice
+	signoff extract signoff/heida_adc.toml heida_cdac
+
+cdac-wiring: $(EXTRACTED)/heida_cdac.spice
+	$(PYTHON) check/cdac_wiring.py --netlist $< --models $(MODELS) --limit 0.01
+	$(PYTHON) check/cdac_step.py --netlist $< --models $(MODELS) --net P64A P4B N64B
+
+REPORT := $(BUILD)/signoff/heida_prims/report.json
+VALUES := $(BUILD)/signoff/heida_prims/spec/values.csv
+
+hand-checks: signoff cdac-wiring
 	$(PYTHON) check/mim_hand.py --report $(REPORT) --models $(MODELS)
 	$(PYTHON) check/mim_hand.py --report $(REPORT) --models $(MODELS) \
 	    --groups 4 1 --figure spec.mim_group4_sigma

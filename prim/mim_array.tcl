@@ -610,13 +610,19 @@ proc mim_array::draw_column {name prefix geometry pattern track_bottom stripe_to
     set slots [dict get $pattern slots]
     set rows [llength $slots]
     set via2_y [dict get $geometry via2_y]
-    set y1 [lindex [dict get $geometry box] 3]
     set m5 [heida::r m5_width]
     set width [dict get $geometry width]
     set track [expr {[heida::r m2_width] / 2.0}]
 
+    # a core position that no group takes holds a dummy
     heida::new_cell $name
-    heida::place_array ${prefix}u u 0 0 1 $rows 1.0 $pitch_y
+    set kinds {}
+    foreach slot $slots {
+        lappend kinds [expr {$slot eq "-" ? "d" : "u"}]
+    }
+    foreach {kind first count} [neighbours $kinds] {
+        heida::place_array ${prefix}$kind $kind$first 0 [expr {$first * $pitch_y}] 1 $count 1.0 $pitch_y
+    }
     foreach {slot first step count} [runs $slots] {
         if {$slot eq "-"} {
             continue
@@ -642,8 +648,8 @@ proc mim_array::draw_column {name prefix geometry pattern track_bottom stripe_to
         heida::rect m2 [expr {$x - $track}] $track_bottom [expr {$x + $track}] \
             [expr {$r * $pitch_y + $via2_y}]
     }
-    set top_of_rows [expr {($rows - 1) * $pitch_y + $y1}]
-    heida::rect m5 [expr {($width - $m5) / 2.0}] $top_of_rows \
+    # The stripe runs the whole column, over any dummy in it too.
+    heida::rect m5 [expr {($width - $m5) / 2.0}] [lindex [dict get $geometry box] 1] \
         [expr {($width + $m5) / 2.0}] $stripe_top
 }
 
