@@ -123,9 +123,10 @@ proc heida_cdac::describe {cell params} {
 # poly contacts apart at l = 0.2 um. The OUT tracks of both rows lie on
 # one line that crosses the VSS tap to a via1 at the inner edge.
 
-# Left to right: the VDD tap, the pfet row, the nfet row clear of the
-# pfet's gate pads (li.3) and well (nwell.5), the VSS tap clear of the
-# nfet's pads, and the output via at the inner edge.
+# Left to right: the VDD tap, the pfet row, the nfet row with its gate
+# join clear of the pfet's gate pads (li.3), the VSS tap clear of the
+# nfet's pads, and the output via at the inner edge. The well keeps
+# diff/tap.9 to the nfet with room to spare.
 proc heida_cdac::columns {params} {
     variable pfet_x
     variable band

@@ -203,6 +203,9 @@ proc mim_array::place {params} {
         if {[llength $singles] % 2} {
             error "mim_array: side $top needs an even number of single-unit groups"
         }
+        if {[llength $singles] / 2 > $rows} {
+            error "mim_array: side $top has too few core positions"
+        }
 
         # ------------------------------------------------ singles
         # Each single takes a middle row of the innermost column, and the

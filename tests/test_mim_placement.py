@@ -318,10 +318,6 @@ class PlaceErrors(unittest.TestCase):
     def test_core_full_of_singles(self):
         self.assert_passes(groups="{" + singles(8) + "}")
 
-    # Product bug: place deals singles only into the innermost column pair
-    # and does not count them, so a ninth and tenth single reach expr with an
-    # empty row and end in "can't use empty string as operand".
-    @unittest.expectedFailure
     def test_core_overfull_of_singles(self):
         self.assert_error("too few core positions", groups="{" + singles(10) + "}")
 

@@ -46,9 +46,13 @@ Each primitive is drawn by `PRIMITIVE::draw` in Magic and written as a subcircui
 
 ### 3.1 mim_array
 
-The array is drawn from `cap_mim_m3_1` units on their own met3 bottom plates. Matched groups are built from point-symmetric pairs of core positions, so every group's centroid is the array's, and the single-unit groups take the positions nearest the centre. A ring of dummy units surrounds the core. The dummies have their top plate tied to their own bottom plate, and their plates are joined into one met3 frame that carries the dummy net. Groups that are not matched (the CDAC's half units) sit in the bottom dummy row.
+The array is drawn from `cap_mim_m3_1` units, each on its own met3 bottom plate. Every column of the matched core belongs to one side (one top-plate net), and column c pairs with column cols - 1 - c, so a position and its point image lie on the same side. Each matched group takes whole pairs of point-symmetric positions, so its centroid is the array's. The groups fill the column pairs of their side from the outside in, largest first. Two groups of one size are dealt in alternate halves, so the two halves of a weight share the outer column next to the ring, which lacks a neighbour of its own side. Within a column the positions of one group lie on mirrored rows, which gives a column and its image one row pattern and lets them share one cell. The single-unit groups take the middle rows of their side's innermost column pair and form one point-symmetric set at the centre.
 
-Each bottom plate reaches a met2 track below it through a via2 in a strip along the unit's lower edge, and the tracks run down to met1 buses below the array. Magic forbids via2 within 0.1 um of capm, so the strip sets the row spacing (1.745 um capm to capm), while the column spacing is the dictionary's. Top plates go through via4 to met5 stripes over the columns. With two top-plate nets the columns follow the pattern P N N P, which keeps both sides point-symmetric, and the second side's stripes end on a met4 bus so the two combs never cross.
+A ring of dummy units surrounds the core, and `spare` rows of dummies at each end of the core lie inside it. Unmatched units (the CDAC's half units) sit in the outer spare row under a column of their side, with dummies on all four sides, so the ring is closed and every active unit has a full-size neighbour on each side. A dummy's top plate and shield are one met4 sheet, tied through a via3 to its own met3 plate, so the ring, the spares and every shield form the dummy net.
+
+Every unit sees the same top-plate wiring whatever its group. Its top plate is a met4 square 0.26 um inside the capm, and a met4 shield on the dummy net covers the rest of the unit's pitch box, 0.4 um from the top plate (met4.5a, as the shield is wider than 3 um). The shield's inner edge meets the edge of the met3 plate, so met3 and the shield together cover every met2 track inside the array from the met4 and met5 above. Each unit carries a met5 piece the height of its pitch box, and the pieces of a column form one stripe, which runs on to the top-plate buses. A half unit keeps a full unit's met3 plate and pitch box with its capm at the bottom, and its shield covers the rest of its plate.
+
+Each bottom plate reaches a met2 track through a via2 in a strip along the unit's lower edge. Magic forbids via2 within 0.1 um of capm, so the strip sets the row spacing (1.745 um capm to capm), while the column spacing is the dictionary's. A column has one track per net, numbered by first use from the bottom, and every track leaves the array at the bottom for a met1 bus per net, which it joins through a via1. The vias of one net at an even column step are placed as one array reference. With two top-plate nets the columns follow the pattern P N N P, and the second side's stripes end through via4 on a met4 bus below the first side's met5 bus, so the two combs never cross. A block that drives the bottom plates itself (section 5) gives the bus positions and draws the buses.
 
 The dictionary keys are listed below.
 
@@ -57,16 +61,18 @@ The dictionary keys are listed below.
 | `unit` | capm width and length of a unit in um |
 | `half` | size of a half unit, used by groups with `size half` |
 | `spacing` | capm to capm spacing between columns in um |
-| `core` | columns and rows of the core, both even, columns a multiple of 4 with two top plates |
-| `dummy` | net of the dummy ring |
+| `core` | columns and rows of the matched core, both even, columns a multiple of 4 with two top plates |
+| `spare` | rows of dummies at each end of the core inside the ring (default 0, at least 2 for unmatched groups) |
+| `dummy` | net of the dummy ring and the shields |
 | `groups` | list of groups: `name`, `units`, `top` net, optional `size` and `matched` |
+| `prefix` | prefix of the subcell names (default the cell's name and an underscore) |
 
 The reference instances are in `prim/params/mim_array.tcl` and are listed below.
 
 | Cell | Groups | Core | Notes |
 |---|---|---|---|
 | prim_mim_cc | 8, 4, 2, 1, 1 units of 3 um | 4 by 4 | spacing 1.48 um, the minimum between separate plates |
-| prim_mim_full | both CDAC sides, 15 nets each (32, 32, 16, 16, 8, 8, 4, 4, 2, 2, 1, 1, 1, 1 and a half unit) | 16 by 16 | shows the CDAC's file size |
+| prim_mim_full | both CDAC sides, 15 nets each (32, 32, 16, 16, 8, 8, 4, 4, 2, 2, 1, 1, 1, 1 and a half unit) | 16 by 16, two spare rows at each end | the array of heida_cdac (section 5) |
 
 ### 3.2 mos_row
 
