@@ -19,47 +19,6 @@ namespace eval heida_cdac {
 # against the P halves from one control each.
 
 dict set heida::params heida_cdac heida_cdac {
-    array {
-        unit     {3.0 3.0}
-        half     {3.0 1.425}
-        spacing  1.48
-        core     {16 16}
-        spare    2
-        dummy    VSS
-        prefix   cd_
-        groups {
-            {name P64A units 32 top TOPP}
-            {name P64B units 32 top TOPP}
-            {name P32A units 16 top TOPP}
-            {name P32B units 16 top TOPP}
-            {name P16A units 8  top TOPP}
-            {name P16B units 8  top TOPP}
-            {name P8A  units 4  top TOPP}
-            {name P8B  units 4  top TOPP}
-            {name P4A  units 2  top TOPP}
-            {name P4B  units 2  top TOPP}
-            {name P2A  units 1  top TOPP}
-            {name P2B  units 1  top TOPP}
-            {name P1   units 1  top TOPP}
-            {name PT   units 1  top TOPP}
-            {name PH   units 1  top TOPP  size half  matched 0}
-            {name N64A units 32 top TOPN}
-            {name N64B units 32 top TOPN}
-            {name N32A units 16 top TOPN}
-            {name N32B units 16 top TOPN}
-            {name N16A units 8  top TOPN}
-            {name N16B units 8  top TOPN}
-            {name N8A  units 4  top TOPN}
-            {name N8B  units 4  top TOPN}
-            {name N4A  units 2  top TOPN}
-            {name N4B  units 2  top TOPN}
-            {name N2A  units 1  top TOPN}
-            {name N2B  units 1  top TOPN}
-            {name N1   units 1  top TOPN}
-            {name NT   units 1  top TOPN}
-            {name NH   units 1  top TOPN  size half  matched 0}
-        }
-    }
     nfet {
         device   nfet_01v8
         w        1.0
@@ -98,6 +57,8 @@ dict set heida::params heida_cdac heida_cdac {
     ports {TOPP TOPN D[17] D[16] D[15] D[14] D[13] D[12] D[11] D[10] D[9] D[8]
            D[7] D[6] D[5] D[4] D[3] D[2] D[1] D[0] VDD VSS}
 }
+dict set heida::params heida_cdac heida_cdac array \
+    [dict replace [dict get $heida::params mim_array prim_mim_full] prefix cd_]
 
 # ================================================================ descriptor
 

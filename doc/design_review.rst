@@ -74,9 +74,11 @@ The table below lists every finding with its coverage and status.
        and each unit within 1.6 pitches (sections 4.2 and 6.3).
      - The layout check's tests with a CDAC-like placement, and the check
        on heida_cdac (steps 2 and 5).
-     - The check and its tests are built (step 2), and prim_mim_full
-       passes it. The check on heida_cdac waits for the CDAC, open in
-       ``signoff/pending`` as ``plan:cell:heida_cdac``.
+     - Built. prim_mim_full and heida_cdac pass the check in
+       ``make check-layout``: the P singles lie 0.71 pitches and the N
+       singles 1.58 pitches from the centre, each with its point image.
+       ``tests/test_mim_placement.py`` holds the set point-symmetric in
+       the placement of every array.
    * - 4
      - Ring rule failed correct layouts
      - high
@@ -262,8 +264,12 @@ The table below lists every finding with its coverage and status.
        budget was later set to 18 KB by row 19.
      - The size check on heida_cdac's GDS against its 18 KB budget, and
        the projected heida_adc total that the same check prints (step 5).
-     - Not built yet. The check is built (row 19), and heida_cdac is open
-       in ``signoff/pending`` as ``plan:cell:heida_cdac``.
+     - Built in step 5, not met. One unit cell, column cells shared by
+       a column and its image, AREFs for runs of units, dummies and bus
+       vias took prim_mim_full from 41,968 to 15,736 bytes. heida_cdac
+       writes 20,716 bytes against its 18 KB, of which the drivers' two
+       mos_rows take 5.6 KB. Open in ``signoff/pending`` as
+       ``plan:size:heida_cdac``.
    * - 16
      - Half units broke the dummy ring
      - medium
@@ -273,11 +279,14 @@ The table below lists every finding with its coverage and status.
      - The dummy ring is closed, and the half units and spare positions
        sit inside it, so every active unit has a full-size unit or dummy
        on each side (section 4.2).
-     - The rebuilt ring of prim_mim_full and heida_cdac (step 5). The
-       layout check does not yet test that the dummy ring is closed.
-     - Not built yet. prim_mim_full still has its half units in the
-       bottom dummy row. Open in ``signoff/pending`` as
-       ``plan:cell:heida_cdac``.
+     - The rebuilt ring of prim_mim_full and heida_cdac (step 5), and the
+       layout check's dummy-ring rule: every boundary position of a MiM
+       array holds a full-size dummy and every active unit has a full-size
+       unit on each side. Its cases are in ``tests/test_layout_check.py``.
+     - Built. The half units sit in the outer of two spare rows below the
+       core, with dummies on all four sides. prim_mim_full and heida_cdac
+       pass the rule, and the landed prim_mim_full failed it at its two
+       half units.
    * - 17
      - Wiring capacitance differs between groups
      - high
@@ -291,9 +300,16 @@ The table below lists every finding with its coverage and status.
        bottom-plate tracks are shielded from the other side's top plate
        (section 4.2).
      - The weights bench on the extracted heida_cdac, which prints each
-       half group's error (step 5).
-     - Not built yet. Open in ``signoff/pending`` as
-       ``plan:cell:heida_cdac`` and ``plan:heida_adc:weight_error``.
+       half group's error (step 5). Until it exists,
+       ``check/cdac_wiring.py`` sums each net's capacitance to both top
+       plates from the extraction and fails above 0.01 LSB, and
+       ``check/cdac_step.py`` compares it with a charge-step simulation.
+     - Built in the layout: each unit's top plate is ringed by a met4
+       shield on VSS that meets its met3 plate's edge, so no track sees
+       a top plate. The per-unit wiring is 0.861 to 0.866 fF in every
+       group, and the worst half group is P64A at -0.0068 LSB (README
+       section 5). The weights bench is open in ``signoff/pending`` as
+       ``plan:bench:weights`` and ``plan:heida_adc:weight_error``.
    * - 18
      - The 0.03 LSB weight rule lets the CDAC fail 60 dB
      - high
@@ -307,8 +323,9 @@ The table below lists every finding with its coverage and status.
        every corner, and the peak INL printed (section 4.2). This replaces
        the 0.03 LSB rule of row 10.
      - The project's own weight-error row of the weights bench (step 5).
-     - Not built yet. Open in ``signoff/pending`` as
-       ``plan:heida_adc:weight_error``.
+     - The wiring check gates the hand checks at 0.01 LSB and prints the
+       peak INL (0.020 LSB on the P side). The row of the weights bench is
+       open in ``signoff/pending`` as ``plan:heida_adc:weight_error``.
    * - 19
      - The GDS budget lines were below what Magic writes
      - high
@@ -331,8 +348,9 @@ The table below lists every finding with its coverage and status.
        10,000, so the projection is 66,492 bytes. Both stand in
        ``signoff/pending`` as ``plan:size:heida_cmp`` and
        ``plan:size:heida_adc``, which the size check reads so that they
-       are listed misses. The 18 control ports wait for
-       ``plan:cell:heida_cdac``.
+       are listed misses. heida_cdac has the 18 control ports, and its
+       20,716 bytes stand as ``plan:size:heida_cdac``, so the projection
+       is 69,208 bytes.
    * - 20
      - A 1.98 V device-voltage limit fails ordinary edges at ff_cold
      - medium

@@ -2,7 +2,7 @@
 
 heida is a library of SKY130 layout primitives drawn by Magic Tcl procedures, and a first-order noise-shaping SAR ADC with a 0/-6/-12/-18 dB attenuator that is to be assembled from them. Each primitive is one `draw` procedure and one `netlist` procedure driven by the same parameter dictionary, so a cell drops into the next chip unchanged and LVS compares two independent renderings of one intent.
 
-This release holds the primitive library, signed off whole in `signoff/heida_prims.toml`: the MiM unit-cap array, the MOS row with its matched pairs, the cascode mirror, the res_xhigh_po ladder, the pnp, the p-tap, n-tap and deep-n-well guard rings, and the project's layout check for rings and common centroids. The ADC's first block, the comparator heida_cmp, is signed off on its own rows in `signoff/heida_adc.toml`. The rest of the ADC and the attenuator are listed as open items in `signoff/pending`.
+This release holds the primitive library, signed off whole in `signoff/heida_prims.toml`: the MiM unit-cap array, the MOS row with its matched pairs, the cascode mirror, the res_xhigh_po ladder, the pnp, the p-tap, n-tap and deep-n-well guard rings, and the project's layout check for rings and common centroids. The ADC's first blocks, the comparator heida_cmp and the CDAC heida_cdac with its drivers, are signed off on their own rows in `signoff/heida_adc.toml`. The rest of the ADC and the attenuator are listed as open items in `signoff/pending`.
 
 ## 1 Sign-off
 
@@ -15,7 +15,7 @@ The two commands below are run from the repository root.
 | Command | Result |
 |---|---|
 | `make` | Draws every reference instance and block and writes its GDS, LEF and (for the primitives) SPICE netlist under `build/` |
-| `make test` | Output-size check, layout check, unit tests, `signoff run` on every configuration, then the hand calculations |
+| `make test` | Output-size check, layout check, unit tests, `signoff run` on every configuration, then the hand calculations and heida_cdac's wiring check |
 
 `.ci/run` installs the Debian packages it needs, checks that the tools below are present, calls `make test`, and prints `signoff/pending` and the time each configuration took.
 
@@ -121,7 +121,7 @@ The dictionary keys are listed below. The same keys form the `ring` entry of a m
 | `row` | the mos_row that the ring guards, for the ring's reference instances |
 | `ports` | port order of the subcircuit |
 
-A ring guards every device of the row it is drawn around, and the descriptor that the layout check reads names them (section 5.2). The reference instances are in `prim/params/ring.tcl` and are listed below.
+A ring guards every device of the row it is drawn around, and the descriptor that the layout check reads names them (section 6.2). The reference instances are in `prim/params/ring.tcl` and are listed below.
 
 | Cell | Ring | Inside |
 |---|---|---|
@@ -268,26 +268,114 @@ The known weaknesses of the comparator are listed below.
 - The noise at ss_hot scatters from run to run with a sigma of about 26 uV around 239 uV, so the 300 uV limit lies only about 2.4 sigma away and a CI run can fail the row by chance. Six gate-capacitor fingers a side instead of four lowered the `.noise` estimate at ss_hot by 10 % but gave 272 and 251 uV in two runs, so the cell keeps four.
 - The kickback of 7 to 8 mV differential on 200 fF comes after the decision, during regeneration, and is not yet seen by any ADC bench.
 
-## 5 Results
+## 5 CDAC
 
-### 5.1 Specification rows
+heida_cdac is the split CDAC of both sides with its 30 bottom-plate drivers, drawn by `cells/heida_cdac.tcl`. Its array is prim_mim_full's (section 3.1) with short subcell names, and `cells/heida_cdac.spice` is its hand-written schematic, which LVS compares with pins and sizes. Each side holds 128 units of 3 um by 3 um and a half unit of 3 um by 1.425 um on 15 bottom-plate nets: the halves of the weights 64 to 2 (A and B), weight 1, the termination T and the half unit H. The ports are listed below.
 
-The primitives' figures below come from `make signoff` on 2026-12-20, in which `signoff run signoff/heida_prims.toml` ended `SIGNOFF PASS` and took 56 s of wall time on 8 cores. That run came after every GDS was rewritten with merged polygons and the mos_row gate fingers were split into finger and pad cells, and every figure was the same as in the run before. Every row is simulated on the extracted netlists. The Monte Carlo rows take 40 samples at tt. The locked rows of the specification are listed first.
+| Port | Direction | Function |
+|---|---|---|
+| TOPP, TOPN | analog | top plates of the P and N sides, on their met5 and met4 buses at the top left |
+| D[17] to D[0] | in | bottom-plate controls, listed below, at the drivers' outer edges on met2 |
+| VDD, VSS | supply | the drivers' supply on the straps below the drivers. VSS also holds the dummy ring and the shields. |
+
+A control high pulls its P net low. Each N half's driver takes the opposite P half's bus as its input, so one control lowers a P half and raises the opposite N half, and the common mode stays put. Weight 1, the termination and the half unit keep a control per side. In the sampling state the controls of the A halves, weight 1, the termination and the half unit are low and those of the B halves high. The controls are listed below.
+
+| Control | Net (driver input) | Opposite N half (input from the P bus) |
+|---|---|---|
+| D[17], D[16] | P64A, P64B | N64B, N64A |
+| D[15], D[14] | P32A, P32B | N32B, N32A |
+| D[13], D[12] | P16A, P16B | N16B, N16A |
+| D[11], D[10] | P8A, P8B | N8B, N8A |
+| D[9], D[8] | P4A, P4B | N4B, N4A |
+| D[7], D[6] | P2A, P2B | N2B, N2A |
+| D[5], D[4], D[3] | P1, PT, PH | none |
+| D[2], D[1], D[0] | N1, NT, NH | none |
+
+### 5.1 Layout
+
+The matched core is 16 columns by 16 rows in the pattern P N N P, with two spare rows at each end and the dummy ring around them, 18 by 22 positions in all (138 dummies). The weight-64 halves of a side share its outer two column pairs, the weight-32 halves the third, and the weights 16 to 2 with the single units the innermost pair, so the array needs two column cells, each shared by 12 or 4 columns. The half units sit in the outer spare row under the core columns 4 (PH) and 10 (NH), counted from 0 on the left.
+
+Each driver is an inverter from two mos_rows: nfet_01v8 in three fingers and pfet_01v8 in eight, each finger 1 um by 0.2 um. Neighbouring fingers take their gates from two buses, above and below the row, because mos_row refuses neighbours on one gate net below 0.36 um. The nfet and pfet rows lie side by side between a VDD n-tap on the outer side and a VSS p-tap on the inner side, and the output crosses the p-tap on met2 to a via1 at the inner edge. The drivers stand in two stacks at a pitch of 2.3 um, the P nets' left of the array and the N nets' right of it, and each driver carries its own met1 bus under the array to the other stack's inner edge. An N half's driver takes its input from the end of the opposite P half's bus, so its stack sits 0.975 um lower than the left one. The array's tracks meet the buses through via1s. The VSS rails meet on a met1 strap and the VDD rails on a met2 strap below the stacks, and the left VSS rail reaches the ring's corner dummy through a met3 stub. The bottom-plate nets have no port, so the descriptor names each bus for the layout check at a point just inside the array.
+
+The cell measures 99.7 um by 146.3 um (14,578 um², signoff's figure), and its GDS is 20,716 bytes against its 18 KB budget (section 6.3).
+
+### 5.2 Figures
+
+The figures below come from `make test` on 2026-12-21, in which `signoff run signoff/heida_adc.toml` ended SIGNOFF OPEN with every failure on the pending list. heida_cdac passed drc, lvs, pex and lef, and both faults were caught.
+
+The settling row is the project's own and is judged at every corner on the extracted cell. Both MSB halves are stepped from the sampling state on the cell's drivers with floating top plates, and the time runs from the control's mid-point to the last time the differential top plate leaves 0.1 LSB (VDD/128 over ten) of its value at 40 ns.
+
+| Row | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| driver_settling | at most 8 ns | 3.32 ns | 5.12 ns | 2.16 ns |
+| differential step of an MSB half (printed, not judged) | | 56.8 LSB | 57.8 LSB | 55.7 LSB |
+
+The step is 64 LSB for an ideal array. The top plates carry 240.7 fF each to VSS, mostly the met4 shield around each top plate and the met5 stripes over it, and 40 fF to each other, so the DAC's steps are 0.90 of the input's scale at ss_hot. The N half's driver starts when the P bus crosses its threshold, so the step that waits on it (settle_fall) is the slower one at every corner.
+
+The wiring errors below come from `make cdac-wiring` in the same run, on heida_cdac's capacitance-only extraction. `check/cdac_wiring.py` adds to each net's MiM capacitance its wiring to its own top plate and subtracts its wiring to the other, takes the side's LSB as the sum over its 128.5 units, and prints each net's error in LSB. Every unit has 0.861 to 0.866 fF of wiring to its own top plate and 0.012 fF to the other, whatever its group.
+
+| Half group | P side (LSB) | N side (LSB) |
+|---|---|---|
+| 64A | -0.0068 | -0.0018 |
+| 64B | -0.0057 | -0.0010 |
+| 32A | +0.0015 | -0.0010 |
+| 32B | +0.0019 | -0.0005 |
+| 16A | +0.0008 | -0.0004 |
+| 16B | +0.0008 | -0.0004 |
+| 8A | +0.0004 | -0.0002 |
+| 8B | +0.0010 | +0.0004 |
+| 4A | +0.0004 | +0.0001 |
+| 4B | +0.0004 | +0.0001 |
+| 2A | +0.0003 | +0.0002 |
+| 2B | +0.0001 | -0.0001 |
+| peak INL (sum of the magnitudes) | 0.0200 | 0.0062 |
+
+The outer columns of the P side lie next to the ring, so their units lack the fringe of one same-side neighbour's top plate, 0.013 fF a unit. The weight-64 halves share those columns, which puts each about 0.006 LSB low, and the same fringe from the opposite side's neighbour is common to every unit. The landed prim_mim_full had -0.048 LSB on its weight-64 halves and +0.023 LSB on its weight-16 halves.
+
+`check/cdac_step.py` cross-checks the sums with ngspice on the same netlist, with its MOS devices removed, every bottom net held and both top plates floating: stepping P64A alone and the whole P side gave P64A 31.993217 LSB against the sums' 31.993213, and P4B and N64B agreed within 0.000003 LSB. The check fails above 0.002 LSB.
+
+### 5.3 Faults
+
+Both faults are patches in `tests/faults/` that signoff plants in a copy of the project, and each must fail lvs.
+
+| Fault | Patch | What LVS sees |
+|---|---|---|
+| msb_halved_lvs | both weight-64 halves of each side drawn with 16 units instead of 32 in the layout only, the freed positions holding dummies | area 144 um² against the schematic's 288 um² on each weight-64 half |
+| plates_shorted | a met2 bridge between the P16A and P16B tracks of core column 7, below the array | one net where the schematic has P16A and P16B |
+
+### 5.4 Weaknesses
+
+The known weaknesses of the CDAC are listed below.
+
+- The GDS is 20,716 bytes against the 18 KB budget. The drivers' two mos_rows write ten subcells of 5.6 KB, four of them gate-pad cells, the bus vias take 2.4 KB and the 22 ports 2.3 KB. It stands in `signoff/pending` as `plan:size:heida_cdac`.
+- The top plates carry 241 fF each to VSS, about 9 % of a side, which scales the DAC's steps to 0.90 of the input's at ss_hot and so narrows the input range that the conversion can follow. No ADC bench sees this yet.
+- The P side's weight-64 halves are 0.006 to 0.007 LSB low from the outer columns next to the ring, within the 0.01 LSB rule but with less margin than the other groups.
+- The settling bench steps only the MSB halves, and no bench yet measures the drivers' current or the kickback of a driver edge on a held plate.
+- The weights bench, the dnl row and the fault msb_halved_dnl are not built. They stand in `signoff/pending`.
+- A dummy inside a column, which only the msb_halved_lvs layout draws, breaks met4.5a next to its neighbours' top plates, so that layout also fails drc.
+
+## 6 Results
+
+### 6.1 Specification rows
+
+The primitives' figures below come from `make signoff` on 2026-12-20, in which `signoff run signoff/heida_prims.toml` ended `SIGNOFF PASS` and took 56 s of wall time on 8 cores. That run came after every GDS was rewritten with merged polygons and the mos_row gate fingers were split into finger and pad cells, and every figure was the same as in the run before. The MiM rows were taken again in `make test` on 2026-12-21, after the array was rebuilt with its shields (section 3.1), in which heida_prims ended `SIGNOFF PASS` in 66 s, and every other row read as before. Every row is simulated on the extracted netlists. The Monte Carlo rows take 40 samples at tt. The locked rows of the specification are listed first.
 
 | Row | Limit | Measured | Hand calculation |
 |---|---|---|---|
-| mim_ratio_sigma | at most 0.25 % | 0.151 % | 0.158 % from the model's mismatch coefficient |
-| mim_ratio_mean | within 1 % | -0.278 % | about -0.25 % from the extracted plate-to-top wiring of about 1.05 fF per unit |
+| mim_ratio_sigma | at most 0.25 % | 0.171 % | 0.158 % from the model's mismatch coefficient |
+| mim_ratio_mean | within 1 % | -0.097 % | -0.06 %: the 8-unit group fills the outer columns, whose units lack one same-side neighbour's fringe of 0.013 fF |
 | pair_offset_sigma | at most 3 mV | 1.976 mV | 2.156 mV from the model's threshold mismatch |
 | ladder_ratio_sigma | at most 0.25 % | 0.182 % | 0.153 % from the model's resistor mismatch |
+
+A run of the mim bench without mismatch (`signoff sim signoff/heida_prims.toml mim --samples 0 --corner tt`) gave -0.065 % for the 8-unit group, +0.001 % for the 4-unit and -0.004 % for the 2-unit group, against -0.278 % for the 8-unit group before the array had its shields.
 
 The project's own rows are stretch rows for the datasheet and gate nothing. Those taken over mismatch are listed below.
 
 | Row | Cell and figure | Target | Measured | Hand calculation |
 |---|---|---|---|---|
 | pair_p_offset_sigma | prim_pair_p, Vsg(A) - Vsg(B) | at most 4 mV | 3.296 mV | 2.928 mV |
-| mim_group4_sigma | prim_mim_cc, 4-unit group against 4 unit groups | at most 0.25 % | 0.160 % | 0.167 % |
-| mim_group2_sigma | prim_mim_cc, 2-unit group against 2 unit groups | at most 0.25 % | 0.189 % | 0.183 % |
+| mim_group4_sigma | prim_mim_cc, 4-unit group against 4 unit groups | at most 0.25 % | 0.131 % | 0.167 % |
+| mim_group2_sigma | prim_mim_cc, 2-unit group against 2 unit groups | at most 0.25 % | 0.174 % | 0.183 % |
 | mirror_n_ratio1_sigma | prim_mirror_n, 1:1 output | at most 3 % | 1.816 % | 1.757 % |
 | mirror_n_ratio4_sigma | prim_mirror_n, 1:4 output | at most 3 % | 1.480 % | 1.389 % |
 | mirror_p_ratio1_sigma | prim_mirror_p, 1:1 output | at most 3 % | 1.463 % | 1.453 % |
@@ -321,20 +409,22 @@ A 300-sample ladder run outside CI (`signoff sim signoff/heida_prims.toml ladder
 
 The pair bench (`benches/pair.sp`) feeds 10 uA from VDD into each diode-connected device and prints V(DA) - V(DB) as `pair.offset_mv`. Without mismatch the extracted pair gives 0.000 mV at tt and ff_cold and -0.002 mV at ss_hot (`signoff sim signoff/heida_prims.toml pair --samples 0 --corner C`), so the layout adds no systematic offset that matters. The mirror benches (`benches/mirror.sp`, `benches/mirror_p.sp`) feed a 10 uA reference into IN with the mirror gate on IN and the cascode gate 0.35 V beyond it, hold both outputs at VDD/2, and step OUT1 by 0.2 V for Rout. The ladder bench (`benches/ladder.sp`) holds T0 at 0 V and T8 at VDD. The pnp bench (`benches/pnp.sp`) forces 1 uA and 10 uA into the emitters of two instances with base and collector at 0 V.
 
-### 5.2 Layout check
+### 6.2 Layout check
 
 `make check-layout` runs `check/layout.py` with KLayout's Python module on each built GDS and the descriptor that `prim/describe.tcl` writes from the cell's dictionary. The check traces the nets from the top cell's labels and finds every MOS finger, MiM unit, res_xhigh_po body and pnp emitter. A MOS group that gives `w` and `l` (every mos_row and mirror group does) takes only fingers of that gate width and length, so two rows with the same nets but other sizes are told apart. It fails a cell when a ring that the dictionary asks for is not one closed loop of tap of its kind on its net with the guarded devices inside its hole, when a matched group of two or more units has its centroid more than 0.01 um from the array's centroid, or when the single-unit groups of an array do not form one point-symmetric set with its centroid within 0.01 um of the array's and every unit within 1.6 pitches. The array's centroid is the centre of the box around all of its devices, dummies included. Every drawn group must also have the unit count that the dictionary gives.
 
-In the run above every cell passed. Every matched group, those of both mirror rows and the comparator's input pair included, lay 0.0000 um from its array's centroid. heida_cmp's p-tap ring closes around all 64 of its devices and its n-well ring around the 24 of the PMOS row, which is all that ring names. The single units of prim_mim_full lay 0.71 pitches (P side) and 1.58 pitches (N side) from the centre. The ladder's segments are described as unmatched single units, so the check holds them inside the ring but does not compare the centroids of the two halves.
+The check also holds the dummy ring of every MiM array closed. Each unit takes a grid position from its capm's lower left corner, at the pitches of the full-size units. Every position on the grid's boundary must hold a full-size dummy, and every active unit, a half unit too, must have a full-size unit on each of its four sides. A net without a port, such as a bottom plate of heida_cdac, is named by the descriptor's `labels` at a point of its metal, which the check adds to the top cell's labels.
 
-### 5.3 File sizes
+In the run above every cell passed. Every matched group, those of both mirror rows and the comparator's input pair included, lay 0.0000 um from its array's centroid. heida_cmp's p-tap ring closes around all 64 of its devices and its n-well ring around the 24 of the PMOS row, which is all that ring names. The single units of prim_mim_full and heida_cdac lay 0.71 pitches (P side) and 1.58 pitches (N side) from the centre, and both closed their dummy ring of 76 boundary positions on an 18 by 22 grid around 258 active units. The ladder's segments are described as unmatched single units, so the check holds them inside the ring but does not compare the centroids of the two halves.
+
+### 6.3 File sizes
 
 Each built GDS, LEF and SPICE file must be at most 50,000 bytes (`check/sizes.py`). The GDS sizes of the run above are listed below.
 
 | Cell | GDS bytes |
 |---|---|
-| prim_mim_cc | 7,672 |
-| prim_mim_full | 41,968 |
+| prim_mim_cc | 5,614 |
+| prim_mim_full | 15,736 |
 | prim_pair_n | 7,140 |
 | prim_pair_p | 7,204 |
 | prim_ring_ptap | 5,694 |
@@ -344,12 +434,13 @@ Each built GDS, LEF and SPICE file must be at most 50,000 bytes (`check/sizes.py
 | prim_ladder_8 | 7,956 |
 | prim_pnp_068 | 4,374 |
 | heida_cmp | 27,492 |
+| heida_cdac | 20,716 |
 
-Runs of fingers with the same gate net, and of source or drain vias on the same track at an even step, are placed as one array reference each. GDS is written without the implant patches that Magic otherwise adds to the parent where subcells meet, which took 1.4 KB off each pair and 2.2 KB off each mirror, and with merged polygons, which took another 0.7 KB and 1.3 KB. The gate finger, the gate pad stack and the comparator's strap via2 are each one cell placed by reference.
+Runs of fingers with the same gate net, and of source or drain vias on the same track at an even step, are placed as one array reference each. GDS is written without the implant patches that Magic otherwise adds to the parent where subcells meet, which took 1.4 KB off each pair and 2.2 KB off each mirror, and with merged polygons, which took another 0.7 KB and 1.3 KB. The gate finger, the gate pad stack and the comparator's strap via2 are each one cell placed by reference. The MiM array writes one unit cell, one dummy cell, one cell per column pattern shared by a column and its image, and the via2 of a run of units, the dummies of a row and the bus vias of a net at an even column step as one array reference each. heida_cdac's control ports are labels with pin rectangles on the drivers' metal, without a metal rectangle of their own.
 
-The size check also prints each ADC block's GDS against its budget and the projected heida_adc total, which counts built blocks as measured and the rest at their budget. In the run above the projection was 66,492 bytes against 50,000, because heida_cmp is 27,492 bytes against its 10,000. Both stand in `signoff/pending` as `plan:size:heida_cmp` and `plan:size:heida_adc`. The size check reads that list, prints them as listed misses, and fails on any block over budget that is not listed.
+The size check also prints each ADC block's GDS against its budget and the projected heida_adc total, which counts built blocks as measured and the rest at their budget. In the run above the projection was 69,208 bytes against 50,000, because heida_cmp is 27,492 bytes against its 10,000 and heida_cdac 20,716 bytes against its 18,000. All three stand in `signoff/pending` as `plan:size:heida_cmp`, `plan:size:heida_cdac` and `plan:size:heida_adc`. The size check reads that list, prints them as listed misses, and fails on any block over budget that is not listed.
 
-## 6 Repository
+## 7 Repository
 
 | Folder | Contents |
 |---|---|
@@ -357,7 +448,7 @@ The size check also prints each ADC block's GDS against its budget and the proje
 | `prim/params/` | one parameter dictionary per primitive with its reference instances |
 | `cells/` | ADC blocks drawn from the primitives, each with its dictionary in the Tcl file and its hand-written SPICE schematic |
 | `benches/` | ngspice decks judged by signoff |
-| `check/` | the project's own checks: output sizes, the layout check and the hand calculations |
+| `check/` | the project's own checks: output sizes, the layout check, the hand calculations, the comparator's cross-checks and the CDAC's wiring check with its charge-step cross-check |
 | `signoff/` | configurations, the locked limits files and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `doc/` | the design-review table and the crossing report |
