@@ -261,7 +261,7 @@ The fault finger_narrowed (`tests/faults/finger_narrowed.patch`) redraws the fir
 
 The known weaknesses of the comparator are listed below.
 
-- The GDS is 27,492 bytes against the block's 10 KB budget, and the projected heida_adc total is 66,492 bytes against 50,000. Both stand in `signoff/pending`.
+- The GDS is 27,492 bytes against the block's 10 KB budget, and the projected heida_adc total is 69,208 bytes against 50,000 with heida_cdac built. Both stand in `signoff/pending`.
 - offset_mean over 40 samples lies 0.9 to 1.2 mV from zero, of which 0.4 to 0.7 mV is the layout's systematic offset and the rest the scatter of a 40-sample mean (0.59 mV, one sigma). The margin to the 2 mV limit is therefore about 1.5 sigma of that scatter, and a layout change can move it.
 - VALID comes from XP and XN directly, so it rises 0.24 to 0.47 ns before the NAND latch has flipped. The SAR logic must take the decision with that much delay after VALID.
 - The offset bench starts every decision from a complete reset. Its hysteresis figure therefore leaves out a reset shorter than the ADC's 8 ns of DAC settling.
@@ -301,7 +301,7 @@ The cell measures 99.7 um by 146.3 um (14,578 um², signoff's figure), and its G
 
 ### 5.2 Figures
 
-The figures below come from `make test` on 2026-12-21, in which `signoff run signoff/heida_adc.toml` ended SIGNOFF OPEN with every failure on the pending list. heida_cdac passed drc, lvs, pex and lef, and both faults were caught.
+The figures below come from `make hand-checks` on 2026-12-21, which runs `make signoff` first. In it `signoff run signoff/heida_adc.toml` ended SIGNOFF OPEN with every failure on the pending list and took 383 s of wall time on 8 cores. heida_cdac passed drc, lvs, pex and lef, and both faults were caught along with finger_narrowed.
 
 The settling row is the project's own and is judged at every corner on the extracted cell. Both MSB halves are stepped from the sampling state on the cell's drivers with floating top plates, and the time runs from the control's mid-point to the last time the differential top plate leaves 0.1 LSB (VDD/128 over ten) of its value at 40 ns.
 
@@ -310,7 +310,7 @@ The settling row is the project's own and is judged at every corner on the extra
 | driver_settling | at most 8 ns | 3.32 ns | 5.12 ns | 2.16 ns |
 | differential step of an MSB half (printed, not judged) | | 56.8 LSB | 57.8 LSB | 55.7 LSB |
 
-The step is 64 LSB for an ideal array. The top plates carry 240.7 fF each to VSS, mostly the met4 shield around each top plate and the met5 stripes over it, and 40 fF to each other, so the DAC's steps are 0.90 of the input's scale at ss_hot. The N half's driver starts when the P bus crosses its threshold, so the step that waits on it (settle_fall) is the slower one at every corner.
+An array without parasitics would step by 63.75 LSB (64 units of a side's 128.5). The top plates carry 241 fF (TOPP) and 239 fF (TOPN) to VSS, mostly the met4 shield around each top plate and the met5 stripes over it, and 40 fF to each other, so the steps are 0.87 (ff_cold) to 0.91 (ss_hot) of that. The N half's driver starts when the P bus crosses its threshold, so the step that waits on it (settle_fall) is the slower one at every corner.
 
 The wiring errors below come from `make cdac-wiring` in the same run, on heida_cdac's capacitance-only extraction. `check/cdac_wiring.py` adds to each net's MiM capacitance its wiring to its own top plate and subtracts its wiring to the other, takes the side's LSB as the sum over its 128.5 units, and prints each net's error in LSB. Every unit has 0.861 to 0.866 fF of wiring to its own top plate and 0.012 fF to the other, whatever its group.
 
@@ -348,7 +348,7 @@ Both faults are patches in `tests/faults/` that signoff plants in a copy of the 
 The known weaknesses of the CDAC are listed below.
 
 - The GDS is 20,716 bytes against the 18 KB budget. The drivers' two mos_rows write ten subcells of 5.6 KB, four of them gate-pad cells, the bus vias take 2.4 KB and the 22 ports 2.3 KB. It stands in `signoff/pending` as `plan:size:heida_cdac`.
-- The top plates carry 241 fF each to VSS, about 9 % of a side, which scales the DAC's steps to 0.90 of the input's at ss_hot and so narrows the input range that the conversion can follow. No ADC bench sees this yet.
+- The top plates carry about 240 fF each to VSS, about 9 % of a side, which scales the DAC's steps to 0.87 to 0.91 of a side's capacitance ratio and so narrows the input range that the conversion can follow. No ADC bench sees this yet.
 - The P side's weight-64 halves are 0.006 to 0.007 LSB low from the outer columns next to the ring, within the 0.01 LSB rule but with less margin than the other groups.
 - The settling bench steps only the MSB halves, and no bench yet measures the drivers' current or the kickback of a driver edge on a held plate.
 - The weights bench, the dnl row and the fault msb_halved_dnl are not built. They stand in `signoff/pending`.
@@ -358,7 +358,7 @@ The known weaknesses of the CDAC are listed below.
 
 ### 6.1 Specification rows
 
-The primitives' figures below come from `make signoff` on 2026-12-20, in which `signoff run signoff/heida_prims.toml` ended `SIGNOFF PASS` and took 56 s of wall time on 8 cores. That run came after every GDS was rewritten with merged polygons and the mos_row gate fingers were split into finger and pad cells, and every figure was the same as in the run before. The MiM rows were taken again in `make test` on 2026-12-21, after the array was rebuilt with its shields (section 3.1), in which heida_prims ended `SIGNOFF PASS` in 66 s, and every other row read as before. Every row is simulated on the extracted netlists. The Monte Carlo rows take 40 samples at tt. The locked rows of the specification are listed first.
+The primitives' figures below come from `make signoff` on 2026-12-20, in which `signoff run signoff/heida_prims.toml` ended `SIGNOFF PASS` and took 56 s of wall time on 8 cores. That run came after every GDS was rewritten with merged polygons and the mos_row gate fingers were split into finger and pad cells, and every figure was the same as in the run before. The MiM rows were taken again in `make hand-checks` on 2026-12-21 (section 5.2), after the array was rebuilt with its shields (section 3.1), in which heida_prims ended `SIGNOFF PASS` in 66 s, and every other row read as before. Every row is simulated on the extracted netlists. The Monte Carlo rows take 40 samples at tt. The locked rows of the specification are listed first.
 
 | Row | Limit | Measured | Hand calculation |
 |---|---|---|---|
