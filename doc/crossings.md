@@ -2,7 +2,7 @@
 
 ## 1 Method
 
-Each block's shortest bench is run once outside CI at two crossings of process, temperature and supply that no sign-off corner covers: ss at -40 °C and 1.62 V, where the PMOS latch has the least headroom, and ff at 125 °C and 1.62 V. The runs take signoff's corner with a changed temperature (and supply), on the extracted netlist without mismatch. Passives against transistors (ss with low R and C, ff with high R and C) are not run yet, because no block of heida_adc so far holds a kit resistor or capacitor.
+Each block's shortest bench is run once outside CI at two crossings of process, temperature and supply that no sign-off corner covers: ss at -40 °C and 1.62 V, where the PMOS latch has the least headroom, and ff at 125 °C and 1.62 V. The runs take signoff's corner with a changed temperature (and supply), on the extracted netlist without mismatch. Passives against transistors (ss with low R and C, ff with high R and C) were first run on heida_cdac, the first block of heida_adc that holds a kit capacitor.
 
 ## 2 Comparator (heida_cmp)
 
@@ -30,3 +30,21 @@ The comparator decides at both crossings, and its delay stays well below the 15 
 The first comparator drawn showed a hysteresis of up to 9 mV at ss_hot and 5 mV at the cold slow crossing, measured as half the difference between the threshold after a high decision and after a low one. Bisecting the extracted netlist's capacitances, then its devices, traced it to an incomplete reset: after a decision the winning latch node starts 0.1 V low when the next evaluation begins, because one 1 um reset device had to recharge it together with DP through the NMOS latch. In that test, on an intermediate version of the cell, doubling the width of the four reset devices in the extracted netlist took the hysteresis at ss_hot from 13.1 mV to 0.44 mV. The cell now has two fingers on each. The offset bench now starts each decision from the reset operating point with the output latch set, which matches the ADC, where the comparator stays in reset for the 8 ns of DAC settling.
 
 The same cell's noise on the extracted netlist was 322 uV at tt against the 300 uV row. Gate capacitors of 8 um² on DP and on DN lengthen the integration to 0.69 ns at tt (as the noise bench prints it), which took the noise to 181 uV at tt, 238 uV at ss_hot and 199 uV at ff_cold, at the cost of 0.8 ns more delay at ss_hot (3.85 ns before, 4.63 ns after).
+
+## 4 CDAC (heida_cdac)
+
+The settling bench was run on the extracted heida_cdac at the two crossings and at both passive crossings, with a scratch configuration that adds these corners to the locked three and names only heida_cdac and the settle bench. Its corners were ss at -40 °C and ff at 125 °C, both at 1.62 V with the capacitors and resistors of the nearer sign-off corner, ss at 125 °C and 1.62 V with low R and C, and ff at -40 °C and 1.98 V with high R and C. Each case ran as `signoff sim CONFIG settle --corner NAME` on 2026-12-21, after `signoff run signoff/heida_adc.toml` had passed heida_cdac's drc, lvs and pex.
+
+The figures are listed below with the three sign-off corners from the same build. The settling time runs from the control's mid-point until the differential top plate stays within 0.1 LSB of its final value, and the step is that of one MSB half in LSB of VDD/128.
+
+| Case | Settling, P64A falls (ns) | Settling, P64B rises (ns) | Step (LSB) |
+|---|---|---|---|
+| tt, 27 °C, 1.8 V | 3.32 | 2.92 | 56.84 |
+| ss_hot, 125 °C, 1.62 V, high R and C | 5.12 | 4.82 | 57.77 |
+| ff_cold, -40 °C, 1.98 V, low R and C | 2.16 | 1.85 | 55.72 |
+| ss, -40 °C, 1.62 V, high R and C | 5.33 | 4.47 | 57.77 |
+| ff, 125 °C, 1.62 V, low R and C | 3.03 | 2.85 | 55.72 |
+| ss, 125 °C, 1.62 V, low R and C | 4.00 | 3.78 | 55.72 |
+| ff, -40 °C, 1.98 V, high R and C | 2.77 | 2.34 | 57.77 |
+
+The cold slow crossing is the slowest case, 0.2 ns behind ss_hot and 2.7 ns inside the 8 ns row, because the drivers' thresholds rise at -40 °C while the N halves' drivers wait for the P bus to cross theirs. No row was added. The step follows only the capacitor corner, since the MiM capacitance moves by 11 % while the extracted wiring stays as drawn.
