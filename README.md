@@ -310,7 +310,7 @@ The settling row is the project's own and is judged at every corner on the extra
 | driver_settling | at most 8 ns | 3.32 ns | 5.12 ns | 2.16 ns |
 | differential step of an MSB half (printed, not judged) | | 56.8 LSB | 57.8 LSB | 55.7 LSB |
 
-An array without parasitics would step by 63.75 LSB (64 units of a side's 128.5). The top plates carry 241 fF (TOPP) and 239 fF (TOPN) to VSS, mostly the met4 shield around each top plate and the met5 stripes over it, and 40 fF to each other, so the steps are 0.87 (ff_cold) to 0.91 (ss_hot) of that. The N half's driver starts when the P bus crosses its threshold, so the step that waits on it (settle_fall) is the slower one at every corner.
+An array without parasitics would step by 63.75 LSB (64 units of a side's 128.5). The top plates carry 241 fF (TOPP) and 239 fF (TOPN) to VSS, mostly the met4 shield around each top plate and the met5 stripes over it, and 40 fF to each other, so the steps are 0.87 (ff_cold) to 0.91 (ss_hot) of that. The N half's driver starts when the P bus crosses its threshold, and the step that lowers P64A (settle_fall) is the slower one at every corner. At the crossings of `doc/crossings.md` the slowest case is ss at -40 °C and 1.62 V, 5.33 ns.
 
 The wiring errors below come from `make cdac-wiring` in the same run, on heida_cdac's capacitance-only extraction. `check/cdac_wiring.py` adds to each net's MiM capacitance its wiring to its own top plate and subtracts its wiring to the other, takes the side's LSB as the sum over its 128.5 units, and prints each net's error in LSB. Every unit has 0.861 to 0.866 fF of wiring to its own top plate and 0.012 fF to the other, whatever its group.
 
@@ -349,7 +349,7 @@ The known weaknesses of the CDAC are listed below.
 
 - The GDS is 20,716 bytes against the 18 KB budget. The drivers' two mos_rows write ten subcells of 5.6 KB, four of them gate-pad cells, the bus vias take 2.4 KB and the 22 ports 2.3 KB. It stands in `signoff/pending` as `plan:size:heida_cdac`.
 - The top plates carry about 240 fF each to VSS, about 9 % of a side, which scales the DAC's steps to 0.87 to 0.91 of a side's capacitance ratio and so narrows the input range that the conversion can follow. No ADC bench sees this yet.
-- The P side's weight-64 halves are 0.006 to 0.007 LSB low from the outer columns next to the ring, within the 0.01 LSB rule but with less margin than the other groups.
+- The P side's weight-64 halves are 0.006 to 0.007 LSB low from the outer columns next to the ring, within the 0.01 LSB rule but with less margin than the other groups. The wiring check takes the nominal MiM capacitance. At the low capacitor corner the unit is 11 % smaller while the extracted wiring stays, so these errors grow by about 12 %, to about -0.0076 LSB on P64A by that ratio. The weights bench will measure them at each corner.
 - The settling bench steps only the MSB halves, and no bench yet measures the drivers' current or the kickback of a driver edge on a held plate.
 - The weights bench, the dnl row and the fault msb_halved_dnl are not built. They stand in `signoff/pending`.
 - A dummy inside a column, which only the msb_halved_lvs layout draws, breaks met4.5a next to its neighbours' top plates, so that layout also fails drc.

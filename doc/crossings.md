@@ -47,4 +47,4 @@ The figures are listed below with the three sign-off corners from the same build
 | ss, 125 °C, 1.62 V, low R and C | 4.00 | 3.78 | 55.72 |
 | ff, -40 °C, 1.98 V, high R and C | 2.77 | 2.34 | 57.77 |
 
-The cold slow crossing is the slowest case, 0.2 ns behind ss_hot and 2.7 ns inside the 8 ns row, because the drivers' thresholds rise at -40 °C while the N halves' drivers wait for the P bus to cross theirs. No row was added. The step follows only the capacitor corner, since the MiM capacitance moves by 11 % while the extracted wiring stays as drawn.
+The cold slow crossing is the slowest case, 0.2 ns behind ss_hot and 2.7 ns inside the 8 ns row, so no row was added. The step follows only the capacitor corner, since the MiM capacitance moves by 11 % while the extracted wiring stays as drawn.
