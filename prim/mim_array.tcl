@@ -547,6 +547,52 @@ proc mim_array::draw_dummy {name geometry} {
         [expr {$width / 2.0 + $half}] $top
 }
 
+# A ring dummy beside an outer column of the core. Its met4 holds a
+# strip on that column's top plate where a neighbour's top plate would
+# be, so that the outer column's units see the same fringe of a
+# same-side neighbour as every other column does. The rest of its met4
+# is its own top plate and shield on the dummy net. The strip faces +x;
+# the right side of the array places the cell flipped.
+proc mim_array::draw_edge {name geometry} {
+    variable shield
+    set width [dict get $geometry width]
+    set length [dict get $geometry length]
+    set inset [dict get $geometry inset]
+    set cc [heida::r capm_cc_encl]
+    set via4 [heida::r via4_size]
+    set m5 [heida::r m5_width]
+    lassign [dict get $geometry box] bx0 by0 bx1 by1
+
+    heida::new_cell $name
+    draw_plate $geometry
+    heida::rect mimcap 0 0 $width $length
+
+    # strip on the neighbour's top plate
+    set x1 [expr {$width - $inset}]
+    set x0 [expr {$x1 - $via4}]
+    set y0 $inset
+    set y1 [expr {$length - $inset}]
+    heida::rect m4 $x0 $y0 $x1 $y1
+    heida::rect via4 $x0 [expr {$y1 - $via4}] $x1 $y1
+    set centre [expr {($x0 + $x1) / 2.0}]
+    heida::rect m5 [expr {$centre - $m5 / 2.0}] $by0 [expr {$centre + $m5 / 2.0}] $by1
+
+    # own top plate and shield
+    heida::rect m4 $bx0 $by0 [expr {$x0 - $shield}] $by1
+    heida::rect m4 [expr {$x1 + $shield}] $by0 $bx1 $by1
+    heida::rect m4 [expr {$x0 - $shield}] $by0 [expr {$x1 + $shield}] [expr {$y0 - $shield}]
+    heida::rect m4 [expr {$x0 - $shield}] [expr {$y1 + $shield}] [expr {$x1 + $shield}] $by1
+    set mimcc_x1 [expr {$cc + [heida::cut_span [expr {$x0 - $shield - 2 * $cc}]]}]
+    heida::rect mimcc $cc $cc $mimcc_x1 [expr {$cc + [heida::cut_span [expr {$length - 2 * $cc}]]}]
+
+    # the tie to its met3 plate sits under its own top plate, clear of the strip
+    set half [expr {[heida::r via3_size] / 2.0}]
+    set top [expr {-[heida::r capm_via3_space]}]
+    set middle [expr {($cc + $mimcc_x1) / 2.0}]
+    heida::rect via3 [expr {$middle - $half}] [expr {$top - 2 * $half}] [expr {$middle + $half}] $top
+    return [list [expr {$centre - $m5 / 2.0}] [expr {$centre + $m5 / 2.0}]]
+}
+
 # A bottom-plate via2 with its met2 pad, centred on the cell's origin
 proc mim_array::draw_via2 {name} {
     set half [expr {[heida::r via2_size] / 2.0}]
@@ -723,6 +769,7 @@ proc mim_array::draw_array {cell params {given {}}} {
     set first_y [expr {($spare + 1) * $pitch_y}]
     draw_unit ${prefix}u $geometry [dict get $params unit]
     draw_dummy ${prefix}d $geometry
+    set edge_stripe [draw_edge ${prefix}e $geometry]
     draw_via2 ${prefix}w
     draw_via1 ${prefix}v
     set column_cells [dict create]
@@ -789,13 +836,42 @@ proc mim_array::draw_array {cell params {given {}}} {
         incr k
     }
 
+    # ------------------------------------------------ ring beside the core
+    # The ring's dummies beside the core's outer columns carry a strip on
+    # those columns' top plate, with its own stripe up to their bus.
+    set first_row [expr {$spare + 1}]
+    set edge_sides [list [column_side $params 0] [column_side $params [expr {$cols - 1}]]]
+    set last_x [expr {($cols + 1) * $pitch_x}]
+    heida::place_array ${prefix}e e0 0 [expr {$first_row * $pitch_y}] 1 $rows 1.0 $pitch_y
+    heida::place ${prefix}e e1 $last_x [expr {$first_row * $pitch_y}] sideways
+    select cell e1
+    heida::box_um $last_x 0 [expr {$last_x + 1.0}] $pitch_y
+    array 1 $rows
+    select clear
+    set stripe_bottom [expr {($first_row + $rows - 1) * $pitch_y + $box_y1}]
+    lassign $edge_stripe sx0 sx1
+    foreach x0 [list $sx0 [expr {$last_x + $width - $sx1}]] side $edge_sides {
+        set x1 [expr {$x0 + $m5}]
+        if {$side == 0} {
+            heida::rect m5 $x0 $stripe_bottom $x1 $p_top
+        } else {
+            heida::rect m5 $x0 $stripe_bottom $x1 $stripe_top
+            set v4_x0 [expr {($x0 + $x1 - $via4) / 2.0}]
+            heida::rect via4 $v4_x0 $n_bottom [expr {$v4_x0 + $via4}] $n_top
+        }
+    }
+
     # ------------------------------------------------ dummies
     # Runs of each grid row, with full rows stacked as one array
     set row_runs [dict create]
     for {set j 0} {$j <= $last_j} {incr j} {
         set line {}
         for {set i 0} {$i <= $cols + 1} {incr i} {
-            lappend line [dict get $positions [list $i $j]]
+            set name [dict get $positions [list $i $j]]
+            if {($i == 0 || $i == $cols + 1) && $j >= $first_row && $j < $first_row + $rows} {
+                set name edge
+            }
+            lappend line $name
         }
         set run_list {}
         set start -1
