@@ -266,8 +266,8 @@ The table below lists every finding with its coverage and status.
        the projected heida_adc total that the same check prints (step 5).
      - Built in step 5, not met. One unit cell, column cells shared by
        a column and its image, AREFs for runs of units, dummies and bus
-       vias took prim_mim_full from 41,968 to 15,736 bytes. heida_cdac
-       writes 20,716 bytes against its 18 KB, of which the drivers' two
+       vias took prim_mim_full from 41,968 to 16,424 bytes. heida_cdac
+       writes 21,392 bytes against its 18 KB, of which the drivers' two
        mos_rows take 5.6 KB. Open in ``signoff/pending`` as
        ``plan:size:heida_cdac``.
    * - 16
@@ -307,7 +307,9 @@ The table below lists every finding with its coverage and status.
      - Built in the layout: each unit's top plate is ringed by a met4
        shield on VSS that meets its met3 plate's edge, so no track sees
        a top plate. The per-unit wiring is 0.861 to 0.866 fF in every
-       group, and the worst half group is P64A at -0.0068 LSB (README
+       group. The ring's dummies beside the outer columns carry a strip on
+       their top plate, so those columns see a same-side neighbour's fringe
+       too, and the worst half group is N64A at -0.0018 LSB (README
        section 5). The weights bench is open in ``signoff/pending`` as
        ``plan:bench:weights`` and ``plan:heida_adc:weight_error``.
    * - 18
@@ -324,7 +326,7 @@ The table below lists every finding with its coverage and status.
        the 0.03 LSB rule of row 10.
      - The project's own weight-error row of the weights bench (step 5).
      - The wiring check gates the hand checks at 0.01 LSB and prints the
-       peak INL (0.020 LSB on the P side). The row of the weights bench is
+       peak INL (0.0062 LSB, N side). The row of the weights bench is
        open in ``signoff/pending`` as ``plan:heida_adc:weight_error``.
    * - 19
      - The GDS budget lines were below what Magic writes
@@ -349,8 +351,8 @@ The table below lists every finding with its coverage and status.
        ``signoff/pending`` as ``plan:size:heida_cmp`` and
        ``plan:size:heida_adc``, which the size check reads so that they
        are listed misses. heida_cdac has the 18 control ports, and its
-       20,716 bytes stand as ``plan:size:heida_cdac``, so the projection
-       is 69,208 bytes.
+       21,392 bytes stand as ``plan:size:heida_cdac``, so the projection
+       is 69,884 bytes.
    * - 20
      - A 1.98 V device-voltage limit fails ordinary edges at ff_cold
      - medium

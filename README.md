@@ -52,6 +52,8 @@ A ring of dummy units surrounds the core, and `spare` rows of dummies at each en
 
 Every unit sees the same top-plate wiring whatever its group. Its top plate is a met4 square 0.26 um inside the capm, and a met4 shield on the dummy net covers the rest of the unit's pitch box, 0.4 um from the top plate (met4.5a, as the shield is wider than 3 um). The shield's inner edge meets the edge of the met3 plate, so met3 and the shield together cover every met2 track inside the array from the met4 and met5 above. Each unit carries a met5 piece the height of its pitch box, and the pieces of a column form one stripe, which runs on to the top-plate buses. A half unit keeps a full unit's met3 plate and pitch box with its capm at the bottom, and its shield covers the rest of its plate.
 
+The met4 shield does not stop the fringe between a unit's met3 plate and the top plate of the unit beside it in the next column, 0.013 fF in the extraction. Every column of the core has one neighbour of each side, except the two outer columns, whose other neighbour is the ring. The ring's dummies beside the outer columns therefore carry a met4 strip, 1.18 um wide, where a neighbour's top plate would be, on the outer columns' own top plate through a via4 and a met5 stripe of their own. The rest of such a dummy's met4 is its own top plate and shield on the dummy net. Each strip lies over its dummy's capm and adds about 2.2 fF from that top plate to the dummy net (72 fF on TOPP in heida_cdac), and nothing to any bottom plate.
+
 Each bottom plate reaches a met2 track through a via2 in a strip along the unit's lower edge. Magic forbids via2 within 0.1 um of capm, so the strip sets the row spacing (1.745 um capm to capm), while the column spacing is the dictionary's. A column has one track per net, numbered by first use from the bottom, and every track leaves the array at the bottom for a met1 bus per net, which it joins through a via1. The vias of one net at an even column step are placed as one array reference. With two top-plate nets the columns follow the pattern P N N P, and the second side's stripes end through via4 on a met4 bus below the first side's met5 bus, so the two combs never cross. A block that drives the bottom plates itself (section 5) gives the bus positions and draws the buses.
 
 The dictionary keys are listed below.
@@ -261,7 +263,7 @@ The fault finger_narrowed (`tests/faults/finger_narrowed.patch`) redraws the fir
 
 The known weaknesses of the comparator are listed below.
 
-- The GDS is 27,492 bytes against the block's 10 KB budget, and the projected heida_adc total is 69,208 bytes against 50,000 with heida_cdac built. Both stand in `signoff/pending`.
+- The GDS is 27,492 bytes against the block's 10 KB budget, and the projected heida_adc total is 69,884 bytes against 50,000 with heida_cdac built. Both stand in `signoff/pending`.
 - offset_mean over 40 samples lies 0.9 to 1.2 mV from zero, of which 0.4 to 0.7 mV is the layout's systematic offset and the rest the scatter of a 40-sample mean (0.59 mV, one sigma). The margin to the 2 mV limit is therefore about 1.5 sigma of that scatter, and a layout change can move it.
 - VALID comes from XP and XN directly, so it rises 0.24 to 0.47 ns before the NAND latch has flipped. The SAR logic must take the decision with that much delay after VALID.
 - The offset bench starts every decision from a complete reset. Its hysteresis figure therefore leaves out a reset shorter than the ADC's 8 ns of DAC settling.
@@ -297,42 +299,42 @@ The matched core is 16 columns by 16 rows in the pattern P N N P, with two spare
 
 Each driver is an inverter from two mos_rows: nfet_01v8 in three fingers and pfet_01v8 in eight, each finger 1 um by 0.2 um. Neighbouring fingers take their gates from two buses, above and below the row, because mos_row refuses neighbours on one gate net below 0.36 um. The nfet and pfet rows lie side by side between a VDD n-tap on the outer side and a VSS p-tap on the inner side, and the output crosses the p-tap on met2 to a via1 at the inner edge. The drivers stand in two stacks at a pitch of 2.3 um, the P nets' left of the array and the N nets' right of it, and each driver carries its own met1 bus under the array to the other stack's inner edge. An N half's driver takes its input from the end of the opposite P half's bus, so its stack sits 0.975 um lower than the left one. The array's tracks meet the buses through via1s. The VSS rails meet on a met1 strap and the VDD rails on a met2 strap below the stacks, and the left VSS rail reaches the ring's corner dummy through a met3 stub. The bottom-plate nets have no port, so the descriptor names each bus for the layout check at a point just inside the array.
 
-The cell measures 99.7 um by 146.3 um (14,578 um², signoff's figure), and its GDS is 20,716 bytes against its 18 KB budget (section 6.3).
+The cell measures 99.7 um by 146.3 um (14,578 um², signoff's figure), and its GDS is 21,392 bytes against its 18 KB budget (section 6.3).
 
 ### 5.2 Figures
 
-The figures below come from `make hand-checks` on 2026-12-21, which runs `make signoff` first. In it `signoff run signoff/heida_adc.toml` ended SIGNOFF OPEN with every failure on the pending list and took 383 s of wall time on 8 cores. heida_cdac passed drc, lvs, pex and lef, and both faults were caught along with finger_narrowed.
+The figures below come from `make hand-checks` on 2026-12-21, which runs `make signoff` first. In it `signoff run signoff/heida_adc.toml` ended SIGNOFF OPEN with every failure on the pending list and took 431 s of wall time on 8 cores. heida_cdac passed drc, lvs, pex and lef, and both faults were caught along with finger_narrowed.
 
 The settling row is the project's own and is judged at every corner on the extracted cell. Both MSB halves are stepped from the sampling state on the cell's drivers with floating top plates, and the time runs from the control's mid-point to the last time the differential top plate leaves 0.1 LSB (VDD/128 over ten) of its value at 40 ns.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| driver_settling | at most 8 ns | 3.32 ns | 5.12 ns | 2.16 ns |
-| differential step of an MSB half (printed, not judged) | | 56.8 LSB | 57.8 LSB | 55.7 LSB |
+| driver_settling | at most 8 ns | 3.33 ns | 5.13 ns | 2.17 ns |
+| differential step of an MSB half (printed, not judged) | | 56.1 LSB | 57.2 LSB | 54.9 LSB |
 
-An array without parasitics would step by 63.75 LSB (64 units of a side's 128.5). The top plates carry 241 fF (TOPP) and 239 fF (TOPN) to VSS, mostly the met4 shield around each top plate and the met5 stripes over it, and 40 fF to each other, so the steps are 0.87 (ff_cold) to 0.91 (ss_hot) of that. The N half's driver starts when the P bus crosses its threshold, and the step that lowers P64A (settle_fall) is the slower one at every corner. At the crossings of `doc/crossings.md` the slowest case is ss at -40 °C and 1.62 V, 5.33 ns.
+An array without parasitics would step by 63.75 LSB (64 units of a side's 128.5). The top plates carry 313 fF (TOPP) and 239 fF (TOPN) to VSS, mostly the met4 shield around each top plate and the met5 stripes over it, with the ring strips on TOPP, and 41 fF to each other, so the steps are 0.86 (ff_cold) to 0.90 (ss_hot) of that. The N half's driver starts when the P bus crosses its threshold, and the step that lowers P64A (settle_fall) is the slower one at every corner. At the crossings of `doc/crossings.md` the slowest case is ss at -40 °C and 1.62 V, 5.33 ns.
 
 The wiring errors below come from `make cdac-wiring` in the same run, on heida_cdac's capacitance-only extraction. `check/cdac_wiring.py` adds to each net's MiM capacitance its wiring to its own top plate and subtracts its wiring to the other, takes the side's LSB as the sum over its 128.5 units, and prints each net's error in LSB. Every unit has 0.861 to 0.866 fF of wiring to its own top plate and 0.012 fF to the other, whatever its group.
 
 | Half group | P side (LSB) | N side (LSB) |
 |---|---|---|
-| 64A | -0.0068 | -0.0018 |
-| 64B | -0.0057 | -0.0010 |
-| 32A | +0.0015 | -0.0010 |
-| 32B | +0.0019 | -0.0005 |
-| 16A | +0.0008 | -0.0004 |
-| 16B | +0.0008 | -0.0004 |
-| 8A | +0.0004 | -0.0002 |
-| 8B | +0.0010 | +0.0004 |
-| 4A | +0.0004 | +0.0001 |
-| 4B | +0.0004 | +0.0001 |
-| 2A | +0.0003 | +0.0002 |
-| 2B | +0.0001 | -0.0001 |
-| peak INL (sum of the magnitudes) | 0.0200 | 0.0062 |
+| 64A | -0.0004 | -0.0018 |
+| 64B | +0.0004 | -0.0010 |
+| 32A | -0.0016 | -0.0010 |
+| 32B | -0.0012 | -0.0005 |
+| 16A | -0.0008 | -0.0004 |
+| 16B | -0.0008 | -0.0004 |
+| 8A | -0.0004 | -0.0002 |
+| 8B | +0.0002 | +0.0004 |
+| 4A | -0.0000 | +0.0001 |
+| 4B | -0.0000 | +0.0001 |
+| 2A | +0.0001 | +0.0002 |
+| 2B | -0.0001 | -0.0001 |
+| peak INL (sum of the magnitudes) | 0.0061 | 0.0062 |
 
-The outer columns of the P side lie next to the ring, so their units lack the fringe of one same-side neighbour's top plate, 0.013 fF a unit. The weight-64 halves share those columns, which puts each about 0.006 LSB low, and the same fringe from the opposite side's neighbour is common to every unit. The landed prim_mim_full had -0.048 LSB on its weight-64 halves and +0.023 LSB on its weight-16 halves.
+The worst half group is N64A at -0.0018 LSB, inside the 0.01 LSB rule and the 0.005 LSB that the stretch rows need. Before the ring strips of section 3.1 the outer columns of the P side lacked the fringe of one same-side neighbour's top plate, 0.013 fF a unit, and P64A read -0.0068 LSB and P64B -0.0057 LSB, with a peak INL of 0.020 LSB on the P side. The landed prim_mim_full had -0.048 LSB on its weight-64 halves and +0.023 LSB on its weight-16 halves.
 
-`check/cdac_step.py` cross-checks the sums with ngspice on the same netlist, with its MOS devices removed, every bottom net held and both top plates floating: stepping P64A alone and the whole P side gave P64A 31.993217 LSB against the sums' 31.993213, and P4B and N64B agreed within 0.000003 LSB. The check fails above 0.002 LSB.
+`check/cdac_step.py` cross-checks the sums with ngspice on the same netlist, with its MOS devices removed, every bottom net held and both top plates floating: stepping P64A alone and the whole P side gave P64A 31.999542 LSB against the sums' 31.999562, and P4B and N64B agreed within 0.000002 LSB. The check fails above 0.002 LSB.
 
 ### 5.3 Faults
 
@@ -347,9 +349,10 @@ Both faults are patches in `tests/faults/` that signoff plants in a copy of the 
 
 The known weaknesses of the CDAC are listed below.
 
-- The GDS is 20,716 bytes against the 18 KB budget. The drivers' two mos_rows write ten subcells of 5.6 KB, four of them gate-pad cells, the bus vias take 2.4 KB and the 22 ports 2.3 KB. It stands in `signoff/pending` as `plan:size:heida_cdac`.
-- The top plates carry about 240 fF each to VSS, about 9 % of a side, which scales the DAC's steps to 0.87 to 0.91 of a side's capacitance ratio and so narrows the input range that the conversion can follow. No ADC bench sees this yet.
-- The P side's weight-64 halves are 0.006 to 0.007 LSB low from the outer columns next to the ring, within the 0.01 LSB rule but with less margin than the other groups. The wiring check takes the nominal MiM capacitance. At the low capacitor corner the unit is 11 % smaller while the extracted wiring stays, so these errors grow by about 12 %, to about -0.0076 LSB on P64A by that ratio. The weights bench will measure them at each corner.
+- The GDS is 21,392 bytes against the 18 KB budget. The drivers' two mos_rows write ten subcells of 5.6 KB, four of them gate-pad cells, the bus vias take 2.4 KB and the 22 ports 2.3 KB. It stands in `signoff/pending` as `plan:size:heida_cdac`.
+- The top plates carry 313 fF (TOPP) and 239 fF (TOPN) to VSS, 9 % to 12 % of a side, which scales the DAC's steps to 0.86 to 0.90 of a side's capacitance ratio and so narrows the input range that the conversion can follow. The sides differ by the ring strips, which sit beside P columns only, so a decision also moves the top plates' common mode by about 1 % of its step. No ADC bench sees either yet.
+- The wiring check takes the nominal MiM capacitance. At the low capacitor corner the unit is 11 % smaller while the extracted wiring stays, so the wiring errors grow by about 12 % there. The weights bench will measure them at each corner.
+- A ring strip is 1.18 um wide where a neighbour's top plate is 2.48 um, so it matches the neighbour's fringe as Magic extracts it. No field solver was run on it. Units in the first and last rows of the core still lack a same-side neighbour above or below, whose fringe is smaller because the rows lie further apart.
 - The settling bench steps only the MSB halves, and no bench yet measures the drivers' current or the kickback of a driver edge on a held plate.
 - The weights bench, the dnl row and the fault msb_halved_dnl are not built. They stand in `signoff/pending`.
 - A dummy inside a column, which only the msb_halved_lvs layout draws, breaks met4.5a next to its neighbours' top plates, so that layout also fails drc.
@@ -358,16 +361,16 @@ The known weaknesses of the CDAC are listed below.
 
 ### 6.1 Specification rows
 
-The primitives' figures below come from `make signoff` on 2026-12-20, in which `signoff run signoff/heida_prims.toml` ended `SIGNOFF PASS` and took 56 s of wall time on 8 cores. That run came after every GDS was rewritten with merged polygons and the mos_row gate fingers were split into finger and pad cells, and every figure was the same as in the run before. The MiM rows were taken again in `make hand-checks` on 2026-12-21 (section 5.2), after the array was rebuilt with its shields (section 3.1), in which heida_prims ended `SIGNOFF PASS` in 66 s, and every other row read as before. Every row is simulated on the extracted netlists. The Monte Carlo rows take 40 samples at tt. The locked rows of the specification are listed first.
+The primitives' figures below come from `make signoff` on 2026-12-20, in which `signoff run signoff/heida_prims.toml` ended `SIGNOFF PASS` and took 56 s of wall time on 8 cores. That run came after every GDS was rewritten with merged polygons and the mos_row gate fingers were split into finger and pad cells, and every figure was the same as in the run before. The MiM rows were taken again in `make hand-checks` on 2026-12-21 (section 5.2), after the array was rebuilt with its shields (section 3.1), in which heida_prims ended `SIGNOFF PASS` in 87 s, and every other row read as before. Every row is simulated on the extracted netlists. The Monte Carlo rows take 40 samples at tt. The locked rows of the specification are listed first.
 
 | Row | Limit | Measured | Hand calculation |
 |---|---|---|---|
 | mim_ratio_sigma | at most 0.25 % | 0.171 % | 0.158 % from the model's mismatch coefficient |
-| mim_ratio_mean | within 1 % | -0.097 % | -0.06 %: the 8-unit group fills the outer columns, whose units lack one same-side neighbour's fringe of 0.013 fF |
+| mim_ratio_mean | within 1 % | -0.026 % | 0, since every unit sees the same wiring; a run without mismatch gave +0.006 % |
 | pair_offset_sigma | at most 3 mV | 1.976 mV | 2.156 mV from the model's threshold mismatch |
 | ladder_ratio_sigma | at most 0.25 % | 0.182 % | 0.153 % from the model's resistor mismatch |
 
-A run of the mim bench without mismatch (`signoff sim signoff/heida_prims.toml mim --samples 0 --corner tt`) gave -0.065 % for the 8-unit group, +0.001 % for the 4-unit and -0.004 % for the 2-unit group, against -0.278 % for the 8-unit group before the array had its shields.
+A run of the mim bench without mismatch (`signoff sim signoff/heida_prims.toml mim --samples 0 --corner tt`) gave +0.006 % for the 8-unit group, -0.006 % for the 4-unit and -0.009 % for the 2-unit group. Before the array had its shields the 8-unit group read -0.278 %, and with the shields but before the ring strips -0.065 %, because it fills the outer columns.
 
 The project's own rows are stretch rows for the datasheet and gate nothing. Those taken over mismatch are listed below.
 
@@ -423,8 +426,8 @@ Each built GDS, LEF and SPICE file must be at most 50,000 bytes (`check/sizes.py
 
 | Cell | GDS bytes |
 |---|---|
-| prim_mim_cc | 5,614 |
-| prim_mim_full | 15,736 |
+| prim_mim_cc | 6,300 |
+| prim_mim_full | 16,424 |
 | prim_pair_n | 7,140 |
 | prim_pair_p | 7,204 |
 | prim_ring_ptap | 5,694 |
@@ -434,11 +437,11 @@ Each built GDS, LEF and SPICE file must be at most 50,000 bytes (`check/sizes.py
 | prim_ladder_8 | 7,956 |
 | prim_pnp_068 | 4,374 |
 | heida_cmp | 27,492 |
-| heida_cdac | 20,716 |
+| heida_cdac | 21,392 |
 
-Runs of fingers with the same gate net, and of source or drain vias on the same track at an even step, are placed as one array reference each. GDS is written without the implant patches that Magic otherwise adds to the parent where subcells meet, which took 1.4 KB off each pair and 2.2 KB off each mirror, and with merged polygons, which took another 0.7 KB and 1.3 KB. The gate finger, the gate pad stack and the comparator's strap via2 are each one cell placed by reference. The MiM array writes one unit cell, one dummy cell, one cell per column pattern shared by a column and its image, and the via2 of a run of units, the dummies of a row and the bus vias of a net at an even column step as one array reference each. heida_cdac's control ports are labels with pin rectangles on the drivers' metal, without a metal rectangle of their own.
+Runs of fingers with the same gate net, and of source or drain vias on the same track at an even step, are placed as one array reference each. GDS is written without the implant patches that Magic otherwise adds to the parent where subcells meet, which took 1.4 KB off each pair and 2.2 KB off each mirror, and with merged polygons, which took another 0.7 KB and 1.3 KB. The gate finger, the gate pad stack and the comparator's strap via2 are each one cell placed by reference. The MiM array writes one unit cell, one dummy cell, one ring cell with a strip, one cell per column pattern shared by a column and its image, and the via2 of a run of units, the dummies of a row and the bus vias of a net at an even column step as one array reference each. heida_cdac's control ports are labels with pin rectangles on the drivers' metal, without a metal rectangle of their own.
 
-The size check also prints each ADC block's GDS against its budget and the projected heida_adc total, which counts built blocks as measured and the rest at their budget. In the run above the projection was 69,208 bytes against 50,000, because heida_cmp is 27,492 bytes against its 10,000 and heida_cdac 20,716 bytes against its 18,000. All three stand in `signoff/pending` as `plan:size:heida_cmp`, `plan:size:heida_cdac` and `plan:size:heida_adc`. The size check reads that list, prints them as listed misses, and fails on any block over budget that is not listed.
+The size check also prints each ADC block's GDS against its budget and the projected heida_adc total, which counts built blocks as measured and the rest at their budget. In the run above the projection was 69,884 bytes against 50,000, because heida_cmp is 27,492 bytes against its 10,000 and heida_cdac 21,392 bytes against its 18,000. All three stand in `signoff/pending` as `plan:size:heida_cmp`, `plan:size:heida_cdac` and `plan:size:heida_adc`. The size check reads that list, prints them as listed misses, and fails on any block over budget that is not listed.
 
 ## 7 Repository
 

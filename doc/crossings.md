@@ -39,12 +39,12 @@ The figures are listed below with the three sign-off corners from the same build
 
 | Case | Settling, P64A falls (ns) | Settling, P64B rises (ns) | Step (LSB) |
 |---|---|---|---|
-| tt, 27 °C, 1.8 V | 3.32 | 2.92 | 56.84 |
-| ss_hot, 125 °C, 1.62 V, high R and C | 5.12 | 4.82 | 57.77 |
-| ff_cold, -40 °C, 1.98 V, low R and C | 2.16 | 1.85 | 55.72 |
-| ss, -40 °C, 1.62 V, high R and C | 5.33 | 4.47 | 57.77 |
-| ff, 125 °C, 1.62 V, low R and C | 3.03 | 2.85 | 55.72 |
-| ss, 125 °C, 1.62 V, low R and C | 4.00 | 3.78 | 55.72 |
-| ff, -40 °C, 1.98 V, high R and C | 2.77 | 2.34 | 57.77 |
+| tt, 27 °C, 1.8 V | 3.33 | 2.93 | 56.15 |
+| ss_hot, 125 °C, 1.62 V, high R and C | 5.13 | 4.83 | 57.16 |
+| ff_cold, -40 °C, 1.98 V, low R and C | 2.17 | 1.85 | 54.94 |
+| ss, -40 °C, 1.62 V, high R and C | 5.33 | 4.49 | 57.16 |
+| ff, 125 °C, 1.62 V, low R and C | 3.04 | 2.86 | 54.94 |
+| ss, 125 °C, 1.62 V, low R and C | 4.01 | 3.79 | 54.94 |
+| ff, -40 °C, 1.98 V, high R and C | 2.78 | 2.34 | 57.16 |
 
 The cold slow crossing is the slowest case, 0.2 ns behind ss_hot and 2.7 ns inside the 8 ns row, so no row was added. The step follows only the capacitor corner, since the MiM capacitance moves by 11 % while the extracted wiring stays as drawn.
