@@ -18,7 +18,7 @@ namespace eval mim_array {
 # shield on the dummy net covers the rest of the unit's pitch box, 0.4 um
 # from the top plate. The shield's inner edge meets the met3 plate's
 # edge, so no bottom-plate track below met3 sees a top plate, and every
-# unit sees the same top-plate wiring whatever its group or neighbours.
+# unit sees the same top-plate wiring whatever its group.
 
 proc mim_array::geometry {params} {
     variable shield
@@ -707,9 +707,9 @@ proc mim_array::draw_column {name prefix geometry pattern track_bottom stripe_to
 # where its buses and plates lie for the caller. The bottom-plate buses
 # run on met1 below the array, one per net in group order, each track
 # joining its bus through a via1. A caller whose drivers carry the buses
-# gives each net's bus centre instead. A side's top plate is a met5 bus above
-# the array, the second side's a met4 bus below it that its stripes
-# reach through via4.
+# gives each net's bus centre instead. A side's top plate is a met5 bus
+# above the array, the second side's a met4 bus below it that its
+# stripes reach through via4.
 
 proc mim_array::draw_array {cell params {given {}}} {
     set geometry [geometry $params]
