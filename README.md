@@ -280,7 +280,7 @@ heida_cdac is the split CDAC of both sides with its 30 bottom-plate drivers, dra
 | D[17] to D[0] | in | bottom-plate controls, listed below, at the drivers' outer edges on met2 |
 | VDD, VSS | supply | the drivers' supply on the straps below the drivers. VSS also holds the dummy ring and the shields. |
 
-A control high pulls its P net low. Each N half's driver takes the opposite P half's bus as its input, so one control lowers a P half and raises the opposite N half, and the common mode stays put. Weight 1, the termination and the half unit keep a control per side. In the sampling state the controls of the A halves, weight 1, the termination and the half unit are low and those of the B halves high. The controls are listed below.
+A control high pulls its P net low. Each N half's driver takes the opposite P half's bus as its input, so one control lowers a P half and raises the opposite N half, and the common mode stays nearly in place (section 5.4). Weight 1, the termination and the half unit keep a control per side. In the sampling state the controls of the A halves, weight 1, the termination and the half unit are low and those of the B halves high. The controls are listed below.
 
 | Control | Net (driver input) | Opposite N half (input from the P bus) |
 |---|---|---|
