@@ -101,27 +101,13 @@ proc heida_cdac::columns {params} {
         landing_x $landing_x width [expr {$landing_x + [mos_row::pad_width] / 2.0}]]
 }
 
-proc heida_cdac::column_x {params origin index} {
-    set geometry [mos_row::geometry $params]
-    return [expr {$origin + $index * [dict get $geometry pitch] + [dict get $geometry contact] / 2.0}]
-}
-
-# Diffusion nets of a row from left to right
-proc heida_cdac::diffusions {params} {
-    set fingers [mos_row::fingers $params]
-    set nets [list [dict get [lindex $fingers 0] left]]
-    foreach finger $fingers {
-        lappend nets [dict get $finger right]
-    }
-    return $nets
-}
-
 # Left and right x of a row's vias on one net
 proc heida_cdac::via_span {params origin net} {
-    set columns [lsearch -all -exact [diffusions $params] $net]
+    set geometry [mos_row::geometry $params]
+    set columns [lsearch -all -exact [mos_row::diffusion_columns [dict get $geometry fingers]] $net]
     set half [expr {[heida::r via1_size] / 2.0}]
-    return [list [expr {[column_x $params $origin [lindex $columns 0]] - $half}] \
-                 [expr {[column_x $params $origin [lindex $columns end]] + $half}]]
+    return [list [expr {$origin + [mos_row::column_centre $geometry [lindex $columns 0]] - $half}] \
+                 [expr {$origin + [mos_row::column_centre $geometry [lindex $columns end]] + $half}]]
 }
 
 proc heida_cdac::tap {kind x0 x1 y1} {
@@ -155,11 +141,14 @@ proc heida_cdac::join_gates {params origin y} {
 
 # Centre of a row's pad stack on the bus of one gate net
 proc heida_cdac::pad_centre {params origin y net} {
-    set geometry [mos_row::geometry $params]
-    lassign [dict get $geometry buses $net] side y0
-    set x [expr {$origin + [dict get $geometry right] + [mos_row::pad_offset] \
-                 + [mos_row::pad_width] / 2.0}]
-    return [list $x [expr {$y + $y0 + [heida::r licon_size] / 2.0}]]
+    lassign [mos_row::pad_centre [mos_row::geometry $params] $net] x offset
+    return [list [expr {$origin + $x}] [expr {$y + $offset}]]
+}
+
+# The OUT track of both rows, from the driver's origin
+proc heida_cdac::output_y {params} {
+    variable row_y
+    return [expr {$row_y + [dict get [mos_row::geometry [dict get $params nfet]] tracks OUT]}]
 }
 
 proc heida_cdac::draw_core {name params} {
@@ -214,7 +203,7 @@ proc heida_cdac::draw_core {name params} {
     heida::place ${name}_v vss [expr {$tie_x + $band / 2.0}] $y
 
     # ------------------------------------------------ output
-    set y [expr {$row_y + [dict get $track OUT]}]
+    set y [output_y $params]
     lassign [via_span $pfet $pfet_x OUT] x0 x1
     heida::rect m2 [expr {$x0 - $ext}] [expr {$y - $half}] [expr {$landing_x + $half}] [expr {$y + $half}]
     heida::place cd_v out $landing_x $y
@@ -233,7 +222,7 @@ proc heida_cdac::draw_driver {name core params kind length} {
     set half [expr {[heida::r via1_size] / 2.0}]
     set ext [heida::r via1_metal_ext]
     set bus [expr {$half + $ext}]
-    set y [expr {$row_y + [dict get [mos_row::geometry $nfet] tracks OUT]}]
+    set y [output_y $params]
 
     heida::new_cell $name
     heida::place $core c 0 0
@@ -267,7 +256,7 @@ proc heida_cdac::floorplan {params} {
     set aparams [dict get $params array]
     set geometry [mim_array::geometry $aparams]
     set width [dict get [columns $params] width]
-    set out_y [expr {$row_y + [dict get [mos_row::geometry [dict get $params nfet]] tracks OUT]}]
+    set out_y [output_y $params]
     set shift [expr {[input_y $params] - $out_y}]
     lassign [dict get $geometry box] box_x0 box_y0 box_x1 box_y1
     lassign [dict get $aparams core] cols rows
@@ -327,8 +316,9 @@ proc heida_cdac::draw {cell params} {
     # Magic flips a cell in place, so a flipped driver is placed with its
     # bus's far end at the left stack's inner edge.
     set flipped_x [expr {$array_right - $length}]
-    place_stack cd_r r $flipped_x [expr {$bottom_right + $singles * $height}] $halves
-    place_stack cd_l s $flipped_x $bottom_right $singles
+    heida::place_column_flipped cd_r r $flipped_x [expr {$bottom_right + $singles * $height}] \
+        $halves $height
+    heida::place_column_flipped cd_l s $flipped_x $bottom_right $singles $height
 
     # ------------------------------------------------ supplies
     # Each stack's taps form two rails. The VSS rails meet on a met1 strap
@@ -395,13 +385,4 @@ proc heida_cdac::draw {cell params} {
     }
     heida::pin VDD m2 $vdd_left [expr {$vdd_y - $strap}] [expr {$vdd_left + $strap}] $vdd_y $index
     heida::pin VSS m1 $vss_left [expr {$vss_y - $strap}] [expr {$vss_left + $strap}] $vss_y [incr index]
-}
-
-proc heida_cdac::place_stack {cell instance x y count} {
-    variable height
-    heida::place $cell $instance $x $y sideways
-    select cell $instance
-    heida::box_um $x $y [expr {$x + 1.0}] [expr {$y + $height}]
-    array 1 $count
-    select clear
 }

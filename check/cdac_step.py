@@ -10,7 +10,7 @@ import tempfile
 from pathlib import Path
 
 import cdac_wiring
-from hand import NUMBER, Failure, positive_float, run
+from hand import NUMBER, Failure, positive_float, print_columns, run
 from offset_cross import header, simulate
 
 TOLERANCE = 0.002
@@ -125,10 +125,7 @@ def print_report(tops, totals, results, worst):
         rows.append((result.net.name.upper(), result.net.top.upper(), f"{result.net.ideal:.4f}",
                      *(f"{step * 1e3:+.4f}" for step in result.steps),
                      f"{result.expected:.6f}", f"{result.simulated:.6f}", f"{result.error:+.6f}"))
-    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
-    for row in rows:
-        print("  ".join([row[0].ljust(widths[0])] +
-                        [field.rjust(size) for field, size in zip(row[1:], widths[1:])]))
+    print_columns(rows)
     print(f"worst {worst.net.name.upper()}, {abs(worst.error):.6f} LSB off")
 
 

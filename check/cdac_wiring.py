@@ -6,7 +6,8 @@ import argparse
 import math
 import re
 
-from hand import NUMBER, Failure, models_folder, positive_float, read_parameter, read_text, run
+from hand import (NUMBER, Failure, models_folder, positive_float, print_columns, read_parameter,
+                  read_text, run)
 from pair_hand import subcircuit
 
 MODEL        = "sky130_fd_pr__cap_mim_m3_1"
@@ -286,10 +287,7 @@ def print_report(model, unit_capacitance, sides, groups):
             rows.append((net.name.upper() + mark, net.top.upper(), f"{net.ideal:.4f}",
                          f"{net.device * 1e15:.4f}", f"{net.own * 1e15:.4f}",
                          f"{net.foreign * 1e15:.4f}", f"{net.error:+.5f}"))
-    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
-    for row in rows:
-        print("  ".join([row[0].ljust(widths[0])] +
-                        [field.rjust(size) for field, size in zip(row[1:], widths[1:])]))
+    print_columns(rows)
     print("* not a half group")
     for side in sides:
         print(f"{side.top.upper()} side: {len(side.nets)} nets, {side.ideal:g} units, "

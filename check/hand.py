@@ -173,6 +173,14 @@ def print_table(rows):
         print("  ".join(field.ljust(size) for field, size in zip(row, widths)) + "  " + row[3])
 
 
+# A table with its names on the left and its numbers right-aligned
+def print_columns(rows):
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    for row in rows:
+        print("  ".join([row[0].ljust(widths[0])] +
+                        [field.rjust(size) for field, size in zip(row[1:], widths[1:])]))
+
+
 def window_row(ratio):
     return ("ratio", f"{ratio:.4g}", "-", f"window {LOW:g} to {HIGH:g}")
 

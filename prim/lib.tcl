@@ -173,6 +173,16 @@ proc heida::place_array {cell instance x y columns rows pitch_x pitch_y} {
     select clear
 }
 
+# A column of cells flipped left to right. Magic flips a cell in place,
+# so the flipped cells keep the box that unflipped ones would take.
+proc heida::place_column_flipped {cell instance x y rows pitch_y} {
+    place $cell $instance $x $y sideways
+    select cell $instance
+    box_um $x $y [expr {$x + 1.0}] [expr {$y + $pitch_y}]
+    array 1 $rows
+    select clear
+}
+
 proc heida::pin {name layer x0 y0 x1 y1 index {use signal}} {
     rect $layer $x0 $y0 $x1 $y1
     label $name c $layer

@@ -227,8 +227,7 @@ proc mim_array::place {params} {
 
         # ------------------------------------------------ larger groups
         # Groups of one size are dealt in alternate halves, so that two
-        # halves of one weight share the outer column next to the ring,
-        # which lacks a neighbour of its own side.
+        # halves of one weight share every column pair they fill.
         set tokens {}
         set sizes {}
         foreach entry $multiples {
@@ -611,12 +610,6 @@ proc mim_array::draw_via1 {name} {
     heida::rect via1 -$half -$half $half $half
 }
 
-# Runs of equal, evenly spaced entries as name, first index, step and
-# count
-proc mim_array::runs {names} {
-    return [mos_row::runs $names]
-}
-
 # Sorted integers as arithmetic runs of first, step and count
 proc mim_array::progressions {values} {
     set result {}
@@ -672,7 +665,7 @@ proc mim_array::draw_column {name prefix geometry pattern track_bottom stripe_to
     foreach {kind first count} [neighbours $kinds] {
         heida::place_array ${prefix}$kind $kind$first 0 [expr {$first * $pitch_y}] 1 $count 1.0 $pitch_y
     }
-    foreach {slot first step count} [runs $slots] {
+    foreach {slot first step count} [mos_row::runs $slots] {
         if {$slot eq "-"} {
             continue
         }
@@ -843,11 +836,7 @@ proc mim_array::draw_array {cell params {given {}}} {
     set edge_sides [list [column_side $params 0] [column_side $params [expr {$cols - 1}]]]
     set last_x [expr {($cols + 1) * $pitch_x}]
     heida::place_array ${prefix}e e0 0 [expr {$first_row * $pitch_y}] 1 $rows 1.0 $pitch_y
-    heida::place ${prefix}e e1 $last_x [expr {$first_row * $pitch_y}] sideways
-    select cell e1
-    heida::box_um $last_x 0 [expr {$last_x + 1.0}] $pitch_y
-    array 1 $rows
-    select clear
+    heida::place_column_flipped ${prefix}e e1 $last_x [expr {$first_row * $pitch_y}] $rows $pitch_y
     set stripe_bottom [expr {($first_row + $rows - 1) * $pitch_y + $box_y1}]
     lassign $edge_stripe sx0 sx1
     foreach x0 [list $sx0 [expr {$last_x + $width - $sx1}]] side $edge_sides {
@@ -874,14 +863,9 @@ proc mim_array::draw_array {cell params {given {}}} {
             lappend line $name
         }
         set run_list {}
-        set start -1
-        for {set i 0} {$i <= $cols + 2} {incr i} {
-            set empty [expr {$i <= $cols + 1 && [lindex $line $i] eq ""}]
-            if {$empty && $start < 0} {
-                set start $i
-            } elseif {!$empty && $start >= 0} {
-                lappend run_list [list $start [expr {$i - $start}]]
-                set start -1
+        foreach {name first count} [neighbours $line] {
+            if {$name eq ""} {
+                lappend run_list [list $first $count]
             }
         }
         dict lappend row_runs $run_list $j

@@ -133,6 +133,15 @@ proc mos_row::diffusion_nets {fingers} {
     return $nets
 }
 
+# The net of every diffusion column, left to right
+proc mos_row::diffusion_columns {fingers} {
+    set nets [list [dict get [lindex $fingers 0] left]]
+    foreach finger $fingers {
+        lappend nets [dict get $finger right]
+    }
+    return $nets
+}
+
 proc mos_row::gate_nets {params fingers} {
     set nets {}
     foreach finger $fingers {
@@ -281,6 +290,18 @@ proc mos_row::pad_offset {} {
 
 proc mos_row::pad_width {} {
     return [expr {[heida::r via1_size] + 2 * [heida::r via1_metal_ext]}]
+}
+
+# Centre of a diffusion column, from the row's origin
+proc mos_row::column_centre {geometry index} {
+    return [expr {$index * [dict get $geometry pitch] + [dict get $geometry contact] / 2.0}]
+}
+
+# Centre of the pad stack on a gate net's bus, from the row's origin
+proc mos_row::pad_centre {geometry net} {
+    lassign [dict get $geometry buses $net] side y0
+    return [list [expr {[dict get $geometry right] + [pad_offset] + [pad_width] / 2.0}] \
+                 [expr {$y0 + [heida::r licon_size] / 2.0}]]
 }
 
 # ================================================================ netlist
@@ -527,13 +548,9 @@ proc mos_row::draw_row {parent params origin_x origin_y {tie ""} {tag ""}} {
     }
 
     # source and drain vias on their tracks
-    set nets [list [dict get [lindex $fingers 0] left]]
-    foreach finger $fingers {
-        lappend nets [dict get $finger right]
-    }
     set ends [dict create]
-    foreach {net first step count} [runs $nets] {
-        set cx [expr {$x + $first * $pitch + $contact / 2.0}]
+    foreach {net first step count} [runs [diffusion_columns $fingers]] {
+        set cx [expr {$x + [column_centre $geometry $first]}]
         set cy [expr {$y + [dict get $tracks $net]}]
         place_run ${parent}_v ${tag}s$first $cx $cy $count [expr {$step * $pitch}]
         set last [expr {$cx + ($count - 1) * $step * $pitch}]
@@ -576,8 +593,9 @@ proc mos_row::draw_row {parent params origin_x origin_y {tie ""} {tag ""}} {
             continue
         }
         heida::rect li $first $by0 $pad_x1 $by1
-        set cy [expr {($by0 + $by1) / 2.0}]
-        set cx [expr {($pad_x0 + $pad_x1) / 2.0}]
+        lassign [pad_centre $geometry $net] cx cy
+        set cx [expr {$x + $cx}]
+        set cy [expr {$y + $cy}]
         heida::place ${parent}_p ${tag}p_$net $cx $cy
         lappend stubs [list $net m2 right [expr {$cy - $half}] [expr {$cy + $half}] $pad_x0]
     }
