@@ -118,13 +118,14 @@ class Weights:
     def coupling(self, side):
         singles = [control for control, (net_p, net_n, _, _) in CONTROLS.items()
                    if (net_n is None if side == "P" else net_p is None)]
-        own   = sum(self.steps[control][0 if side == "P" else 1] for control in singles)
-        other = sum(self.steps[control][1 if side == "P" else 0] for control in singles)
-        share = other / own
-        if not 0 <= share < CROSSTALK:
-            raise Failure(f"a {side} net alone moves the other top plate by {share:.4g} of its "
-                          f"own, outside 0 to {CROSSTALK}")
-        return share
+        own   = {control: self.steps[control][0 if side == "P" else 1] for control in singles}
+        other = {control: self.steps[control][1 if side == "P" else 0] for control in singles}
+        for control in singles:
+            share = other[control] / own[control]
+            if not 0 <= share < CROSSTALK:
+                raise Failure(f"control {control.upper()} moves the other top plate by {share:.4g} "
+                              f"of its own step, outside 0 to {CROSSTALK}")
+        return sum(other.values()) / sum(own.values())
 
     # Each pair step is parted into its P and N net by the single-side
     # shares, and every net is then its own differential step.
@@ -230,7 +231,7 @@ def report(weights):
 
     for side in SIDES:
         print(f"{side} side LSB {weights.lsb[side] * 1e3:.6f} mV, other plate share "
-              f"{weights.crosstalk[side]:.6f}")
+              f"{round(weights.crosstalk[side], 6) + 0.0:.6f}")
     for net in [side + name for side in SIDES for name in IDEAL]:
         print(f"weight {net} {weights.weight[net]:.6f} error {round(weights.error[net], 6) + 0.0:+.6f}")
     for index, (down, up) in enumerate(zip(weights.down, weights.up)):
@@ -246,6 +247,9 @@ def report(weights):
     for side in SIDES:
         figure(f"inl_peak_{side.lower()}_lsb", weights.inl_peak(side))
     figure("inl_peak_lsb", max(weights.inl_peak(side) for side in SIDES))
+    for name, label in (("H", "half_unit"), ("T", "termination")):
+        net = max((side + name for side in SIDES), key=lambda net: (abs(weights.error[net]), net))
+        figure(f"{label}_error_lsb", weights.error[net])
     figure("settling_lsb", settling)
 
 

@@ -30,10 +30,21 @@ def array_units(folder):
     return dict(line.split() for line in result.stdout.splitlines())
 
 
+# units of each MiM instance of the schematic, by bottom-plate net
+def schematic_counts(folder):
+    counts = {}
+    for line in (folder / "cells" / "heida_cdac.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("XC") and "sky130_fd_pr__cap_mim_m3_1" in words:
+            multiplier = [word for word in words if word.startswith("m=")]
+            counts[words[2]] = int(multiplier[0][2:]) if multiplier else 1
+    return counts
+
+
 class FaultPatches(unittest.TestCase):
 
     def test_first_line_says_deliberate(self):
-        for name in ("msb_halved_lvs", "plates_shorted"):
+        for name in ("msb_halved_lvs", "msb_halved_dnl", "plates_shorted"):
             first = (FAULTS / f"{name}.patch").read_text().splitlines()[0].lower()
             self.assertIn("deliberate test bug", first, name)
 
@@ -49,6 +60,23 @@ class FaultPatches(unittest.TestCase):
             self.assertEqual(units["P16A"], "8")
             self.assertEqual((folder / "cells" / "heida_cdac.spice").read_text(),
                              (ROOT / "cells" / "heida_cdac.spice").read_text())
+
+    def test_msb_halved_in_layout_and_schematic(self):
+        with tempfile.TemporaryDirectory() as scratch:
+            folder = Path(scratch)
+            applied = patched_copy(folder, "msb_halved_dnl")
+            self.assertEqual(applied.returncode, 0, applied.stdout + applied.stderr)
+            units = array_units(folder)
+            for net in ("P64A", "P64B", "N64A", "N64B"):
+                self.assertEqual(units[net], "16", net)
+            self.assertEqual(units["P32A"], "16")
+            self.assertEqual(units["N2B"], "1")
+            schematic = schematic_counts(folder)
+            for net in ("P64A", "P64B", "N64A", "N64B"):
+                self.assertEqual(schematic[net], 16, net)
+            self.assertEqual(schematic["P32B"], 16)
+            self.assertEqual(schematic["VSS"], 202)
+            self.assertEqual(sum(schematic.values()), sum(schematic_counts(ROOT).values()))
 
     def test_clean_tree_keeps_32(self):
         units = array_units(ROOT)

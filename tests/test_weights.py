@@ -145,10 +145,8 @@ class Generator(unittest.TestCase):
         self.assertIn(f"N side LSB {12.7 * 0.988:.6f} mV, other plate share 0.012000", result.stdout)
         self.assertTrue(all(error == 0.0 for error in net_errors(result).values()))
 
-    # Without cross-talk the share is 0 over a negative step, which
-    # prints as -0.000000 because the text lines skip the + 0.0 that
-    # the figures take.
-    @unittest.expectedFailure
+    # Without cross-talk the share is 0 over a negative step, which must
+    # not print as -0.000000.
     def test_zero_share_unsigned(self):
         result = run_lines(step_lines())
         self.assertEqual(result.stdout.count("other plate share 0.000000"), 2, result.stdout)
@@ -453,20 +451,17 @@ class Inputs(unittest.TestCase):
 
     def test_share_out_of_range(self):
         cases = [
-            ((0.2001, 0.0), "a P net alone moves the other top plate by 0.2001 of its own, outside 0 to 0.2"),
-            ((0.0, 0.2001), "a N net alone moves the other top plate by 0.2001 of its own"),
-            ((-0.001, 0.0), "a P net alone moves the other top plate by -0.001 of its own"),
-            ((0.01, -0.001), "a N net alone moves the other top plate by -0.001 of its own"),
+            ((0.2001, 0.0), "control D5 moves the other top plate by 0.2001 of its own step, outside 0 to 0.2"),
+            ((0.0, 0.2001), "control D2 moves the other top plate by 0.2001 of its own step"),
+            ((-0.001, 0.0), "control D5 moves the other top plate by -0.001 of its own step"),
+            ((0.01, -0.001), "control D2 moves the other top plate by -0.001 of its own step"),
         ]
         for shares, message in cases:
             with self.subTest(shares=shares):
                 self.assert_lines_fail(step_lines(shares=shares), message)
 
-    # PH moving TOPN by 0.48 of its own step is a fault, but the P side's
-    # pooled share over P1, PT and PH comes to 0.108 and passes. That
-    # share then parts every pair step, so the script should judge each
-    # single control's share, not only their sum.
-    @unittest.expectedFailure
+    # PH moving TOPN by 0.48 of its own step is a fault, although the P
+    # side's pooled share over P1, PT and PH comes to 0.108.
     def test_one_control_share_out_of_range(self):
         lines = replaced(tt_lines(), "d3", "step d3 topp -0.0062332 topn -0.003 settle 3E-07 -1E-07")
         self.assert_lines_fail(lines, "D3")
