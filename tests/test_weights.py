@@ -276,6 +276,22 @@ class Limits(Base):
 # ------------------------------------------------------------------ orders
 class Orders(Base):
 
+    # The half unit and termination do not set the LSB, so their errors
+    # come back as given, and the larger of the two sides is printed.
+    def test_half_unit_and_termination(self):
+        cases = [
+            ({"PH": 0.503, "NH": 0.495, "PT": 1.002, "NT": 0.996}, -0.005, -0.004),
+            ({"PH": 0.495, "NH": 0.503, "PT": 0.996, "NT": 1.002}, -0.005, -0.004),
+            ({"PH": 0.497, "NH": 0.505, "PT": 1.004, "NT": 0.998}, +0.005, +0.004),
+            ({"PH": 0.505, "NH": 0.497, "PT": 0.998, "NT": 1.004}, +0.005, +0.004),
+        ]
+        for nets, half, termination in cases:
+            with self.subTest(nets=nets):
+                _, values = self.figures_of(step_lines(nets))
+                self.assertAlmostEqual(values["half_unit_error_lsb"], half, delta=1e-8)
+                self.assertAlmostEqual(values["termination_error_lsb"], termination, delta=1e-8)
+                self.assertEqual(values["weight_error_lsb"], 0.0)
+
     # A lone error e on a half of weight w leaves its side's halves with
     # |e| (253 - 2w) / (127 - w) in all, 245/123 |e| for P8A and
     # 237/119 |e| for N16B.
