@@ -26,7 +26,7 @@ SCHEMATICS  := $(ADC_CELLS:%=cells/%.spice)
 DESCRIPTORS := $(CELLS:%=$(BUILD)/describe/%.json)
 
 .PHONY: all views netlists descriptors check-sizes check-layout test unit-tests signoff hand-checks \
-        cdac-wiring clean
+        cdac-wiring weights-cross clean
 .DELETE_ON_ERROR:
 
 all: views netlists
@@ -116,10 +116,17 @@ cdac-wiring: $(EXTRACTED)/heida_cdac.spice
 	$(PYTHON) check/cdac_wiring.py --netlist $< --models $(MODELS) --limit 0.01
 	$(PYTHON) check/cdac_step.py --netlist $< --models $(MODELS) --net P64A P4B N64B
 
+# The weights bench's tt weights against the same sums. The bench's
+# post log is written by signoff, which hand-checks runs first.
+WEIGHTS_POST := $(BUILD)/signoff/heida_adc/spec/weights/tt/post.log
+
+weights-cross: $(EXTRACTED)/heida_cdac.spice
+	$(PYTHON) check/weights_cross.py --post $(WEIGHTS_POST) --netlist $< --models $(MODELS)
+
 REPORT := $(BUILD)/signoff/heida_prims/report.json
 VALUES := $(BUILD)/signoff/heida_prims/spec/values.csv
 
-hand-checks: signoff cdac-wiring
+hand-checks: signoff cdac-wiring weights-cross
 	$(PYTHON) check/mim_hand.py --report $(REPORT) --models $(MODELS)
 	$(PYTHON) check/mim_hand.py --report $(REPORT) --models $(MODELS) \
 	    --groups 4 1 --figure spec.mim_group4_sigma

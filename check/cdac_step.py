@@ -90,7 +90,8 @@ class Total:
         self.steps = steps
         self.step  = steps[own] - steps[1 - own]
         if self.step == 0:
-            raise Failure(f"stepping every net on {top.upper()} moves neither top plate apart")
+            raise Failure(f"stepping the reference nets on {top.upper()} moves neither "
+                          f"top plate apart")
 
 
 class Result:
@@ -117,7 +118,7 @@ def judge(results, tolerance):
 
 def print_report(tops, totals, results, worst):
     for total in totals.values():
-        print(f"all nets on {total.top.upper()}: " +
+        print(f"reference nets on {total.top.upper()}: " +
               ", ".join(f"{top.upper()} {step * 1e3:+.4f} mV" for top, step in zip(tops, total.steps)))
     rows = [("net", "top", "ideal", *(f"{top.upper()} mV" for top in tops),
              "cdac_wiring LSB", "simulated LSB", "difference")]
@@ -162,16 +163,16 @@ def main(argv):
             log  = simulate(text, ngspice, folder, name, TIMEOUT)
             return read_steps(log, f"ngspice run {name}", len(tops))
 
-        # whole sides, then each chosen net
+        # reference nets of each side, then each chosen net
         totals = {}
         for side in sides:
             if any(net.top == side.top for net in chosen):
-                stepped = {net.name for net in side.nets}
-                totals[side.top] = Total(side.top, steps(stepped, f"all_{side.top}",
-                                                         f"{netlist.cell}, all nets on "
+                stepped = {net.name for net in side.reference}
+                totals[side.top] = Total(side.top, steps(stepped, f"reference_{side.top}",
+                                                         f"{netlist.cell}, reference nets on "
                                                          f"{side.top.upper()} stepped, tt"),
                                          tops.index(side.top))
-        ideals  = {side.top: side.ideal for side in sides}
+        ideals  = {side.top: side.reference_ideal for side in sides}
         results = [Result(net, steps({net.name}, f"step_{net.name}",
                                      f"{netlist.cell}, {net.name.upper()} stepped, tt"),
                           totals[net.top], ideals[net.top])

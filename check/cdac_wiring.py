@@ -19,6 +19,11 @@ HALVES = [f"{weight}{half}" for weight in (64, 32, 16, 8, 4, 2) for half in "AB"
 GROUPS = [f"{side}{name}" for side in "PN" for name in HALVES]
 NETS   = [f"{side}{name}" for side in "PN" for name in HALVES + ["1", "T", "H"]]
 
+# The LSB of a side is taken from the nets that set the code transitions,
+# as the weights bench takes it. The termination and the half unit never
+# move during the decisions, so they are measured against that LSB only.
+REFERENCE = GROUPS + ["P1", "N1"]
+
 SCALE    = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
             "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 QUANTITY = re.compile(rf"(?P<number>{NUMBER})(?P<scale>meg|[tgkmunpfa])?", re.IGNORECASE)
@@ -195,20 +200,25 @@ class Net:
 
 
 class Side:
-    def __init__(self, top, nets):
-        self.top   = top
-        self.nets  = nets
-        self.ideal = sum(net.ideal for net in nets)
-        self.lsb   = sum(net.total for net in nets) / self.ideal
+    def __init__(self, top, nets, reference):
+        self.top       = top
+        self.nets      = nets
+        self.ideal     = sum(net.ideal for net in nets)
+        self.reference = [net for net in nets if net.name in reference]
+        if not self.reference:
+            raise Failure(f"no reference net has its MiM devices on {top.upper()}")
+        self.reference_ideal = sum(net.ideal for net in self.reference)
+        self.lsb = sum(net.total for net in self.reference) / self.reference_ideal
         for net in nets:
             net.weight = net.total / self.lsb
             net.error  = net.weight - net.ideal
 
 
-def analyse(netlist, model, tops, names, unit):
+def analyse(netlist, model, tops, names, unit, reference=None):
     """Each listed net's weight on its own top plate, side by side."""
-    tops  = [top.lower() for top in tops]
-    names = [name.lower() for name in names]
+    tops      = [top.lower() for top in tops]
+    names     = [name.lower() for name in names]
+    reference = set(names if reference is None else [name.lower() for name in reference])
     if tops[0] == tops[1]:
         raise Failure(f"both top plates are {tops[0].upper()}")
     if len(set(names)) != len(names):
@@ -258,7 +268,7 @@ def analyse(netlist, model, tops, names, unit):
         members = [net for net in nets if net.top == top]
         if not members:
             raise Failure(f"no net of the list has its MiM devices on {top.upper()}")
-        sides.append(Side(top, members))
+        sides.append(Side(top, members, reference))
     return unit_capacitance, sides
 
 
@@ -290,8 +300,11 @@ def print_report(model, unit_capacitance, sides, groups):
     print_columns(rows)
     print("* not a half group")
     for side in sides:
+        outside = " ".join(net.name.upper() for net in side.nets if net not in side.reference)
+        note    = f" ({outside} outside)" if outside else ""
         print(f"{side.top.upper()} side: {len(side.nets)} nets, {side.ideal:g} units, "
-              f"LSB {side.lsb * 1e15:.4f} fF")
+              f"LSB {side.lsb * 1e15:.4f} fF from {len(side.reference)} nets of "
+              f"{side.reference_ideal:g} units{note}")
 
     largest = worst(sides, groups)
     print(f"worst half group {largest.name.upper()}: {largest.error:+.6f} LSB")
@@ -311,18 +324,25 @@ def arguments(parser):
     parser.add_argument("--tops", nargs=2, default=list(TOPS), metavar=("TOP", "TOP"))
     parser.add_argument("--nets", nargs="+", default=NETS, help="bottom-plate nets of both sides")
     parser.add_argument("--groups", nargs="+", default=GROUPS, help="half groups among the nets")
+    parser.add_argument("--reference", nargs="+", default=REFERENCE,
+                        help="nets whose sum sets each side's LSB")
     parser.add_argument("--unit", nargs=2, type=positive_float, default=[3.0, 3.0],
                         metavar=("W", "L"))
 
 
 def load(args):
-    groups = [group.lower() for group in args.groups]
-    unknown = [group.upper() for group in groups if group not in {net.lower() for net in args.nets}]
+    listed    = {net.lower() for net in args.nets}
+    groups    = [group.lower() for group in args.groups]
+    reference = [net.lower() for net in args.reference]
+    unknown = [group.upper() for group in groups if group not in listed]
     if unknown:
         raise Failure(f"half groups {' '.join(unknown)} are not in the net list")
+    unknown = [net.upper() for net in reference if net not in listed]
+    if unknown:
+        raise Failure(f"reference nets {' '.join(unknown)} are not in the net list")
     netlist = Netlist(args.netlist, args.cell)
     model   = Model(args.models)
-    unit_capacitance, sides = analyse(netlist, model, args.tops, args.nets, args.unit)
+    unit_capacitance, sides = analyse(netlist, model, args.tops, args.nets, args.unit, reference)
     return netlist, model, unit_capacitance, sides, groups
 
 

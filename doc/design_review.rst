@@ -302,14 +302,15 @@ The table below lists every finding with its coverage and status.
      - The weights bench on the extracted heida_cdac, which prints each
        half group's error (step 5). Until it exists,
        ``check/cdac_wiring.py`` sums each net's capacitance to both top
-       plates from the extraction and fails above 0.01 LSB, and
-       ``check/cdac_step.py`` compares it with a charge-step simulation.
+       plates from the extraction and fails above 0.01 LSB,
+       ``check/cdac_step.py`` compares it with a charge-step simulation,
+       and ``check/weights_cross.py`` with the weights bench.
      - Built in the layout: each unit's top plate is ringed by a met4
        shield on VSS that meets its met3 plate's edge, so no track sees
        a top plate. The per-unit wiring is 0.861 to 0.866 fF in every
        group. The ring's dummies beside the outer columns carry a strip on
        their top plate, so those columns see a same-side neighbour's fringe
-       too, and the worst half group is N64A at -0.0018 LSB (README
+       too, and the worst half group is P64B at +0.0016 LSB (README
        section 5). The weights bench is open in ``signoff/pending`` as
        ``plan:bench:weights`` and ``plan:heida_adc:weight_error``.
    * - 18
@@ -326,7 +327,7 @@ The table below lists every finding with its coverage and status.
        the 0.03 LSB rule of row 10.
      - The project's own weight-error row of the weights bench (step 5).
      - The wiring check gates the hand checks at 0.01 LSB and prints the
-       peak INL (0.0062 LSB, N side). The row of the weights bench is
+       peak INL (0.0059 LSB, P side). The row of the weights bench is
        open in ``signoff/pending`` as ``plan:heida_adc:weight_error``.
    * - 19
      - The GDS budget lines were below what Magic writes

@@ -18,7 +18,8 @@ SCRIPT = ROOT / "check" / "cdac_step.py"
 CASES  = ROOT / "tests" / "cases" / "cdac_wiring"
 TINY   = CASES / "tiny.spice"
 KIT    = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/continuous"
-NETS   = ["--nets", "PA", "PB", "NA", "NB", "--groups", "PA", "PB", "NA", "NB"]
+NETS   = ["--nets", "PA", "PB", "NA", "NB", "--groups", "PA", "PB", "NA", "NB",
+          "--reference", "PA", "PB", "NA", "NB"]
 
 sys.path.insert(0, str(ROOT / "check"))
 import cdac_step                                      # noqa: E402

@@ -10,9 +10,11 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from support import assert_hand_outcome
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tests"))
 
-ROOT   = Path(__file__).resolve().parent.parent
+from support import assert_hand_outcome               # noqa: E402
+
 SCRIPT = ROOT / "check" / "cdac_wiring.py"
 CASES  = ROOT / "tests" / "cases" / "cdac_wiring"
 KIT    = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/continuous"
@@ -22,11 +24,15 @@ import cdac_wiring                                    # noqa: E402
 from hand import Failure                              # noqa: E402
 
 # uniform.spice: every unit has 1 fF to its own top plate and 0.1 fF to
-# the other, on the kit's 2 fF/um2 over 3.15 um by 3.15 um.
-UNIT  = 2e-15 * 3.15 * 3.15
-PER   = UNIT + 1e-15 - 0.1e-15
-SIDE  = 128.5
-TOTAL = SIDE * PER
+# the other, on the kit's 2 fF/um2 over 3.15 um by 3.15 um. The LSB of a
+# side is its halves and weight 1, 127 units.
+UNIT      = 2e-15 * 3.15 * 3.15
+PER       = UNIT + 1e-15 - 0.1e-15
+REFERENCE = 127
+SIDE      = 128.5
+ALL_NETS  = [f"{side}{name}" for side in "PN" for name in
+             ["64A", "64B", "32A", "32B", "16A", "16B", "8A", "8B", "4A", "4B", "2A", "2B",
+              "1", "T", "H"]]
 HALF_GROUPS = {"64A": 32, "64B": 32, "32A": 16, "32B": 16, "16A": 8, "16B": 8,
                "8A": 4, "8B": 4, "4A": 2, "4B": 2, "2A": 1, "2B": 1}
 
@@ -40,12 +46,14 @@ P8B_OTHER  = "Cw15 P8B TOPN 4e-16"
 P32B_OWN   = "Cw6 P32B TOPP 1.6e-14"
 N8A_OWN    = "Cw42 N8A TOPN 4e-15"
 P8A_OWN    = "Cw12 P8A TOPP 4e-15"
+PH_OWN     = "Cw28 PH TOPP 5e-16"
+NH_OTHER   = "Cw59 NH TOPP 5e-17"
 
 
-def error(weight, added, change):
-    """Error of a net of that weight when the side's total moves by change
-    and the net's own capacitance by added."""
-    return SIDE * (weight * PER + added) / (TOTAL + change) - weight
+def error(weight, added, change, units=REFERENCE):
+    """Error of a net of that weight when the total of the side's LSB
+    reference moves by change and the net's own capacitance by added."""
+    return units * (weight * PER + added) / (units * PER + change) - weight
 
 
 def run_case(replace=(), append=(), netlist="uniform.spice", extra=()):
@@ -97,17 +105,17 @@ class Weights(unittest.TestCase):
 
     def test_raised_just_under(self):
         own, expected = self.raised(0.2210e-15)
-        self.assertAlmostEqual(own, 0.0099891, places=7)
+        self.assertAlmostEqual(own, 0.0099813, places=7)
         result = run_case([(P16A_OWN, "Cw8 P16A TOPP 8.2210e-15")], extra=["--limit", "0.01"])
         self.assert_figures(result, expected)
 
     def test_raised_just_past(self):
         own, expected = self.raised(0.2215e-15)
-        self.assertAlmostEqual(own, 0.0100117, places=7)
+        self.assertAlmostEqual(own, 0.0100038, places=7)
         result = run_case([(P16A_OWN, "Cw8 P16A TOPP 8.2215e-15")], extra=["--limit", "0.01"])
         self.assert_figures(result, expected, verdict="fail")
         assert_hand_outcome(self, result, "cdac_wiring", None,
-                            "half group P16A is +0.010012 LSB off, beyond 0.01 LSB")
+                            "half group P16A is +0.010004 LSB off, beyond 0.01 LSB")
 
     def test_raised_without_limit(self):
         _, expected = self.raised(0.2215e-15)
@@ -149,17 +157,46 @@ class Weights(unittest.TestCase):
         self.assertGreater(large, small)
         self.assertIn("worst half group P32B", result.stdout)
 
-    # The half unit is 0.0072 LSB off and not judged, the weight-64 halves
-    # 0.0018 LSB.
+    # The half unit is 0.0072 LSB off, neither judged nor in the LSB.
     def test_single_units_not_judged(self):
-        half  = error(0.5, 0.15e-15, 0.15e-15)
-        worst = error(32, 0, 0.15e-15)
-        self.assertGreater(half, 0.005)
-        result = run_case([("Cw28 PH TOPP 5e-16", "Cw28 PH TOPP 0.65f")], extra=["--limit", "0.005"])
-        self.assert_figures(result, {"weight_error_lsb": abs(worst),
-                                     "weight_error_signed_lsb": worst})
+        half = error(0.5, 0.15e-15, 0)
+        self.assertAlmostEqual(half, 0.0072307, places=7)
+        result = run_case([(PH_OWN, "Cw28 PH TOPP 0.65f")], extra=["--limit", "0.005"])
+        self.assert_figures(result, {"weight_error_lsb": 0, "weight_error_signed_lsb": 0})
         self.assertIn(f"PH *  TOPP   0.5000     9.9225      0.6500        0.0500   {half:+.5f}",
                       result.stdout)
+
+    # PH 5 fF up and NH 3 fF down, 0.2410 and -0.1446 LSB
+    def half_units_far_off(self, *extra):
+        return run_case([(PH_OWN, "Cw28 PH TOPP 5.5f"), (NH_OTHER, "Cw59 NH TOPP 3.05f")],
+                        extra=extra)
+
+    def test_half_unit_far_off(self):
+        result = self.half_units_far_off("--limit", "0.001")
+        self.assert_figures(result, {"weight_error_lsb": 0, "weight_error_signed_lsb": 0,
+                                     "inl_peak_topp_lsb": 0, "inl_peak_topn_lsb": 0,
+                                     "inl_peak_lsb": 0})
+        for name in HALF_GROUPS:
+            for side in "PN":
+                row = re.search(rf"^{side}{name}\s.*$", result.stdout, re.MULTILINE)
+                self.assertIsNotNone(row, result.stdout)
+                self.assertEqual(row.group(0).split()[-1], "+0.00000", row.group(0))
+        for name, added in (("PH", 5e-15), ("NH", -3e-15)):
+            row = re.search(rf"^{name} \*.*$", result.stdout, re.MULTILINE)
+            self.assertIsNotNone(row, result.stdout)
+            self.assertEqual(row.group(0).split()[-1], f"{error(0.5, added, 0):+.5f}")
+        self.assertIn("from 13 nets of 127 units (PT PH outside)", result.stdout)
+
+    # Every net in the reference gives the LSB of all 128.5 units, so PH
+    # moves the weight-64 halves by -0.0599 LSB.
+    def test_half_unit_far_off_in_reference(self):
+        worst = error(32, 0, 5e-15, SIDE)
+        self.assertAlmostEqual(worst, -0.0599087, places=7)
+        result = self.half_units_far_off("--reference", *ALL_NETS)
+        self.assert_figures(result, {"weight_error_lsb": abs(worst),
+                                     "weight_error_signed_lsb": worst})
+        self.assertIn(f"worst half group P64A: {worst:+.6f} LSB", result.stdout)
+        self.assertIn("from 15 nets of 128.5 units", result.stdout)
 
     def test_bottom_coupling_ignored(self):
         result = run_case(append=["Cw90 P16A P16B 50f", "Cw91 P4A VSS 9f", "Cw92 TOPP VSS 80f"])
@@ -241,6 +278,14 @@ class Failures(unittest.TestCase):
         self.assert_fails(run_case([("X12 TOPP P1 sky130_fd_pr__cap_mim_m3_1 l=3 w=3",
                                      "X12 TOPP P1 sky130_fd_pr__cap_mim_m3_1 l=3 w=3 nf=2")]),
                           "unknown parameter nf=2")
+
+    def test_reference_not_listed(self):
+        self.assert_fails(run_case(extra=["--reference", "P64A", "PX", "N64A"]),
+                          "reference nets PX are not in the net list")
+
+    def test_reference_on_one_side(self):
+        self.assert_fails(run_case(extra=["--reference", "P64A", "P64B"]),
+                          "no reference net has its MiM devices on TOPN")
 
     def test_group_not_listed(self):
         self.assert_fails(run_case(extra=["--groups", "P64A", "PX"]), "half groups PX are not in the net list")

@@ -15,7 +15,7 @@ The two commands below are run from the repository root.
 | Command | Result |
 |---|---|
 | `make` | Draws every reference instance and block and writes its GDS, LEF and (for the primitives) SPICE netlist under `build/` |
-| `make test` | Output-size check, layout check, unit tests, `signoff run` on every configuration, then the hand calculations and heida_cdac's wiring check |
+| `make test` | Output-size check, layout check, unit tests, `signoff run` on every configuration, then the hand calculations, heida_cdac's wiring check and its cross-check with the weights bench |
 
 `.ci/run` installs the Debian packages it needs, checks that the tools below are present, calls `make test`, and prints `signoff/pending` and the time each configuration took.
 
@@ -314,27 +314,32 @@ The settling row is the project's own and is judged at every corner on the extra
 
 An array without parasitics would step by 63.75 LSB (64 units of a side's 128.5). The top plates carry 313 fF (TOPP) and 239 fF (TOPN) to VSS, mostly the met4 shield around each top plate and the met5 stripes over it, with the ring strips on TOPP, and 41 fF to each other, so the steps are 0.86 (ff_cold) to 0.90 (ss_hot) of that. The N half's driver starts when the P bus crosses its threshold, and the step that lowers P64A (settle_fall) is the slower one at every corner. At the crossings of `doc/crossings.md` the slowest case is ss at -40 °C and 1.62 V, 5.33 ns.
 
-The wiring errors below come from `make cdac-wiring` in the same run, on heida_cdac's capacitance-only extraction. `check/cdac_wiring.py` adds to each net's MiM capacitance its wiring to its own top plate and subtracts its wiring to the other, takes the side's LSB as the sum over its 128.5 units, and prints each net's error in LSB. Every unit has 0.861 to 0.866 fF of wiring to its own top plate and 0.012 fF to the other, whatever its group.
+The wiring errors below come from heida_cdac's capacitance-only extraction of the same run. `check/cdac_wiring.py` adds to each net's MiM capacitance its wiring to its own top plate and subtracts its wiring to the other, and prints each net's error in LSB. The LSB of a side is taken from its twelve halves and weight 1 (127 units), as the weights bench takes it, because the termination and the half unit never move during the decisions. Their errors are printed against that LSB. Every unit has 0.861 to 0.866 fF of wiring to its own top plate and 0.012 fF to the other, whatever its group. The table was taken again by running the script on that extraction after the LSB was moved to these 127 units.
 
-| Half group | P side (LSB) | N side (LSB) |
+| Net | P side (LSB) | N side (LSB) |
 |---|---|---|
-| 64A | -0.0004 | -0.0018 |
-| 64B | +0.0004 | -0.0010 |
-| 32A | -0.0016 | -0.0010 |
-| 32B | -0.0012 | -0.0005 |
-| 16A | -0.0008 | -0.0004 |
-| 16B | -0.0008 | -0.0004 |
-| 8A | -0.0004 | -0.0002 |
-| 8B | +0.0002 | +0.0004 |
-| 4A | -0.0000 | +0.0001 |
-| 4B | -0.0000 | +0.0001 |
-| 2A | +0.0001 | +0.0002 |
-| 2B | -0.0001 | -0.0001 |
-| peak INL (sum of the magnitudes) | 0.0061 | 0.0062 |
+| 64A | +0.0007 | -0.0006 |
+| 64B | +0.0016 | +0.0002 |
+| 32A | -0.0010 | -0.0004 |
+| 32B | -0.0006 | +0.0001 |
+| 16A | -0.0005 | -0.0001 |
+| 16B | -0.0005 | -0.0001 |
+| 8A | -0.0003 | -0.0001 |
+| 8B | +0.0004 | +0.0006 |
+| 4A | +0.0001 | +0.0002 |
+| 4B | +0.0001 | +0.0002 |
+| 2A | +0.0002 | +0.0002 |
+| 2B | -0.0001 | -0.0000 |
+| 1 | -0.0001 | -0.0000 |
+| termination | +0.0002 | +0.0002 |
+| half unit | +0.0046 | +0.0046 |
+| peak INL of the half groups (sum of the magnitudes) | 0.0059 | 0.0027 |
 
-The worst half group is N64A at -0.0018 LSB, inside the 0.01 LSB rule and the 0.005 LSB that the stretch rows need. Before the ring strips of section 3.1 the outer columns of the P side lacked the fringe of one same-side neighbour's top plate, 0.013 fF a unit, and P64A read -0.0068 LSB and P64B -0.0057 LSB, with a peak INL of 0.020 LSB on the P side. The landed prim_mim_full had -0.048 LSB on its weight-64 halves and +0.023 LSB on its weight-16 halves.
+The worst half group is P64B at +0.0016 LSB, inside the 0.01 LSB rule and the 0.005 LSB that the stretch rows need. Against the LSB of all 128.5 units the same extraction gave N64A at -0.0018 LSB and peak INLs of 0.0061 and 0.0062 LSB, because the half unit's +0.0046 LSB then moved every weight. Before the ring strips of section 3.1 the outer columns of the P side lacked the fringe of one same-side neighbour's top plate, 0.013 fF a unit, and P64A read -0.0068 LSB and P64B -0.0057 LSB against 128.5 units, with a peak INL of 0.020 LSB on the P side. The landed prim_mim_full had -0.048 LSB on its weight-64 halves and +0.023 LSB on its weight-16 halves.
 
-`check/cdac_step.py` cross-checks the sums with ngspice on the same netlist, with its MOS devices removed, every bottom net held and both top plates floating: stepping P64A alone and the whole P side gave P64A 31.999542 LSB against the sums' 31.999562, and P4B and N64B agreed within 0.000002 LSB. The check fails above 0.002 LSB.
+`check/cdac_step.py` cross-checks the sums with ngspice on the same netlist, with its MOS devices removed, every bottom net held and both top plates floating. P64A is stepped alone and with the side's 13 reference nets, and gave 32.000728 LSB against the sums' 32.000745. P4B and N64B agreed within 0.000001 LSB. The check fails above 0.002 LSB.
+
+`check/weights_cross.py` compares the weights bench's weights at tt, read from its post log, with the sums for all 30 nets, and fails when any two differ by more than 0.005 LSB. The bench includes the drivers and simulates the charge, while the sums take the nominal MiM model. The check also fails when the bench's 13 reference nets of a side do not sum to 127 units within the post log's rounding, since the two would then take their LSB from different nets. On this extraction and the weights bench's tt run.log of the same run, with the post log written again by `benches/weights.py`, the largest difference was N64B at -0.0007 LSB.
 
 ### 5.3 Faults
 
@@ -451,7 +456,7 @@ The size check also prints each ADC block's GDS against its budget and the proje
 | `prim/params/` | one parameter dictionary per primitive with its reference instances |
 | `cells/` | ADC blocks drawn from the primitives, each with its dictionary in the Tcl file and its hand-written SPICE schematic |
 | `benches/` | ngspice decks judged by signoff |
-| `check/` | the project's own checks: output sizes, the layout check, the hand calculations, the comparator's cross-checks and the CDAC's wiring check with its charge-step cross-check |
+| `check/` | the project's own checks: output sizes, the layout check, the hand calculations, the comparator's cross-checks and the CDAC's wiring check with its charge-step and weights-bench cross-checks |
 | `signoff/` | configurations, the locked limits files and the pending list |
-| `tests/` | unit tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `tests/` | unit tests, their inputs in `tests/cases/`, files copied from sign-off runs in `tests/fixtures/`, and planted faults in `tests/faults/` |
 | `doc/` | the design-review table and the crossing report |
