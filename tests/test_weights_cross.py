@@ -189,8 +189,9 @@ class Failures(unittest.TestCase):
                           "reference nets on TOPP sum to 127.000014, not 127")
 
     # The post.log of the same run, copied from
-    # build/signoff/heida_adc.sim.weights/spec/weights/tt/post.log. Its
-    # weights of each side sum to 128.5 over all 15 nets.
+    # build/signoff/heida_adc.sim.weights/spec/weights/tt/post.log, which
+    # an earlier weights.py wrote with each side's weights summing to
+    # 128.5 over all 15 nets.
     def test_other_normalisation(self):
         self.assert_fails(run_case(post=FIXTURES / "tt_post.txt"),
                           "the bench's weights of the 13 reference nets on TOPP sum to "
