@@ -546,6 +546,40 @@ proc mim_array::draw_dummy {name geometry} {
         [expr {$width / 2.0 + $half}] $top
 }
 
+# A dummy inside the core draws a unit's top plate and shield, the plate
+# bridged to the shield over the via3 that ties its met3 plate. A full
+# sheet there is large met4, and where its corner meets the corner of a
+# neighbouring unit's shield opening, Magic's met4.5a halo splits into
+# two pieces that touch at a point and fails.
+proc mim_array::draw_core_dummy {name geometry} {
+    variable shield
+    set width [dict get $geometry width]
+    set length [dict get $geometry length]
+    set inset [dict get $geometry inset]
+    set x1 [expr {$width - $inset}]
+    set y1 [expr {$length - $inset}]
+    set middle [expr {$width / 2.0}]
+
+    heida::new_cell $name
+    draw_plate $geometry
+    heida::rect mimcap 0 0 $width $length
+
+    # top plate and shield
+    heida::rect m4 $inset $inset $x1 $y1
+    heida::rect mimcc $inset $inset [expr {$inset + [heida::cut_span [expr {$x1 - $inset}]]}] \
+        [expr {$inset + [heida::cut_span [expr {$y1 - $inset}]]}]
+    draw_shield $geometry [list [expr {$inset - $shield}] [expr {$inset - $shield}] \
+        [expr {$x1 + $shield}] [expr {$y1 + $shield}]]
+
+    # bridge and tie
+    set half [expr {[heida::r via3_size] / 2.0}]
+    set bridge [expr {$half + [heida::r via3_m4_encl]}]
+    heida::rect m4 [expr {$middle - $bridge}] [expr {$inset - $shield}] \
+        [expr {$middle + $bridge}] $inset
+    set top [expr {-[heida::r capm_via3_space]}]
+    heida::rect via3 [expr {$middle - $half}] [expr {$top - 2 * $half}] [expr {$middle + $half}] $top
+}
+
 # A ring dummy beside an outer column of the core. Its met4 holds a
 # strip on that column's top plate where a neighbour's top plate would
 # be, so that the outer column's units see the same fringe of a
@@ -656,11 +690,11 @@ proc mim_array::draw_column {name prefix geometry pattern track_bottom stripe_to
     set width [dict get $geometry width]
     set track [expr {[heida::r m2_width] / 2.0}]
 
-    # a core position that no group takes holds a dummy
+    # a core position that no group takes holds a core dummy
     heida::new_cell $name
     set kinds {}
     foreach slot $slots {
-        lappend kinds [expr {$slot eq "-" ? "d" : "u"}]
+        lappend kinds [expr {$slot eq "-" ? "c" : "u"}]
     }
     foreach {kind first count} [neighbours $kinds] {
         heida::place_array ${prefix}$kind $kind$first 0 [expr {$first * $pitch_y}] 1 $count 1.0 $pitch_y
@@ -762,16 +796,19 @@ proc mim_array::draw_array {cell params {given {}}} {
     set first_y [expr {($spare + 1) * $pitch_y}]
     draw_unit ${prefix}u $geometry [dict get $params unit]
     draw_dummy ${prefix}d $geometry
+    if {"" in [dict values [dict get $placed core]]} {
+        draw_core_dummy ${prefix}c $geometry
+    }
     set edge_stripe [draw_edge ${prefix}e $geometry]
     draw_via2 ${prefix}w
     draw_via1 ${prefix}v
+
+    # A column without units is a column cell too, so that its stripe
+    # encloses the second side's via4 and carries a half unit's piece.
     set column_cells [dict create]
     set column_of [dict create]
     dict for {c pattern} $patterns {
         set slots [dict get $pattern slots]
-        if {[lsearch -exact -not $slots -] < 0} {
-            continue
-        }
         if {[llength [dict get $pattern nets]] > [dict get $geometry slots]} {
             error "mim_array: column $c needs more than [dict get $geometry slots] tracks"
         }
@@ -851,16 +888,16 @@ proc mim_array::draw_array {cell params {given {}}} {
     }
 
     # ------------------------------------------------ dummies
-    # Runs of each grid row, with full rows stacked as one array
+    # Runs of each spare and ring row, with full rows stacked as one
+    # array. The core's rows hold the edge cells and the columns.
     set row_runs [dict create]
     for {set j 0} {$j <= $last_j} {incr j} {
+        if {$j >= $first_row && $j < $first_row + $rows} {
+            continue
+        }
         set line {}
         for {set i 0} {$i <= $cols + 1} {incr i} {
-            set name [dict get $positions [list $i $j]]
-            if {($i == 0 || $i == $cols + 1) && $j >= $first_row && $j < $first_row + $rows} {
-                set name edge
-            }
-            lappend line $name
+            lappend line [dict get $positions [list $i $j]]
         }
         set run_list {}
         foreach {name first count} [neighbours $line] {

@@ -50,6 +50,8 @@ The array is drawn from `cap_mim_m3_1` units, each on its own met3 bottom plate.
 
 A ring of dummy units surrounds the core, and `spare` rows of dummies at each end of the core lie inside it. Unmatched units (the CDAC's half units) sit in the outer spare row under a column of their side, with dummies on all four sides, so the ring is closed and every active unit has a full-size neighbour on each side. A dummy's top plate and shield are one met4 sheet, tied through a via3 to its own met3 plate, so the ring, the spares and every shield form the dummy net.
 
+A core position that no group takes holds a core dummy. It draws a unit's top plate and shield on the dummy net, joined by a met4 bridge 0.33 um wide over the via3 that ties its met3 plate. A full sheet there would be large met4 (wider than 3 um), and where its corner met the corner of a neighbouring unit's shield opening, the met4.5a halo that Magic draws around large met4 split into two pieces touching at a point, which Magic flags. A core column without units is still drawn as a column cell, so that its met5 stripe encloses the second side's via4 and carries a half unit below it on to the bus. The reference instances fill their cores and hold no core dummy. `tests/test_mim_dummies.py` checks the halo on small arrays with core dummies, and with `HEIDA_SIGNOFF_DRC=1` it also runs signoff's drc on two of them (about 15 s).
+
 Every unit sees the same top-plate wiring whatever its group. Its top plate is a met4 square 0.26 um inside the capm, and a met4 shield on the dummy net covers the rest of the unit's pitch box, 0.4 um from the top plate (met4.5a, as the shield is wider than 3 um). The shield's inner edge meets the edge of the met3 plate, so met3 and the shield together cover every met2 track inside the array from the met4 and met5 above. Each unit carries a met5 piece the height of its pitch box, and the pieces of a column form one stripe, which runs on to the top-plate buses. A half unit keeps a full unit's met3 plate and pitch box with its capm at the bottom, and its shield covers the rest of its plate.
 
 The met4 shield does not stop the fringe between a unit's met3 plate and the top plate of the unit beside it in the next column, 0.013 fF in the extraction. Every column of the core has one neighbour of each side, except the two outer columns, whose other neighbour is the ring. The ring's dummies beside the outer columns therefore carry a met4 strip, 1.18 um wide, where a neighbour's top plate would be, on the outer columns' own top plate through a via4 and a met5 stripe of their own. The rest of such a dummy's met4 is its own top plate and shield on the dummy net. Each strip lies over its dummy's capm and adds about 2.2 fF from that top plate to the dummy net (72 fF on TOPP in heida_cdac), and nothing to any bottom plate.
@@ -345,6 +347,8 @@ Both faults are patches in `tests/faults/` that signoff plants in a copy of the 
 | msb_halved_lvs | both weight-64 halves of each side drawn with 16 units instead of 32 in the layout only, the freed positions holding dummies | area 144 um² against the schematic's 288 um² on each weight-64 half |
 | plates_shorted | a met2 bridge between the P16A and P16B tracks of core column 7, below the array | one net where the schematic has P16A and P16B |
 
+The freed positions of msb_halved_lvs hold core dummies (section 3.1). msb_halved_dnl draws the same layout and changes the schematic to match, and with it heida_cdac passed signoff's drc and lvs in a scratch configuration holding that cell alone.
+
 ### 5.4 Weaknesses
 
 The known weaknesses of the CDAC are listed below.
@@ -355,7 +359,6 @@ The known weaknesses of the CDAC are listed below.
 - A ring strip is 1.18 um wide where a neighbour's top plate is 2.48 um, so it matches the neighbour's fringe as Magic extracts it. No field solver was run on it. Units in the first and last rows of the core still lack a same-side neighbour above or below, whose fringe is smaller because the rows lie further apart.
 - The settling bench steps only the MSB halves, and no bench yet measures the drivers' current or the kickback of a driver edge on a held plate.
 - The weights bench, the dnl row and the fault msb_halved_dnl are not built. They stand in `signoff/pending`.
-- A dummy inside a column, which only the msb_halved_lvs layout draws, breaks met4.5a next to its neighbours' top plates, so that layout also fails drc.
 
 ## 6 Results
 
