@@ -177,8 +177,14 @@ The table below lists every finding with its coverage and status.
        weights bench. The tone is in bin 3 for the loop and the record
        (sections 4.2 and 6.2). Row 18 tightened the rule to 0.01 LSB.
      - The weights bench and the sndr bench (steps 5 and 9).
-     - Not built yet. Open in ``signoff/pending`` as
-       ``plan:cell:heida_cdac``.
+     - The weights bench is built (``benches/weights.sp`` with
+       ``benches/weights.py``). It prints each half group's error, the
+       peak INL and the worst DNL, and the project's own row
+       weight_error holds every half group within 0.01 LSB at every
+       corner (worst 0.0015 LSB, README section 5.3). The fault
+       msb_halved_dnl, both weight-64 halves at 16 units in layout and
+       schematic, fails the dnl row with 42.5 LSB. The sndr bench is
+       open in ``signoff/pending`` as ``heida_adc:spec:sndr``.
    * - 11
      - Switch well forward-biased towards VSS in track
      - high
@@ -300,19 +306,20 @@ The table below lists every finding with its coverage and status.
        bottom-plate tracks are shielded from the other side's top plate
        (section 4.2).
      - The weights bench on the extracted heida_cdac, which prints each
-       half group's error (step 5). Until it exists,
-       ``check/cdac_wiring.py`` sums each net's capacitance to both top
-       plates from the extraction and fails above 0.01 LSB,
-       ``check/cdac_step.py`` compares it with a charge-step simulation,
-       and ``check/weights_cross.py`` with the weights bench.
+       half group's error (step 5). ``check/cdac_wiring.py`` sums each
+       net's capacitance to both top plates from the extraction and fails
+       above 0.01 LSB, ``check/cdac_step.py`` compares the sums with a
+       charge-step simulation, and ``check/weights_cross.py`` compares
+       them with the weights bench within 0.005 LSB.
      - Built in the layout: each unit's top plate is ringed by a met4
        shield on VSS that meets its met3 plate's edge, so no track sees
        a top plate. The per-unit wiring is 0.861 to 0.866 fF in every
        group. The ring's dummies beside the outer columns carry a strip on
        their top plate, so those columns see a same-side neighbour's fringe
-       too, and the worst half group is P64B at +0.0016 LSB (README
-       section 5). The weights bench is open in ``signoff/pending`` as
-       ``plan:bench:weights`` and ``plan:heida_adc:weight_error``.
+       too. The weights bench, drivers included, gives a worst half group
+       of 0.0012 LSB at tt, 0.0009 LSB at ss_hot and 0.0015 LSB at
+       ff_cold, and differs from the capacitance sums by at most
+       0.0007 LSB (README section 5.3).
    * - 18
      - The 0.03 LSB weight rule lets the CDAC fail 60 dB
      - high
@@ -326,9 +333,12 @@ The table below lists every finding with its coverage and status.
        every corner, and the peak INL printed (section 4.2). This replaces
        the 0.03 LSB rule of row 10.
      - The project's own weight-error row of the weights bench (step 5).
-     - The wiring check gates the hand checks at 0.01 LSB and prints the
-       peak INL (0.0059 LSB, P side). The row of the weights bench is
-       open in ``signoff/pending`` as ``plan:heida_adc:weight_error``.
+     - Built as the own row weight_error (at most 0.01 LSB without
+       mismatch at every corner) of the weights bench, which also prints
+       inl_peak_lsb: 0.0058, 0.0052 and 0.0070 LSB at tt, ss_hot and
+       ff_cold, with a worst half group of 0.0015 LSB (README
+       section 5.3). The wiring check also gates the hand checks at
+       0.01 LSB.
    * - 19
      - The GDS budget lines were below what Magic writes
      - high

@@ -282,7 +282,7 @@ heida_cdac is the split CDAC of both sides with its 30 bottom-plate drivers, dra
 | D[17] to D[0] | in | bottom-plate controls, listed below, at the drivers' outer edges on met2 |
 | VDD, VSS | supply | the drivers' supply on the straps below the drivers. VSS also holds the dummy ring and the shields. |
 
-A control high pulls its P net low. Each N half's driver takes the opposite P half's bus as its input, so one control lowers a P half and raises the opposite N half, and the common mode stays nearly in place (section 5.4). Weight 1, the termination and the half unit keep a control per side. In the sampling state the controls of the A halves, weight 1, the termination and the half unit are low and those of the B halves high. The controls are listed below.
+A control high pulls its P net low. Each N half's driver takes the opposite P half's bus as its input, so one control lowers a P half and raises the opposite N half, and the common mode stays nearly in place (section 5.5). Weight 1, the termination and the half unit keep a control per side. In the sampling state the controls of the A halves, weight 1, the termination and the half unit are low and those of the B halves high. The controls are listed below.
 
 | Control | Net (driver input) | Opposite N half (input from the P bus) |
 |---|---|---|
@@ -303,11 +303,9 @@ Each driver is an inverter from two mos_rows: nfet_01v8 in three fingers and pfe
 
 The cell measures 99.7 um by 146.3 um (14,578 um², signoff's figure), and its GDS is 21,392 bytes against its 18 KB budget (section 6.3).
 
-### 5.2 Figures
+### 5.2 Settling
 
-The figures below come from `make hand-checks` on 2026-12-21, which runs `make signoff` first. In it `signoff run signoff/heida_adc.toml` ended SIGNOFF OPEN with every failure on the pending list and took 431 s of wall time on 8 cores. heida_cdac passed drc, lvs, pex and lef, and both faults were caught along with finger_narrowed.
-
-The settling row is the project's own and is judged at every corner on the extracted cell. Both MSB halves are stepped from the sampling state on the cell's drivers with floating top plates, and the time runs from the control's mid-point to the last time the differential top plate leaves 0.1 LSB (VDD/128 over ten) of its value at 40 ns.
+The settling figures below come from `make hand-checks` on 2026-12-21 (section 5.3). The settling row is the project's own and is judged at every corner on the extracted cell. Both MSB halves are stepped from the sampling state on the cell's drivers with floating top plates, and the time runs from the control's mid-point to the last time the differential top plate leaves 0.1 LSB (VDD/128 over ten) of its value at 40 ns.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -316,60 +314,84 @@ The settling row is the project's own and is judged at every corner on the extra
 
 An array without parasitics would step by 63.75 LSB (64 units of a side's 128.5). The top plates carry 313 fF (TOPP) and 239 fF (TOPN) to VSS, mostly the met4 shield around each top plate and the met5 stripes over it, with the ring strips on TOPP, and 41 fF to each other, so the steps are 0.86 (ff_cold) to 0.90 (ss_hot) of that. The N half's driver starts when the P bus crosses its threshold, and the step that lowers P64A (settle_fall) is the slower one at every corner. At the crossings of `doc/crossings.md` the slowest case is ss at -40 °C and 1.62 V, 5.33 ns.
 
-The wiring errors below come from heida_cdac's capacitance-only extraction of the same run. `check/cdac_wiring.py` adds to each net's MiM capacitance its wiring to its own top plate and subtracts its wiring to the other, and prints each net's error in LSB. The LSB of a side is taken from its twelve halves and weight 1 (127 units), as the weights bench takes it, because the termination and the half unit never move during the decisions. Their errors are printed against that LSB. Every unit has 0.861 to 0.866 fF of wiring to its own top plate and 0.012 fF to the other, whatever its group. The table was taken again by running the script on that extraction after the LSB was moved to these 127 units.
+### 5.3 Weights and DNL
 
-| Net | P side (LSB) | N side (LSB) |
-|---|---|---|
-| 64A | +0.0007 | -0.0006 |
-| 64B | +0.0016 | +0.0002 |
-| 32A | -0.0010 | -0.0004 |
-| 32B | -0.0006 | +0.0001 |
-| 16A | -0.0005 | -0.0001 |
-| 16B | -0.0005 | -0.0001 |
-| 8A | -0.0003 | -0.0001 |
-| 8B | +0.0004 | +0.0006 |
-| 4A | +0.0001 | +0.0002 |
-| 4B | +0.0001 | +0.0002 |
-| 2A | +0.0002 | +0.0002 |
-| 2B | -0.0001 | -0.0000 |
-| 1 | -0.0001 | -0.0000 |
-| termination | +0.0002 | +0.0002 |
-| half unit | +0.0046 | +0.0046 |
-| peak INL of the half groups (sum of the magnitudes) | 0.0059 | 0.0027 |
+The weights bench (`benches/weights.sp`) runs on heida_cdac's capacitance-only extraction with its drivers. Both top plates float on 1e12 ohm, and each of the 18 controls is toggled in turn from the sampling state, every 20 ns. The deck prints each control's TOPP and TOPN steps 19.9 ns after its edge, and how far the plates still moved in the last 5 ns. Gear integration is used because trapezoidal steps of 1 ns left a slowly decaying point-to-point ringing of about 0.005 LSB on the plates at 10 ns.
 
-The worst half group is P64B at +0.0016 LSB, inside the 0.01 LSB rule and the 0.005 LSB that the stretch rows need. Against the LSB of all 128.5 units the same extraction gave N64A at -0.0018 LSB and peak INLs of 0.0061 and 0.0062 LSB, because the half unit's +0.0046 LSB then moved every weight. Before the ring strips of section 3.1 the outer columns of the P side lacked the fringe of one same-side neighbour's top plate, 0.013 fF a unit, and P64A read -0.0068 LSB and P64B -0.0057 LSB against 128.5 units, with a peak INL of 0.020 LSB on the P side. The landed prim_mim_full had -0.048 LSB on its weight-64 halves and +0.023 LSB on its weight-16 halves.
+`benches/weights.py` runs after each deck. A pair control moves a P half and the opposite N half together, so the script parts its two plate steps with the share of the other plate that the single-side controls show (1.2 % to 1.7 %, mostly the 41 fF between the top plates), and every net then has its own differential step. The LSB of a side is the sum of its twelve halves and weight 1 over 127 units. The termination and the half unit are measured against it but do not set it, because neither moves during the decisions and the half unit's modelled area follows the capacitor corner differently from a square unit. Each half group's error against its ideal weight gives `weight_error_lsb`, and the sum of a side's half-group errors, which bounds the INL, gives `inl_peak_lsb`.
 
-`check/cdac_step.py` cross-checks the sums with ngspice on the same netlist, with its MOS devices removed, every bottom net held and both top plates floating. P64A is stepped alone and with the side's 13 reference nets, and gave 32.000728 LSB against the sums' 32.000745. P4B and N64B agreed within 0.000001 LSB. The check fails above 0.002 LSB.
+The code transitions follow the split switching scheme of section 5. The first decision is made on the sampled input. After each decision the differential moves by the measured down step of its weight (the A-half control, or P1 for weight 1) when the decision was high, and by the up step (the B-half control, or N1) when it was low, and the next decision compares with zero. Eight decisions give the 255 transitions, and the DNL of codes 1 to 254 is taken against the end-point LSB. The termination never moves, and the half unit moves only after the last decision, so neither sets a transition.
 
-`check/weights_cross.py` compares the weights bench's weights at tt, read from its post log, with the sums for all 30 nets, and fails when any two differ by more than 0.005 LSB. The bench includes the drivers and simulates the charge, while the sums take the nominal MiM model. The check also fails when the bench's 13 reference nets of a side do not sum to 127 units within the post log's rounding, since the two would then take their LSB from different nets. On this extraction and the weights bench's tt run.log of the same run, with the post log written again by `benches/weights.py`, the largest difference was N64B at -0.0007 LSB.
+The weights below come from the bench's run at tt without mismatch in `make hand-checks` on 2026-12-21, in which `signoff run signoff/heida_adc.toml` ended SIGNOFF OPEN with every failure on the pending list. They are in LSB of their side.
 
-### 5.3 Faults
+| Net | P weight | P error | N weight | N error |
+|---|---|---|---|---|
+| 64A | 32.0012 | +0.0012 | 31.9999 | -0.0001 |
+| 64B | 32.0009 | +0.0009 | 31.9995 | -0.0005 |
+| 32A | 15.9993 | -0.0007 | 15.9998 | -0.0002 |
+| 32B | 15.9991 | -0.0009 | 15.9999 | -0.0001 |
+| 16A | 7.9996 | -0.0004 | 8.0000 | +0.0000 |
+| 16B | 7.9995 | -0.0005 | 7.9998 | -0.0002 |
+| 8A | 3.9998 | -0.0002 | 4.0000 | -0.0000 |
+| 8B | 4.0004 | +0.0004 | 4.0006 | +0.0006 |
+| 4A | 2.0001 | +0.0001 | 2.0002 | +0.0002 |
+| 4B | 2.0001 | +0.0001 | 2.0002 | +0.0002 |
+| 2A | 1.0002 | +0.0002 | 1.0002 | +0.0002 |
+| 2B | 1.0000 | -0.0000 | 1.0000 | +0.0000 |
+| 1 | 1.0000 | -0.0000 | 1.0000 | +0.0000 |
+| termination | 1.0002 | +0.0002 | 1.0002 | +0.0002 |
+| half unit | 0.5046 | +0.0046 | 0.5046 | +0.0046 |
 
-Both faults are patches in `tests/faults/` that signoff plants in a copy of the project, and each must fail lvs.
+The worst DNL at tt is -0.0140 LSB at code 32. Its main part is weight 1, whose down step (P1) is 0.9874 LSB and up step (N1) 1.0126 LSB of the end-point LSB, because TOPP carries 74 fF more to VSS than TOPN and so a P net alone moves the differential 2.5 % less than an N net alone. The pair steps of the halves average the two sides and lie within 0.0011 LSB of their weights. The rows and the figures at each corner are listed below.
 
-| Fault | Patch | What LVS sees |
-|---|---|---|
-| msb_halved_lvs | both weight-64 halves of each side drawn with 16 units instead of 32 in the layout only, the freed positions holding dummies | area 144 um² against the schematic's 288 um² on each weight-64 half |
-| plates_shorted | a met2 bridge between the P16A and P16B tracks of core column 7, below the array | one net where the schematic has P16A and P16B |
+| Row or figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| dnl, worst of 40 samples | at most 0.5 LSB | 0.0613 LSB | 0.0573 LSB | 0.0653 LSB |
+| dnl without mismatch (printed) | | 0.0140 LSB | 0.0127 LSB | 0.0169 LSB |
+| weight_error, without mismatch | at most 0.01 LSB | 0.0012 LSB (P64A) | 0.0009 LSB (P32B) | 0.0015 LSB (P64A) |
+| inl_peak_lsb, without mismatch (printed) | | 0.0058 LSB | 0.0052 LSB | 0.0070 LSB |
+| half unit error, without mismatch (printed) | | +0.0046 LSB | +0.0180 LSB | -0.0094 LSB |
+| weight-1 steps, down and up (printed) | | 0.987, 1.013 | 0.989, 1.011 | 0.985, 1.015 |
 
-The freed positions of msb_halved_lvs hold core dummies (section 3.1). msb_halved_dnl draws the same layout and changes the schematic to match, and with it heida_cdac passed signoff's drc and lvs in a scratch configuration holding that cell alone.
+Over the 40 samples at tt the weight-64 halves scatter by 0.0061 to 0.0079 LSB (one sigma). The model's coefficient of 0.47 % um over the unit's modelled side of 3.15 um gives 0.149 % a unit, and 0.0073 LSB for 32 units against a reference of 127 (the square root of 32 times 95/127). Over all 26 reference nets the measured sigmas average 0.93 of such hand values, and each 40-sample estimate scatters by about 11 %.
 
-### 5.4 Weaknesses
+One sample takes 7.0 s of wall time (6.6 s of CPU) on one core of this machine, against the 5 s that the run budget allows: loading the deck takes about 4.5 s, because each of the drivers' 330 MOS fingers brings the kit's 48 model bins, and the 18 steps take 2.3 s. The dnl row's 120 samples and the three runs without mismatch therefore take about 14 CPU minutes, and the fault msb_halved_dnl as much again. The excess stands in `signoff/pending` as `plan:time:weights_sample`.
+
+The bench is cross-checked three ways. The DNL code is tested on a weight set whose four weight-64 halves are 1 % high (`tests/test_weights.py`): the transitions then run from -127.64 to +127.64 LSB and code 127 is 1.64 LSB wide, which gives a worst DNL of 1.64 times 254 over 255.28, less 1, or 0.6318 LSB, and the script prints that value. `check/weights_cross.py` compares the bench's 30 weights at tt with the capacitance sums of `check/cdac_wiring.py` on the same extraction, and fails above 0.005 LSB. In the same run the largest difference was N64B at -0.0007 LSB. The sums in turn are compared with an ngspice charge step by `check/cdac_step.py` (below).
+
+`check/cdac_wiring.py` adds to each net's MiM capacitance its wiring to its own top plate and subtracts its wiring to the other, with the same reference of 127 units. Every unit has 0.861 to 0.866 fF of wiring to its own top plate and 0.012 fF to the other, whatever its group. On the same extraction its worst half group was P64B at +0.0016 LSB, with peak INLs of 0.0059 LSB (P) and 0.0027 LSB (N). Against the LSB of all 128.5 units the worst was N64A at -0.0018 LSB, because the half unit's +0.0046 LSB then moved every weight. Before the ring strips of section 3.1 the outer columns of the P side lacked the fringe of one same-side neighbour's top plate, 0.013 fF a unit, and P64A read -0.0068 LSB against 128.5 units. The landed prim_mim_full had -0.048 LSB on its weight-64 halves and +0.023 LSB on its weight-16 halves.
+
+`check/cdac_step.py` simulates the same netlist with its MOS devices removed, every bottom net held and both top plates floating. P64A stepped alone and with the side's 13 reference nets gave 32.000728 LSB against the sums' 32.000745, and P4B and N64B agreed within 0.000001 LSB. The check fails above 0.002 LSB.
+
+### 5.4 Faults
+
+The faults are patches in `tests/faults/` that signoff plants in a copy of the project. They are listed below with what caught them in the same run.
+
+| Fault | Patch | Must fail | Caught by |
+|---|---|---|---|
+| msb_halved_lvs | both weight-64 halves of each side drawn with 16 units instead of 32 in the layout only | lvs | area 144 um² against the schematic's 288 um² on each weight-64 half |
+| msb_halved_dnl | the same layout, with the schematic's weight-64 halves at m=16 and the dummies at m=202 | spec:dnl | 42.5 LSB of DNL, in every one of the 120 samples |
+| plates_shorted | a met2 bridge between the P16A and P16B tracks of core column 7, below the array | lvs | one net where the schematic has P16A and P16B |
+
+The freed positions of both msb_halved layouts hold core dummies (section 3.1). With msb_halved_dnl planted, heida_cdac passed signoff's drc and lvs in a scratch configuration holding that cell alone.
+
+### 5.5 Weaknesses
 
 The known weaknesses of the CDAC are listed below.
 
 - The GDS is 21,392 bytes against the 18 KB budget. The drivers' two mos_rows write ten subcells of 5.6 KB, four of them gate-pad cells, the bus vias take 2.4 KB and the 22 ports 2.3 KB. It stands in `signoff/pending` as `plan:size:heida_cdac`.
-- The top plates carry 313 fF (TOPP) and 239 fF (TOPN) to VSS, 9 % to 12 % of a side, which scales the DAC's steps to 0.86 to 0.90 of a side's capacitance ratio and so narrows the input range that the conversion can follow. The sides differ by the ring strips, which sit beside P columns only, so a decision also moves the top plates' common mode by about 1 % of its step. No ADC bench sees either yet.
-- The wiring check takes the nominal MiM capacitance. At the low capacitor corner the unit is 11 % smaller while the extracted wiring stays, so the wiring errors grow by about 12 % there. The weights bench will measure them at each corner.
+- The top plates carry 313 fF (TOPP) and 239 fF (TOPN) to VSS, 9 % to 12 % of a side, which scales the DAC's steps to 0.86 to 0.90 of a side's capacitance ratio and so narrows the input range that the conversion can follow. The sides differ by the ring strips, which sit beside P columns only, so a decision also moves the top plates' common mode by about 1 % of its step, and the weight-1 step is 0.987 LSB on the P side and 1.013 LSB on the N side. That asymmetry alone gives 0.013 LSB of DNL. The comparator's and error feedback's capacitance on each top plate will dilute it in the ADC.
+- The half unit is 3 um by 1.425 um, whose modelled area is half the unit's only at the nominal edge shrink. It reads +0.018 LSB at ss_hot and -0.009 LSB at ff_cold. It moves only the residue handed to the error feedback, and no row judges it.
+- Every driver is sized for a weight-64 half, so the weight-1, termination and half-unit nets have drivers 32 to 64 times stronger than they need. Scaled drivers would take fewer fingers, less area and less of the weights bench's load time.
 - A ring strip is 1.18 um wide where a neighbour's top plate is 2.48 um, so it matches the neighbour's fringe as Magic extracts it. No field solver was run on it. Units in the first and last rows of the core still lack a same-side neighbour above or below, whose fringe is smaller because the rows lie further apart.
 - The settling bench steps only the MSB halves, and no bench yet measures the drivers' current or the kickback of a driver edge on a held plate.
-- The weights bench, the dnl row and the fault msb_halved_dnl are not built. They stand in `signoff/pending`.
+- The weights bench assumes the switching sequence of section 5.3. The SAR logic is not written yet, and it must switch weight 1 on one side only and leave the termination where it is, or the bench must follow it.
 
 ## 6 Results
 
 ### 6.1 Specification rows
 
-The primitives' figures below come from `make signoff` on 2026-12-20, in which `signoff run signoff/heida_prims.toml` ended `SIGNOFF PASS` and took 56 s of wall time on 8 cores. That run came after every GDS was rewritten with merged polygons and the mos_row gate fingers were split into finger and pad cells, and every figure was the same as in the run before. The MiM rows were taken again in `make hand-checks` on 2026-12-21 (section 5.2), after the array was rebuilt with its shields (section 3.1), in which heida_prims ended `SIGNOFF PASS` in 87 s, and every other row read as before. Every row is simulated on the extracted netlists. The Monte Carlo rows take 40 samples at tt. The locked rows of the specification are listed first.
+The primitives' figures below come from `make signoff` on 2026-12-20, in which `signoff run signoff/heida_prims.toml` ended `SIGNOFF PASS` and took 56 s of wall time on 8 cores. That run came after every GDS was rewritten with merged polygons and the mos_row gate fingers were split into finger and pad cells, and every figure was the same as in the run before. The MiM rows were taken again in `make hand-checks` on 2026-12-21 (section 5.3), after the array was rebuilt with its shields (section 3.1), in which heida_prims ended `SIGNOFF PASS` in 87 s, and every other row read as before. Every row is simulated on the extracted netlists. The Monte Carlo rows take 40 samples at tt. The locked rows of the specification are listed first.
 
 | Row | Limit | Measured | Hand calculation |
 |---|---|---|---|
