@@ -318,7 +318,7 @@ An array without parasitics would step by 63.75 LSB (64 units of a side's 128.5)
 
 The weights bench (`benches/weights.sp`) runs on heida_cdac's capacitance-only extraction with its drivers. Both top plates float on 1e12 ohm, and each of the 18 controls is toggled in turn from the sampling state, every 20 ns. The deck prints each control's TOPP and TOPN steps 19.9 ns after its edge, and how far the plates still moved in the last 5 ns. Gear integration is used because trapezoidal steps of 1 ns left a slowly decaying point-to-point ringing of about 0.005 LSB on the plates at 10 ns.
 
-`benches/weights.py` runs after each deck. A pair control moves a P half and the opposite N half together, so the script parts its two plate steps with the share of the other plate that the single-side controls show (1.2 % to 1.7 %, mostly the 41 fF between the top plates), and every net then has its own differential step. The LSB of a side is the sum of its twelve halves and weight 1 over 127 units. The termination and the half unit are measured against it but do not set it, because neither moves during the decisions and the half unit's modelled area follows the capacitor corner differently from a square unit. Each half group's error against its ideal weight gives `weight_error_lsb`, and the sum of a side's half-group errors, which bounds the INL, gives `inl_peak_lsb`.
+`benches/weights.py` runs after each deck. A pair control moves a P half and the opposite N half together, so the script parts its two plate steps with the share of the other plate that the single-side controls show (1.2 % to 1.7 %, mostly the 41 fF between the top plates), and every net then has its own differential step. The LSB of a side is the sum of its twelve halves and weight 1 over 127 units. The termination and the half unit are measured against it but do not set it, because neither moves during the decisions and the half unit's modelled area follows the capacitor corner differently from a square unit. Each half group's error against its ideal weight gives `weight_error_lsb`, and the sum of a side's half-group errors, which bounds the INL, gives `inl_peak_lsb`. The post log lists every net's weight as `weight NET W error E` and each decision's steps as `decision N down X up Y`, in end-point LSB, for the sndr bench to read.
 
 The code transitions follow the split switching scheme of section 5. The first decision is made on the sampled input. After each decision the differential moves by the measured down step of its weight (the A-half control, or P1 for weight 1) when the decision was high, and by the up step (the B-half control, or N1) when it was low, and the next decision compares with zero. Eight decisions give the 255 transitions, and the DNL of codes 1 to 254 is taken against the end-point LSB. The termination never moves, and the half unit moves only after the last decision, so neither sets a transition.
 
