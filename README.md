@@ -322,7 +322,7 @@ The weights bench (`benches/weights.sp`) runs on heida_cdac's capacitance-only e
 
 The code transitions follow the split switching scheme of section 5. The first decision is made on the sampled input. After each decision the differential moves by the measured down step of its weight (the A-half control, or P1 for weight 1) when the decision was high, and by the up step (the B-half control, or N1) when it was low, and the next decision compares with zero. Eight decisions give the 255 transitions, and the DNL of codes 1 to 254 is taken against the end-point LSB. The termination never moves, and the half unit moves only after the last decision, so neither sets a transition.
 
-The weights below come from the bench's run at tt without mismatch in `make hand-checks` on 2026-12-21, in which `signoff run signoff/heida_adc.toml` ended SIGNOFF OPEN with every failure on the pending list. They are in LSB of their side.
+The weights below come from the bench's run at tt without mismatch in `make hand-checks` on 2026-12-21, in which `signoff run signoff/heida_adc.toml` ended SIGNOFF OPEN with every failure on the pending list and took 498 s of wall time on 8 cores. They are in LSB of their side.
 
 | Net | P weight | P error | N weight | N error |
 |---|---|---|---|---|
