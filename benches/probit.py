@@ -3,10 +3,10 @@
 # probit.py  comparator noise from the noise bench's decisions
 # ------------------------------------------------------------------
 import math
-import os
 import re
-import sys
 from pathlib import Path
+
+from postlog import Failure, log_path, number, read_log, run
 
 MIN_INPUTS = 5
 MIN_MIXED  = 2
@@ -16,17 +16,10 @@ LINE = re.compile(r"probit\s+vin=(?P<vin>\S+)\s+high=(?P<high>\S+)\s+total=(?P<t
                   r"\s+invalid=(?P<invalid>\S+)")
 
 
-class Failure(Exception):
-    pass
-
-
 # ------------------------------------------------------------------ log
 def read_count(text, what, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise Failure(f"{where}: {what} is not a number: {text!r}")
-    if not math.isfinite(value) or value < 0 or value != int(value):
+    value = number(text, what, where)
+    if value < 0 or value != int(value):
         raise Failure(f"{where}: {what} is not a count: {text!r}")
     return int(value)
 
@@ -34,27 +27,17 @@ def read_count(text, what, where):
 def read_points(path):
     """(input in V, high decisions, decisions) for each probit line of a log."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise Failure(f"log {path} missing")
-    except (OSError, UnicodeDecodeError) as error:
-        raise Failure(f"log {path} unreadable ({error})")
+    text = read_log(path)
 
     points = {}
-    for number, line in enumerate(text.splitlines(), 1):
+    for index, line in enumerate(text.splitlines(), 1):
         if not line.startswith("probit"):
             continue
-        where = f"{path}:{number}"
+        where = f"{path}:{index}"
         match = LINE.fullmatch(line.strip())
         if not match:
             raise Failure(f"{where} is not a probit line: {line.strip()!r}")
-        try:
-            vin = float(match["vin"])
-        except ValueError:
-            raise Failure(f"{where}: input is not a number: {match['vin']!r}")
-        if not math.isfinite(vin):
-            raise Failure(f"{where}: input is not finite: {match['vin']!r}")
+        vin = number(match["vin"], "input", where)
         high = read_count(match["high"], "high", where)
         total = read_count(match["total"], "total", where)
         invalid = read_count(match["invalid"], "invalid", where)
@@ -156,15 +139,7 @@ def fit(points):
 
 # ------------------------------------------------------------------ main
 def main(argv):
-    if len(argv) > 1:
-        raise Failure("usage: probit.py [LOG]; without LOG, $SIGNOFF_DIR/run.log")
-    if argv:
-        path = Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        raise Failure("no log given and SIGNOFF_DIR not set")
-    threshold, sigma, error = fit(read_points(path))
+    threshold, sigma, error = fit(read_points(log_path(argv, "probit.py")))
     print(f"noise_uv = {1e6 * sigma:.6g}")
     print(f"noise_error_uv = {1e6 * error:.6g}")
     print(f"noise_threshold_uv = {1e6 * threshold:.6g}")
@@ -172,8 +147,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except Failure as failure:
-        print(f"probit: FAIL  {failure}")
-        sys.exit(1)
+    run("probit", main)

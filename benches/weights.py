@@ -2,11 +2,10 @@
 # ------------------------------------------------------------------
 # weights.py  CDAC weights and DNL from the weights bench's steps
 # ------------------------------------------------------------------
-import math
-import os
 import re
-import sys
 from pathlib import Path
+
+from postlog import Failure, log_path, number, read_log, run
 
 BITS       = 8
 SETTLED    = 0.001
@@ -42,30 +41,11 @@ REFERENCE = HALVES + ["1"]
 SIDES  = ("P", "N")
 
 
-class Failure(Exception):
-    pass
-
-
 # ------------------------------------------------------------------ log
-def number(text, what, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise Failure(f"{where}: {what} is not a number: {text!r}")
-    if not math.isfinite(value):
-        raise Failure(f"{where}: {what} is not finite: {text!r}")
-    return value
-
-
 def read_steps(path):
     """TOPP and TOPN steps in V, and their late movement, for each control."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise Failure(f"log {path} missing")
-    except (OSError, UnicodeDecodeError) as error:
-        raise Failure(f"log {path} unreadable ({error})")
+    text = read_log(path)
 
     steps = {}
     for index, line in enumerate(text.splitlines(), 1):
@@ -255,21 +235,9 @@ def report(weights):
 
 # ------------------------------------------------------------------ main
 def main(argv):
-    if len(argv) > 1:
-        raise Failure("usage: weights.py [LOG]; without LOG, $SIGNOFF_DIR/run.log")
-    if argv:
-        path = Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        raise Failure("no log given and SIGNOFF_DIR not set")
-    report(Weights(read_steps(path)))
+    report(Weights(read_steps(log_path(argv, "weights.py"))))
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except Failure as failure:
-        print(f"weights: FAIL  {failure}")
-        sys.exit(1)
+    run("weights", main)

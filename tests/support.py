@@ -1,7 +1,9 @@
 # ------------------------------------------------------------------
 # support.py  shared helpers of the unit tests
 # ------------------------------------------------------------------
+import os
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,3 +33,12 @@ def assert_hand_outcome(test, result, name, hand, reason):
         test.assertTrue(last.startswith(f"{name}: FAIL"), output)
         test.assertIn(reason, last, output)
         test.assertNotIn("internal error", output)
+
+
+# A bench's post script on a log, with SIGNOFF_DIR set only when asked.
+def run_post(script, *arguments, directory=None):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if directory is not None:
+        environment["SIGNOFF_DIR"] = str(directory)
+    return subprocess.run([sys.executable, str(script), *map(str, arguments)], capture_output=True,
+                          text=True, timeout=60, env=environment)

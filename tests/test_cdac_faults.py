@@ -48,35 +48,31 @@ class FaultPatches(unittest.TestCase):
             first = (FAULTS / f"{name}.patch").read_text().splitlines()[0].lower()
             self.assertIn("deliberate test bug", first, name)
 
-    def test_msb_halved_in_layout_only(self):
+    # the patched copy's array and schematic, both halved layouts alike
+    def msb_halved(self, name):
         with tempfile.TemporaryDirectory() as scratch:
             folder = Path(scratch)
-            applied = patched_copy(folder, "msb_halved_lvs")
+            applied = patched_copy(folder, name)
             self.assertEqual(applied.returncode, 0, applied.stdout + applied.stderr)
             units = array_units(folder)
             for net in ("P64A", "P64B", "N64A", "N64B"):
                 self.assertEqual(units[net], "16", net)
             self.assertEqual(units["P32A"], "16")
             self.assertEqual(units["P16A"], "8")
-            self.assertEqual((folder / "cells" / "heida_cdac.spice").read_text(),
-                             (ROOT / "cells" / "heida_cdac.spice").read_text())
+            self.assertEqual(units["N2B"], "1")
+            return (folder / "cells" / "heida_cdac.spice").read_text(), schematic_counts(folder)
+
+    def test_msb_halved_in_layout_only(self):
+        text, _ = self.msb_halved("msb_halved_lvs")
+        self.assertEqual(text, (ROOT / "cells" / "heida_cdac.spice").read_text())
 
     def test_msb_halved_in_layout_and_schematic(self):
-        with tempfile.TemporaryDirectory() as scratch:
-            folder = Path(scratch)
-            applied = patched_copy(folder, "msb_halved_dnl")
-            self.assertEqual(applied.returncode, 0, applied.stdout + applied.stderr)
-            units = array_units(folder)
-            for net in ("P64A", "P64B", "N64A", "N64B"):
-                self.assertEqual(units[net], "16", net)
-            self.assertEqual(units["P32A"], "16")
-            self.assertEqual(units["N2B"], "1")
-            schematic = schematic_counts(folder)
-            for net in ("P64A", "P64B", "N64A", "N64B"):
-                self.assertEqual(schematic[net], 16, net)
-            self.assertEqual(schematic["P32B"], 16)
-            self.assertEqual(schematic["VSS"], 202)
-            self.assertEqual(sum(schematic.values()), sum(schematic_counts(ROOT).values()))
+        _, schematic = self.msb_halved("msb_halved_dnl")
+        for net in ("P64A", "P64B", "N64A", "N64B"):
+            self.assertEqual(schematic[net], 16, net)
+        self.assertEqual(schematic["P32B"], 16)
+        self.assertEqual(schematic["VSS"], 202)
+        self.assertEqual(sum(schematic.values()), sum(schematic_counts(ROOT).values()))
 
     def test_clean_tree_keeps_32(self):
         units = array_units(ROOT)

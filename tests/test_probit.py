@@ -3,10 +3,8 @@
 # test_probit.py  probit fit of the noise bench's decisions
 # ------------------------------------------------------------------
 import math
-import os
 import random
 import shutil
-import subprocess
 import sys
 import tempfile
 import unittest
@@ -17,15 +15,13 @@ SCRIPT = ROOT / "benches" / "probit.py"
 CASES  = ROOT / "tests" / "cases" / "probit"
 
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 import probit                                         # noqa: E402
+from support import run_post                          # noqa: E402
 
 
 def run(*arguments, directory=None):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if directory is not None:
-        environment["SIGNOFF_DIR"] = str(directory)
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], capture_output=True,
-                          text=True, timeout=60, env=environment)
+    return run_post(SCRIPT, *arguments, directory=directory)
 
 
 def figures(result):

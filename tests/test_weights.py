@@ -2,10 +2,8 @@
 # ------------------------------------------------------------------
 # test_weights.py  CDAC weights and DNL from the weights bench
 # ------------------------------------------------------------------
-import os
 import random
 import re
-import subprocess
 import sys
 import tempfile
 import unittest
@@ -16,7 +14,9 @@ SCRIPT = ROOT / "benches" / "weights.py"
 CASES  = ROOT / "tests" / "cases" / "weights"
 
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 import weights                                        # noqa: E402
+from support import run_post                         # noqa: E402
 
 UNIT = 0.0125
 
@@ -76,11 +76,7 @@ def replaced(lines, control, line):
 
 
 def run(*arguments, directory=None):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if directory is not None:
-        environment["SIGNOFF_DIR"] = str(directory)
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], capture_output=True,
-                          text=True, timeout=60, env=environment)
+    return run_post(SCRIPT, *arguments, directory=directory)
 
 
 def run_lines(lines):
