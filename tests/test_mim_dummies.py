@@ -3,7 +3,6 @@
 # test_mim_dummies.py  MiM arrays with dummies inside the core
 # ------------------------------------------------------------------
 import collections
-import os
 import shutil
 import subprocess
 import tempfile
@@ -436,8 +435,8 @@ class HaloCheck(unittest.TestCase):
 
 
 # ================================================================ sign-off DRC
-# Opt-in with HEIDA_SIGNOFF_DRC=1: draws SPARE and EMPTY in a copy of the
-# project and runs signoff's drc on them, about 15 s on 2 cores.
+# SPARE and EMPTY drawn in a copy of the project and judged by signoff's
+# drc, about 15 s on 2 cores
 
 SCRATCH_CONFIG = """include = "signoff/heida_prims.limits.toml"
 
@@ -449,7 +448,6 @@ lef       = ["build/lef/{cell}.lef"]
 """
 
 
-@unittest.skipUnless(os.environ.get("HEIDA_SIGNOFF_DRC") == "1", "set HEIDA_SIGNOFF_DRC=1 to run signoff's drc")
 class SignoffDrc(unittest.TestCase):
     def test_core_dummies_drc_clean(self):
         with tempfile.TemporaryDirectory() as scratch:
