@@ -50,7 +50,7 @@ The array is drawn from `cap_mim_m3_1` units, each on its own met3 bottom plate.
 
 A ring of dummy units surrounds the core, and `spare` rows of dummies at each end of the core lie inside it. Unmatched units (the CDAC's half units) sit in the outer spare row under a column of their side, with dummies on all four sides, so the ring is closed and every active unit has a full-size neighbour on each side. A dummy's top plate and shield are one met4 sheet, tied through a via3 to its own met3 plate, so the ring, the spares and every shield form the dummy net.
 
-A core position that no group takes holds a core dummy. It draws a unit's top plate and shield on the dummy net, joined by a met4 bridge 0.33 um wide over the via3 that ties its met3 plate. A full sheet there would be large met4 (wider than 3 um), and where its corner met the corner of a neighbouring unit's shield opening, the met4.5a halo that Magic draws around large met4 split into two pieces touching at a point, which Magic flags. A core column without units is still drawn as a column cell, so that its met5 stripe encloses the second side's via4 and carries a half unit below it on to the bus. The reference instances fill their cores and hold no core dummy. `tests/test_mim_dummies.py` checks the halo on small arrays with core dummies, and with `HEIDA_SIGNOFF_DRC=1` it also runs signoff's drc on two of them (about 15 s).
+A core position that no group takes holds a core dummy. It draws a unit's top plate and shield on the dummy net, joined by a met4 bridge 0.33 um wide over the via3 that ties its met3 plate. A full sheet there would be large met4 (wider than 3 um), and where its corner met the corner of a neighbouring unit's shield opening, the met4.5a halo that Magic draws around large met4 split into two pieces touching at a point, which Magic flags. A core column without units is still drawn as a column cell, so that its met5 stripe encloses the second side's via4 and carries a half unit below it on to the bus. The reference instances fill their cores and hold no core dummy. `tests/test_mim_dummies.py` checks the halo on small arrays with core dummies and runs signoff's drc on two of them (about 15 s).
 
 Every unit sees the same top-plate wiring whatever its group. Its top plate is a met4 square 0.26 um inside the capm, and a met4 shield on the dummy net covers the rest of the unit's pitch box, 0.4 um from the top plate (met4.5a, as the shield is wider than 3 um). The shield's inner edge meets the edge of the met3 plate, so met3 and the shield together cover every met2 track inside the array from the met4 and met5 above. Each unit carries a met5 piece the height of its pitch box, and the pieces of a column form one stripe, which runs on to the top-plate buses. A half unit keeps a full unit's met3 plate and pitch box with its capm at the bottom, and its shield covers the rest of its plate.
 
