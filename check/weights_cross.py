@@ -84,10 +84,6 @@ class Reference:
         self.bench = sum(bench[net.name] for net in side.reference)
 
 
-def references(bench, sides):
-    return [Reference(side, bench) for side in sides]
-
-
 # The post log rounds each weight to six decimals, so a bench that takes
 # its LSB from the same nets sums them to their units within half a
 # millionth per net. Twice that is allowed.
@@ -144,7 +140,7 @@ def main(argv):
     bench = read_bench(args.post)
     _, _, _, sides, _ = cdac_wiring.load(args)
     rows  = compare(bench, sides)
-    found = references(bench, sides)
+    found = [Reference(side, bench) for side in sides]
 
     print_report(rows, found)
     check_normalisation(found)

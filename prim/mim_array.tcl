@@ -473,6 +473,21 @@ proc mim_array::draw_shield {geometry keep} {
     heida::rect m4 $k0 $k3 $k2 $y1
 }
 
+# A new cell holding a capm and its met3 plate
+proc mim_array::begin_capacitor {name geometry width length} {
+    heida::new_cell $name
+    draw_plate $geometry
+    heida::rect mimcap 0 0 $width $length
+}
+
+# The via3 in the strip below the capm that ties a dummy's met3 plate to
+# its met4
+proc mim_array::draw_tie {x} {
+    set half [expr {[heida::r via3_size] / 2.0}]
+    set top [expr {-[heida::r capm_via3_space]}]
+    heida::rect via3 [expr {$x - $half}] [expr {$top - 2 * $half}] [expr {$x + $half}] $top
+}
+
 proc mim_array::draw_plate {geometry} {
     set e [dict get $geometry enclosure]
     set strip [dict get $geometry strip]
@@ -493,9 +508,7 @@ proc mim_array::draw_unit {name geometry size} {
     set gap [heida::r m4_space]
     lassign [dict get $geometry box] x0 y0 x1 y1
 
-    heida::new_cell $name
-    draw_plate $geometry
-    heida::rect mimcap 0 0 $width $length
+    begin_capacitor $name $geometry $width $length
 
     # top plate
     set x_plate0 $inset
@@ -534,16 +547,11 @@ proc mim_array::draw_dummy {name geometry} {
     set width [dict get $geometry width]
     set length [dict get $geometry length]
     set cc [heida::r capm_cc_encl]
-    heida::new_cell $name
-    draw_plate $geometry
-    heida::rect mimcap 0 0 $width $length
+    begin_capacitor $name $geometry $width $length
     heida::rect mimcc $cc $cc [expr {$cc + [heida::cut_span [expr {$width - 2 * $cc}]]}] \
         [expr {$cc + [heida::cut_span [expr {$length - 2 * $cc}]]}]
     heida::rect m4 {*}[dict get $geometry box]
-    set half [expr {[heida::r via3_size] / 2.0}]
-    set top [expr {-[heida::r capm_via3_space]}]
-    heida::rect via3 [expr {$width / 2.0 - $half}] [expr {$top - 2 * $half}] \
-        [expr {$width / 2.0 + $half}] $top
+    draw_tie [expr {$width / 2.0}]
 }
 
 # A dummy inside the core draws a unit's top plate and shield, the plate
@@ -560,9 +568,7 @@ proc mim_array::draw_core_dummy {name geometry} {
     set y1 [expr {$length - $inset}]
     set middle [expr {$width / 2.0}]
 
-    heida::new_cell $name
-    draw_plate $geometry
-    heida::rect mimcap 0 0 $width $length
+    begin_capacitor $name $geometry $width $length
 
     # top plate and shield
     heida::rect m4 $inset $inset $x1 $y1
@@ -572,12 +578,10 @@ proc mim_array::draw_core_dummy {name geometry} {
         [expr {$x1 + $shield}] [expr {$y1 + $shield}]]
 
     # bridge and tie
-    set half [expr {[heida::r via3_size] / 2.0}]
-    set bridge [expr {$half + [heida::r via3_m4_encl]}]
+    set bridge [expr {[heida::r via3_size] / 2.0 + [heida::r via3_m4_encl]}]
     heida::rect m4 [expr {$middle - $bridge}] [expr {$inset - $shield}] \
         [expr {$middle + $bridge}] $inset
-    set top [expr {-[heida::r capm_via3_space]}]
-    heida::rect via3 [expr {$middle - $half}] [expr {$top - 2 * $half}] [expr {$middle + $half}] $top
+    draw_tie $middle
 }
 
 # A ring dummy beside an outer column of the core. Its met4 holds a
@@ -596,9 +600,7 @@ proc mim_array::draw_edge {name geometry} {
     set m5 [heida::r m5_width]
     lassign [dict get $geometry box] bx0 by0 bx1 by1
 
-    heida::new_cell $name
-    draw_plate $geometry
-    heida::rect mimcap 0 0 $width $length
+    begin_capacitor $name $geometry $width $length
 
     # strip on the neighbour's top plate
     set x1 [expr {$width - $inset}]
@@ -619,10 +621,7 @@ proc mim_array::draw_edge {name geometry} {
     heida::rect mimcc $cc $cc $mimcc_x1 [expr {$cc + [heida::cut_span [expr {$length - 2 * $cc}]]}]
 
     # the tie to its met3 plate sits under its own top plate, clear of the strip
-    set half [expr {[heida::r via3_size] / 2.0}]
-    set top [expr {-[heida::r capm_via3_space]}]
-    set middle [expr {($cc + $mimcc_x1) / 2.0}]
-    heida::rect via3 [expr {$middle - $half}] [expr {$top - 2 * $half}] [expr {$middle + $half}] $top
+    draw_tie [expr {($cc + $mimcc_x1) / 2.0}]
     return [list [expr {$centre - $m5 / 2.0}] [expr {$centre + $m5 / 2.0}]]
 }
 

@@ -4,29 +4,19 @@
 # ------------------------------------------------------------------
 import copy
 import json
-import os
 import re
 import subprocess
+import sys
 import tempfile
 import unittest
 from pathlib import Path
 
 ROOT   = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tests"))
+from test_layout_check import PYTHON                  # noqa: E402
+
 SCRIPT = ROOT / "check" / "layout.py"
 CASE   = ROOT / "tests" / "cases" / "layout_labels" / "two_units.json"
-PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
-
-LAYERS = {
-    "met1": (68, 20),
-    "via1": (68, 44),
-    "met2": (69, 20),
-    "via2": (69, 44),
-    "met3": (70, 20),
-    "via3": (70, 44),
-    "met4": (71, 20),
-    "capm": (89, 44),
-}
-LABEL_DATATYPE = 5
 
 LABEL_A = {"net": "A", "layer": "met1", "x": -1.5, "y": -2.0}
 LABEL_B = {"net": "B", "layer": "met1", "x": -1.5, "y": -3.0}
@@ -60,25 +50,6 @@ TABLE = [
 FAULTS = ["poly_layer", "no_x", "y_text", "no_net", "not_list"]
 
 
-# runs under PYTHON, which has klayout
-def build(spec_path, gds_path):
-    import klayout.db as db
-
-    spec = json.loads(Path(spec_path).read_text())
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(spec["cell"])
-    for name, *corners in spec["shapes"]:
-        number, datatype = LAYERS[name]
-        top.shapes(layout.layer(number, datatype)).insert(
-            db.Box(*(round(value * 1000) for value in corners)))
-    for name, text, x, y in spec["labels"]:
-        number, _ = LAYERS[name]
-        top.shapes(layout.layer(number, LABEL_DATATYPE)).insert(
-            db.Text(text, db.Trans(round(x * 1000), round(y * 1000))))
-    layout.write(gds_path)
-
-
 class LayoutLabels(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
@@ -87,9 +58,11 @@ class LayoutLabels(unittest.TestCase):
         cls.case = json.loads(CASE.read_text())
         cls.cell = cls.case["cell"]
         cls.gds = folder / "two_units.gds"
-        code = "import sys; sys.path.insert(0, sys.argv[1]); import test_layout_labels; " \
-               "test_layout_labels.build(sys.argv[2], sys.argv[3])"
-        result = subprocess.run([PYTHON, "-c", code, str(Path(__file__).parent), str(CASE), str(cls.gds)],
+        listing = folder / "listing.json"
+        listing.write_text(json.dumps([(str(CASE), str(cls.gds))]))
+        code = "import sys; sys.path.insert(0, sys.argv[1]); import test_layout_check; " \
+               "test_layout_check.build_all(sys.argv[2])"
+        result = subprocess.run([PYTHON, "-c", code, str(Path(__file__).parent), str(listing)],
                                 capture_output=True, text=True, timeout=60)
         if result.returncode != 0:
             raise RuntimeError(f"case GDS not built:\n{result.stdout}{result.stderr}")
