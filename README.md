@@ -349,6 +349,7 @@ The worst DNL at tt is -0.0140 LSB at code 32. Its main part is weight 1, whose 
 | dnl, worst of 40 samples | at most 0.5 LSB | 0.0613 LSB | 0.0573 LSB | 0.0653 LSB |
 | dnl without mismatch (printed) | | 0.0140 LSB | 0.0127 LSB | 0.0169 LSB |
 | weight_error, without mismatch | at most 0.01 LSB | 0.0012 LSB (P64A) | 0.0009 LSB (P32B) | 0.0015 LSB (P64A) |
+| weight_error_stretch, the same figure (stretch) | at most 0.005 LSB | met | met | met |
 | inl_peak_lsb, without mismatch (printed) | | 0.0058 LSB | 0.0052 LSB | 0.0070 LSB |
 | half unit error, without mismatch (printed) | | +0.0046 LSB | +0.0180 LSB | -0.0094 LSB |
 | weight-1 steps, down and up (printed) | | 0.987, 1.013 | 0.989, 1.011 | 0.985, 1.015 |
