@@ -431,6 +431,17 @@ def build_all(listing):
         layout.write(gds_path)
 
 
+# Every (spec, GDS) pair of a listing drawn in one klayout run
+def build_gds(path, listing):
+    path.write_text(json.dumps(listing))
+    code = "import sys; sys.path.insert(0, sys.argv[1]); import test_layout_check; " \
+           "test_layout_check.build_all(sys.argv[2])"
+    result = subprocess.run([PYTHON, "-c", code, str(Path(__file__).parent), str(path)],
+                            capture_output=True, text=True, timeout=60)
+    if result.returncode != 0:
+        raise RuntimeError(f"case GDS not built:\n{result.stdout}{result.stderr}")
+
+
 # ================================================================ tests
 
 class LayoutCheck(unittest.TestCase):
@@ -455,13 +466,7 @@ class LayoutCheck(unittest.TestCase):
             (folder / f"{name}.json").write_text(json.dumps(describe, indent=1))
             listing.append((str(spec_path), str(folder / f"{name}.gds")))
             cls.files[name] = (spec["cell"], folder / f"{name}.gds", folder / f"{name}.json")
-        (folder / "listing.json").write_text(json.dumps(listing))
-        code = "import sys; sys.path.insert(0, sys.argv[1]); import test_layout_check; " \
-               "test_layout_check.build_all(sys.argv[2])"
-        result = subprocess.run([PYTHON, "-c", code, str(Path(__file__).parent), str(folder / "listing.json")],
-                                capture_output=True, text=True, timeout=60)
-        if result.returncode != 0:
-            raise RuntimeError(f"case GDS not built:\n{result.stdout}{result.stderr}")
+        build_gds(folder / "listing.json", listing)
 
     @classmethod
     def tearDownClass(cls):

@@ -13,7 +13,7 @@ from pathlib import Path
 
 ROOT   = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tests"))
-from test_layout_check import PYTHON                  # noqa: E402
+from test_layout_check import PYTHON, build_gds       # noqa: E402
 
 SCRIPT = ROOT / "check" / "layout.py"
 CASE   = ROOT / "tests" / "cases" / "layout_labels" / "two_units.json"
@@ -58,14 +58,7 @@ class LayoutLabels(unittest.TestCase):
         cls.case = json.loads(CASE.read_text())
         cls.cell = cls.case["cell"]
         cls.gds = folder / "two_units.gds"
-        listing = folder / "listing.json"
-        listing.write_text(json.dumps([(str(CASE), str(cls.gds))]))
-        code = "import sys; sys.path.insert(0, sys.argv[1]); import test_layout_check; " \
-               "test_layout_check.build_all(sys.argv[2])"
-        result = subprocess.run([PYTHON, "-c", code, str(Path(__file__).parent), str(listing)],
-                                capture_output=True, text=True, timeout=60)
-        if result.returncode != 0:
-            raise RuntimeError(f"case GDS not built:\n{result.stdout}{result.stderr}")
+        build_gds(folder / "listing.json", [(str(CASE), str(cls.gds))])
 
     @classmethod
     def tearDownClass(cls):
