@@ -8,12 +8,14 @@ from pathlib import Path
 
 from postlog import Failure, log_path, number, read_log, run
 
-MIN_INPUTS = 5
-MIN_MIXED  = 2
-ITERATIONS = 100
+MIN_INPUTS      = 5
+MIN_MIXED       = 2
+ITERATIONS      = 100
+SPLIT_FLOOR     = 1e-5
+UNDECIDED_SHARE = 0.01
 
-LINE = re.compile(r"probit\s+vin=(?P<vin>\S+)\s+high=(?P<high>\S+)\s+total=(?P<total>\S+)"
-                  r"\s+invalid=(?P<invalid>\S+)")
+DECISION = re.compile(r"decision\s+input=(?P<input>\S+)\s+split=(?P<split>\S+)")
+SUMMARY  = re.compile(r"probit\s+input=(?P<input>\S+)\s+vin=(?P<vin>\S+)\s+total=(?P<total>\S+)")
 
 
 # ------------------------------------------------------------------ log
@@ -24,36 +26,66 @@ def read_count(text, what, where):
     return int(value)
 
 
-def read_points(path):
-    """(input in V, high decisions, decisions) for each probit line of a log."""
+# A split within SPLIT_FLOOR of zero still counts by its sign. At ss_hot
+# the latch's gain from the input is only about 86 at the read time, so
+# about 4e-4 of the decisions near the threshold land there, and only a
+# share above UNDECIDED_SHARE is taken for a latch that does not regenerate.
+def read_decisions(path):
+    """(input in V, high decisions, decisions) for each input, and the undecided count."""
     path = Path(path)
     text = read_log(path)
 
+    splits = {}
+    first = {}
     points = {}
-    for index, line in enumerate(text.splitlines(), 1):
-        if not line.startswith("probit"):
-            continue
-        where = f"{path}:{index}"
-        match = LINE.fullmatch(line.strip())
-        if not match:
-            raise Failure(f"{where} is not a probit line: {line.strip()!r}")
-        vin = number(match["vin"], "input", where)
-        high = read_count(match["high"], "high", where)
-        total = read_count(match["total"], "total", where)
-        invalid = read_count(match["invalid"], "invalid", where)
-        if total == 0:
-            raise Failure(f"{where}: no decisions at {vin:g} V")
-        if high > total:
-            raise Failure(f"{where}: {high} high decisions out of {total}")
-        if invalid:
-            raise Failure(f"{where}: {invalid} of {total} decisions at {vin:g} V left XP and XN unsplit")
-        if vin in points:
-            raise Failure(f"{where}: input {vin:g} V given twice")
-        points[vin] = (high, total)
+    undecided = 0
+    for row, line in enumerate(text.splitlines(), 1):
+        where = f"{path}:{row}"
+        if line.startswith("decision"):
+            match = DECISION.fullmatch(line.strip())
+            if not match:
+                raise Failure(f"{where} is not a decision line: {line.strip()!r}")
+            index = read_count(match["input"], "input index", where)
+            split = number(match["split"], "split", where)
+            if index in points:
+                raise Failure(f"{where}: decision for input {index} after its probit line")
+            splits.setdefault(index, []).append(split)
+            first.setdefault(index, where)
 
+        elif line.startswith("probit"):
+            match = SUMMARY.fullmatch(line.strip())
+            if not match:
+                raise Failure(f"{where} is not a probit line: {line.strip()!r}")
+            index = read_count(match["input"], "input index", where)
+            vin = number(match["vin"], "input", where)
+            total = read_count(match["total"], "total", where)
+            if index in points:
+                raise Failure(f"{where}: input {index} given twice")
+            logged = splits.get(index, [])
+            if len(logged) != total:
+                raise Failure(f"{where}: input {index} at {vin:g} V: {len(logged)} decisions logged, "
+                              f"the deck ran {total}")
+            if total == 0:
+                raise Failure(f"{where}: no decisions at {vin:g} V")
+            high = sum(split > 0 for split in logged)
+            undecided += sum(abs(split) < SPLIT_FLOOR for split in logged)
+            points[index] = (vin, high, total)
+
+    for index, where in first.items():
+        if index not in points:
+            raise Failure(f"{where}: decision for input {index}, which has no probit line")
     if len(points) < MIN_INPUTS:
         raise Failure(f"log {path} holds {len(points)} probit inputs, fewer than {MIN_INPUTS}")
-    return [(vin, *points[vin]) for vin in sorted(points)]
+    decisions = sum(total for _, _, total in points.values())
+    if undecided > UNDECIDED_SHARE * decisions:
+        raise Failure(f"{undecided} of {decisions} decisions left XN - XP within {1e6 * SPLIT_FLOOR:g} uV "
+                      f"of zero, more than {100 * UNDECIDED_SHARE:g} %")
+    return sorted(points.values()), undecided
+
+
+def read_points(path):
+    """(input in V, high decisions, decisions) for each input of a log."""
+    return read_decisions(path)[0]
 
 
 # ------------------------------------------------------------------ fit
@@ -103,6 +135,8 @@ def fit(points):
 
     # inputs scaled to the sweep
     inputs = [x for x, _, _ in points]
+    if inputs[0] == inputs[-1]:
+        raise Failure(f"every input is at {inputs[0]:g} V")
     centre = (inputs[0] + inputs[-1]) / 2
     scale = (inputs[-1] - inputs[0]) / 2
     scaled = [((x - centre) / scale, high, total) for x, high, total in points]
@@ -139,10 +173,13 @@ def fit(points):
 
 # ------------------------------------------------------------------ main
 def main(argv):
-    threshold, sigma, error = fit(read_points(log_path(argv, "probit.py")))
+    points, undecided = read_decisions(log_path(argv, "probit.py"))
+    threshold, sigma, error = fit(points)
     print(f"noise_uv = {1e6 * sigma:.6g}")
     print(f"noise_error_uv = {1e6 * error:.6g}")
     print(f"noise_threshold_uv = {1e6 * threshold:.6g}")
+    print(f"noise_decisions = {sum(total for _, _, total in points)}")
+    print(f"noise_undecided = {undecided}")
     return 0
 
 

@@ -16,7 +16,10 @@ CASES  = ROOT / "tests" / "cases" / "probit"
 
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests"))
+sys.path.insert(0, str(CASES))
+import known                                          # noqa: E402
 import probit                                         # noqa: E402
+import probit_cases                                   # noqa: E402
 from support import run_post                          # noqa: E402
 
 
@@ -35,12 +38,24 @@ def figures(result):
 class Known(unittest.TestCase):
 
     def test_known_sigma(self):
+        threshold, sigma, error = probit.fit(known.points(known.LARGE))
+        self.assertAlmostEqual(1e6 * sigma, 400, delta=0.4)
+        self.assertAlmostEqual(1e6 * threshold, 50, delta=0.4)
+        self.assertLess(error, 1e-6)
+
+    # The log holds 40 decisions an input, so its figures are those of
+    # the fit on the same rounded counts.
+    def test_known_log(self):
         result = run(CASES / "known.txt")
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
-        values = figures(result)
-        self.assertAlmostEqual(values["noise_uv"], 400, delta=0.4)
-        self.assertAlmostEqual(values["noise_threshold_uv"], 50, delta=0.4)
-        self.assertLess(values["noise_error_uv"], 1.0)
+        threshold, sigma, error = probit.fit(known.points(known.SMALL))
+        self.assertEqual(result.stdout.splitlines(), [
+            f"noise_uv = {1e6 * sigma:.6g}",
+            f"noise_error_uv = {1e6 * error:.6g}",
+            f"noise_threshold_uv = {1e6 * threshold:.6g}",
+            "noise_decisions = 280",
+            "noise_undecided = 0"])
+        self.assertAlmostEqual(1e6 * sigma, 400, delta=20)
 
     def test_both_orders(self):
         forward = run(CASES / "known.txt")
@@ -58,17 +73,20 @@ class Known(unittest.TestCase):
     def test_thirty_decisions(self):
         # 0 2 8 15 23 28 30 of 30 at 100 uV steps; a grid search of the
         # likelihood at 0.1 uV puts its peak at 128.8 uV and -3.2 uV
-        threshold, sigma, error = probit.fit(probit.read_points(CASES / "sweep.txt"))
+        points = probit.read_points(CASES / "sweep.txt")
+        self.assertEqual([high for _, high, _ in points], probit_cases.SWEEP)
+        threshold, sigma, error = probit.fit(points)
         self.assertAlmostEqual(1e6 * sigma, 128.8, delta=0.2)
         self.assertAlmostEqual(1e6 * threshold, -3.2, delta=0.2)
         self.assertGreater(error, 0.05 * sigma)
 
     def test_signoff_dir(self):
+        expected = run(CASES / "known.txt")
         with tempfile.TemporaryDirectory() as folder:
             shutil.copy(CASES / "known.txt", Path(folder) / "run.log")
             result = run(directory=folder)
         self.assertEqual(result.returncode, 0, result.stdout)
-        self.assertAlmostEqual(figures(result)["noise_uv"], 400, delta=0.4)
+        self.assertEqual(result.stdout, expected.stdout)
 
 
 class Scatter(unittest.TestCase):
@@ -98,7 +116,7 @@ class Scatter(unittest.TestCase):
         self.assertAlmostEqual(spread / (sum(errors) / len(errors)), 1.0, delta=0.2)
 
 
-class Limits(unittest.TestCase):
+class LogCase(unittest.TestCase):
 
     def assert_fails(self, case, message):
         result = run(CASES / case)
@@ -112,6 +130,10 @@ class Limits(unittest.TestCase):
         result = run(CASES / case)
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
         self.assertGreater(figures(result)["noise_uv"], 0)
+        return figures(result)
+
+
+class Limits(LogCase):
 
     def test_five_inputs(self):
         self.assert_passes("five_inputs.txt")
@@ -134,17 +156,65 @@ class Limits(unittest.TestCase):
     def test_falling(self):
         self.assert_fails("falling.txt", "high decisions fall as the input rises")
 
-    def test_invalid(self):
-        self.assert_fails("invalid.txt", "1 of 30 decisions at 0 V left XP and XN unsplit")
-
-    def test_over_total(self):
-        self.assert_fails("over_total.txt", "31 high decisions out of 30")
-
     def test_zero_total(self):
-        self.assert_fails("zero_total.txt", "no decisions at 0 V")
+        self.assert_fails("zero_total.txt", "zero_total.txt:95: no decisions at 0 V")
+
+    def test_same_vin(self):
+        self.assert_fails("same_vin.txt", "every input is at 0 V")
+
+    def test_undecided_limit(self):
+        values = self.assert_passes("undecided_limit.txt")
+        self.assertEqual(values["noise_decisions"], 1000)
+        self.assertEqual(values["noise_undecided"], 10)
+
+    def test_undecided_past_limit(self):
+        self.assert_fails("undecided_past.txt",
+                          "11 of 1000 decisions left XN - XP within 10 uV of zero, more than 1 %")
+
+    # Splits under the floor count by their sign, a zero split as low.
+    def test_undecided_signs(self):
+        points, undecided = probit.read_decisions(CASES / "undecided_limit.txt")
+        self.assertEqual(undecided, 10)
+        self.assertEqual([(vin, high) for vin, high, _ in points], probit_cases.UNDECIDED_HIGHS)
+
+
+class Decisions(LogCase):
+
+    def test_missing_decision(self):
+        self.assert_fails("missing_decision.txt",
+                          "missing_decision.txt:124: input 3 at 0 V: 29 decisions logged, the deck ran 30")
+
+    def test_extra_decision(self):
+        self.assert_fails("extra_decision.txt",
+                          "extra_decision.txt:219: input 6 at 0.0003 V: 31 decisions logged, the deck ran 30")
+
+    def test_orphan(self):
+        self.assert_fails("orphan.txt", "orphan.txt:105: decision for input 9, which has no probit line")
+
+    def test_late_decision(self):
+        self.assert_fails("late_decision.txt",
+                          "late_decision.txt:157: decision for input 3 after its probit line")
 
     def test_duplicate(self):
-        self.assert_fails("duplicate.txt", "input 0.0001 V given twice")
+        self.assert_fails("duplicate.txt", "duplicate.txt:126: input 3 given twice")
+
+    def test_equal_vin(self):
+        self.assert_passes("equal_vin.txt")
+        points = probit.read_points(CASES / "equal_vin.txt")
+        self.assertEqual(len(points), 8)
+        self.assertIn((0.0, 14, 30), points)
+        self.assertIn((0.0, 15, 30), points)
+
+    def assert_like_sweep(self, case):
+        expected = run(CASES / "sweep.txt")
+        self.assertEqual(expected.returncode, 0, expected.stdout)
+        self.assertEqual(run(CASES / case).stdout, expected.stdout)
+
+    def test_interleaved(self):
+        self.assert_like_sweep("interleaved.txt")
+
+    def test_reordered(self):
+        self.assert_like_sweep("reordered.txt")
 
 
 class Inputs(unittest.TestCase):
@@ -169,16 +239,22 @@ class Inputs(unittest.TestCase):
         self.assert_fails([CASES / "no_lines.txt"], "holds 0 probit inputs")
 
     def test_garbled_count(self):
-        self.assert_fails([CASES / "garbled_count.txt"], "garbled_count.txt:6: high is not a number: '1x'")
+        self.assert_fails([CASES / "garbled_count.txt"], "garbled_count.txt:187: total is not a number: '3x'")
 
     def test_garbled_fields(self):
-        self.assert_fails([CASES / "garbled_fields.txt"], "garbled_fields.txt:6 is not a probit line")
+        self.assert_fails([CASES / "garbled_fields.txt"], "garbled_fields.txt:187 is not a probit line")
+
+    def test_garbled_decision(self):
+        self.assert_fails([CASES / "garbled_decision.txt"], "garbled_decision.txt:133 is not a decision line")
 
     def test_fractional_count(self):
-        self.assert_fails([CASES / "fractional.txt"], "high is not a count: '15.5'")
+        self.assert_fails([CASES / "fractional.txt"], "fractional.txt:125: total is not a count: '30.5'")
 
     def test_nan_input(self):
-        self.assert_fails([CASES / "nan_input.txt"], "input is not finite: 'nan'")
+        self.assert_fails([CASES / "nan_input.txt"], "nan_input.txt:125: input is not finite: 'nan'")
+
+    def test_nan_split(self):
+        self.assert_fails([CASES / "nan_split.txt"], "nan_split.txt:68: split is not finite: '-inf'")
 
     def test_two_logs(self):
         self.assert_fails([CASES / "known.txt", CASES / "sweep.txt"], "usage: probit.py [LOG]")
