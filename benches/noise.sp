@@ -4,21 +4,22 @@
 * ----------------------------------------------------------------------
 
 .option num_threads=1 noinit
-.param vin=0 vcm={vdd/2} cycles=30 devnoise=1 innoise=0 delay=55p tmax=20p window=3n
+.param vin=0 vcm={vdd/2} devnoise=1 innoise=0 delay=55p window=3n
+.param pilot=60 decisions=160 resolution=16 reading=2.5
 .param hold=0 hdp={vdd} hdn={vdd} hxp={vdd} hxn={vdd} ht=0
 .param nt=10n latch=0 ainput=0 axa=0 axb=0 axt=0 axna=0 axnb=0 axpa=0 axpb=0
 
 * ------------------------------------------------------------ device
 * Every decision is one transient from the reset operating point, and
 * CLK rises once, after the delay. The decision is the sign of XN - XP
-* at the end of a 3 ns window. The latch regenerates on from there
-* without noise, so even a split of a few mV decides, and only one within
-* 10 uV of zero counts as undecided. The NAND latch loads XP and XN
+* when the latch has regenerated for 2.5 integration times after CLK's
+* midpoint (3.2 ns at ss_hot, 1.1 ns at ff_cold), where an input 100 uV
+* from the threshold has split XP and XN by 10 to 13 mV at every corner
+* (a gain of 100 to 125 from the input). Noise that the latch adds later
+* is divided by that gain. A split within 10 uV of zero is counted as
+* undecided and still taken by its sign. The NAND latch loads XP and XN
 * unequally with its held decision, which moves the threshold, so the
 * operating point always holds OUTP low, as after a negative decision.
-* The delay of 55 ps keeps CLK's corners off the 20 ps grid of the
-* noise sources: ngspice stops with too small a step where two
-* breakpoints nearly coincide.
 Xdut vdd 0 inp inn clk outp outn valid heida_cmp
 Vdd  vdd 0 {vdd}
 Vclk clk 0 pulse({hold*vdd} {vdd} {delay} 100p 100p 10n 20n)
@@ -56,12 +57,18 @@ Vht  ht  0 {ht}
 
 * ------------------------------------------------------------ device noise
 * Each source carries one device's drain-current noise, white up to
-* 1/(2 nt). The sweep sets nt = 20 ps, so 25 GHz, 7 to 20 times the
-* noise bandwidth 1/(2 t) of the 150 to 400 ps integration of the
-* extracted cell over the corners. The input pair and tail are switched on with CLK, the latch
+* 1/(2 nt) and then rolling off, because trnoise ramps between its
+* samples. The sweep sets nt to 1/16 of the integration time t, so the
+* band is 8 times the noise bandwidth 1/(2 t) of the integration. The
+* ramps average a boxcar integration's variance down by about
+* 0.46 nt / t, which lowers sigma by 1.4 % at nt = t/16. ngspice steps
+* the transient at every sample, so nt sets the bench's time: at the
+* first bench's 20 ps, 1/62 of the integration at ss_hot and 1/20 at
+* ff_cold, a decision took about three times as long.
+* The input pair and tail are switched on with CLK, the latch
 * only from the moment it conducts: before then XP and XN float, and a
-* constant source would integrate on them. The sources stay silent and
-* coarse until the sweep.
+* constant source would integrate on them. The sources stay silent until
+* the sweep, and coarse until the threshold search.
 Vgin  gin  0 pulse(0 1 {delay} 100p 100p 10n 20n)
 Vgl   gl   0 pulse(0 1 {delay+latch} 10p 10p 10n 20n)
 Vnxa  nxa  0 dc 0 trnoise({axa} {nt} 0 0)
@@ -81,23 +88,27 @@ Bxpb  vdd     xdut.xn i=v(nxpb)*v(gl)
 
 * ------------------------------------------------------------ settings
 * The control block reads these through the voltages of their nodes.
-Vcycles kcycles 0 {cycles}
+Vpilot  kpilot  0 {pilot}
+Vdecide kdecide 0 {decisions}
+Vresol  kresol  0 {resolution}
+Vread   kread   0 {reading}
 Vdevice kdevice 0 {devnoise}
 Vinput  kinput  0 {innoise}
 Vdelay  kdelay  0 {delay}
-Vtmax   ktmax   0 {tmax}
 Vwindow kwindow 0 {window}
 
 * ------------------------------------------------------------ figures
 .control
 * Vectors made before the first analysis are seen from every plot.
-let cycles = 0
+let pilot = 0
+let decisions = 0
+let resolution = 0
+let reading = 0
 let devnoise = 0
 let innoise = 0
 let delay = 0
 let midrail = 0
 let stop = 0
-let tmax = 0
 let integration = 0
 let latch = 0
 let estimate = 0
@@ -107,22 +118,52 @@ let probe = 0
 let threshold = 0
 let guess = 0
 let highs = 0
-let invalid = 0
 let cycle = 0
+let index = 0
+let nt = 0
+let read = 0
+let centre = 0
+let sigma = 0
+let edges = vector(4)
+let phase = vector(4)
+let near = 0
+let far = 0
+let tries = 0
+let clear = 0
+let stuck = 0
+let nt_ps = 0
+let read_ps = 0
+let middle = 0
+let last = 0
+let split = 0
+let done = 0
+let count = 0
+let input = 0
+let place = vector(8)
+let fraction = vector(2)
+let quantile = vector(2)
+let p = 0
+let tail = 0
+let root = 0
+let z = 0
+let spread = 0
+let pilot_sigma_uv = 0
+let pilot_centre_uv = 0
 foreach device xa xb xt xna xnb xpa xpb
   let s_$device = 0
 end
 
 op
-let cycles = v(kcycles)
+let pilot = v(kpilot)
+let decisions = v(kdecide)
+let resolution = v(kresol)
+let reading = v(kread)
 let devnoise = v(kdevice)
 let innoise = v(kinput)
 let delay = v(kdelay)
 let midrail = v(vdd) / 2
 let stop = delay + v(kwindow)
-let tmax = v(ktmax)
 set stop = "$&stop"
-set tmax = "$&tmax"
 destroy all
 
 * ------------------------------------------------ freeze points
@@ -143,6 +184,7 @@ meas tran freeze_latch when xcommon=level fall=1 td=$from
 meas tran latch_on when xcommon=start fall=1 td=$from
 let integration = latch_on - clock_mid
 let latch = latch_on - delay
+let read = clock_mid + reading * integration
 
 * ------------------------------------------------ .noise at the freeze points
 * Each device's noise reaches the resistors of both its nets. With
@@ -211,16 +253,58 @@ let integration_ps = 1e12 * integration
 let estimate_uv = 1e6 * estimate
 print integration_ps estimate_uv
 
+* ------------------------------------------------ noise grid and read time
+* The sources' sample time nt is 1/resolution of the integration time,
+* and the decision is read at CLK's midpoint plus reading integration
+* times. ngspice stops with too small a step where a source's sample
+* nearly meets another breakpoint, so nt is shortened by 1 % at a time
+* until CLK's corners and the latch gate's first corner lie at least a
+* tenth of nt from every sample, and the read time lies midway between
+* two samples.
+let nt = integration / resolution
+let edges[0] = delay
+let edges[1] = delay + 100p
+let edges[2] = delay + latch
+let edges[3] = delay + latch + 10p
+let tries = 0
+let clear = 0
+while clear eq 0
+  let phase = edges / nt - floor(edges / nt)
+  let near = vecmin(phase)
+  let far = 1 - vecmax(phase)
+  if near ge 0.1 and far ge 0.1
+    let clear = 1
+  else
+    let nt = 0.99 * nt
+    let tries = tries + 1
+  end
+  if tries gt 30
+    echo Error: no noise sample time in 30 steps of 1 % keeps clear of CLK and the latch gate
+    let clear = 1
+    let stuck = 1
+  end
+end
+let read = (floor(read / nt) + 0.5) * nt
+let nt_ps = 1e12 * nt
+let read_ps = 1e12 * read
+print nt_ps read_ps
+set nt = "$&nt"
+set read = "$&read"
+set latch = "$&latch"
+alterparam nt = $nt
+alterparam latch = $latch
+reset
+
 * ------------------------------------------------ threshold without noise
+* Bisection over +-10 mV in 12 steps of the noiseless decision on the
+* same time grid as the noisy ones. alter keeps the parsed circuit.
 let low = -10m
 let high = 10m
 let probe = 0
 while probe < 12
   let middle = (low + high) / 2
-  set middle = "$&middle"
-  alterparam vin = $middle
-  reset
-  tran 10p $stop 0 $tmax
+  alter vid dc = $&middle
+  tran 10p $read 0 $nt
   let last = length(time) - 1
   if v(xdut.xn)[last] gt v(xdut.xp)[last]
     let high = middle
@@ -234,49 +318,108 @@ let threshold = (low + high) / 2
 let threshold_uv = 1e6 * threshold
 print threshold_uv
 
-* ------------------------------------------------ probit sweep
-* Seven inputs from -3 to +3 times the expected sigma about the
-* threshold, each with its own fresh decisions. With 30 decisions an
-* input the fitted sigma scatters by about 12 % (one sigma) from run to
-* run; probit.py prints its standard error as noise_error_uv.
-let nt = 20p
+* ------------------------------------------------ noise sources on
 let guess = sqrt((devnoise * estimate)^2 + innoise^2)
 foreach device xa xb xt xna xnb xpa xpb
   let amplitude = devnoise * sqrt(s_$device / (2 * nt))
   set amplitude = "$&amplitude"
   alterparam a$device = $amplitude
 end
-if devnoise gt 0
-  set nt = "$&nt"
-  alterparam nt = $nt
-end
-set latch = "$&latch"
-alterparam latch = $latch
 set innoise = "$&innoise"
 alterparam ainput = $innoise
-set cycles = "$&cycles"
-foreach step -3 -2 -1 0 1 2 3
-  let input = threshold + $step * guess
-  set input = "$&input"
-  alterparam vin = $input
-  reset
-  let highs = 0
-  let invalid = 0
-  let cycle = 0
-  while cycle lt cycles
-    tran 10p $stop 0 $tmax
-    let last = length(time) - 1
-    let split = v(xdut.xn)[last] - v(xdut.xp)[last]
-    if abs(split) lt 1e-5
-      let invalid = invalid + 1
+reset
+
+* ------------------------------------------------ decisions
+* Each input gets its own fresh decisions. Every decision is logged
+* with the input's index and its split in V, and each input ends with
+* a probit line that names its index, its input and its count, so that
+* probit.py can count the decisions itself. A transient that stops
+* before the read time logs no decision for that run.
+* The inputs come in two stages. The pilot places pilot decisions at
+* the threshold +-1.6 times the .noise estimate; its two fractions of
+* high decisions give a first sigma and centre through the inverse
+* normal (Abramowitz and Stegun 26.2.23, within 4.5e-4). The main stage
+* places decisions at the centre +-1.3, 1.6 and 1.9 of that sigma,
+* where a decision says most about sigma (each within 9 % of the best
+* at 1.57). With 60 and 6 x 160 decisions the fitted sigma scatters by
+* about 4 % (one sigma). Without a clear noise grid no input is run, so
+* probit.py finds no probit line.
+let place[0] = threshold - 1.6 * guess
+let place[1] = threshold + 1.6 * guess
+let index = 0
+while index lt 8 and stuck eq 0
+  if index eq 2
+*   the pilot's sigma and centre from its two fractions, each held
+*   within half a decision of 0 and 1
+    foreach side 0 1
+      let p = fraction[$side]
+      if p lt 0.5 / pilot
+        let p = 0.5 / pilot
+      end
+      if p gt 1 - 0.5 / pilot
+        let p = 1 - 0.5 / pilot
+      end
+      let tail = p
+      if p gt 0.5
+        let tail = 1 - p
+      end
+      let root = sqrt(-2 * ln(tail))
+      let z = root - (2.515517 + 0.802853 * root + 0.010328 * root^2) / (1 + 1.432788 * root + 0.189269 * root^2 + 0.001308 * root^3)
+      if p lt 0.5
+        let z = -z
+      end
+      let quantile[$side] = z
     end
-    if split gt 0
-      let highs = highs + 1
+    let spread = quantile[1] - quantile[0]
+    if spread lt 0.5
+      let spread = 0.5
+    end
+    let sigma = 3.2 * guess / spread
+    if sigma lt guess / 3
+      let sigma = guess / 3
+    end
+    if sigma gt 3 * guess
+      let sigma = 3 * guess
+    end
+    let centre = threshold - sigma * (quantile[0] + quantile[1]) / 2
+    let pilot_sigma_uv = 1e6 * sigma
+    let pilot_centre_uv = 1e6 * centre
+    print pilot_sigma_uv pilot_centre_uv
+    let place[2] = centre - 1.9 * sigma
+    let place[3] = centre - 1.6 * sigma
+    let place[4] = centre - 1.3 * sigma
+    let place[5] = centre + 1.3 * sigma
+    let place[6] = centre + 1.6 * sigma
+    let place[7] = centre + 1.9 * sigma
+  end
+  let count = decisions
+  if index lt 2
+    let count = pilot
+  end
+  let input = place[index]
+  alter vid dc = $&input
+  let highs = 0
+  let done = 0
+  let cycle = 0
+  while cycle lt count
+    tran 10p $read 0 $nt
+    let last = length(time) - 1
+    if time[last] ge 0.999 * read
+      let split = v(xdut.xn)[last] - v(xdut.xp)[last]
+      echo decision input=$&index split=$&split
+      let done = done + 1
+      if split gt 0
+        let highs = highs + 1
+      end
     end
     destroy all
     let cycle = cycle + 1
   end
-  echo probit vin=$input high=$&highs total=$cycles invalid=$&invalid
+  if index lt 2 and done gt 0
+    let fraction[$&index] = highs / done
+  end
+  echo probit input=$&index vin=$&input total=$&count
+  let index = index + 1
 end
 .endc
 

@@ -27,8 +27,8 @@ def read_count(text, what, where):
 
 
 # A split within SPLIT_FLOOR of zero still counts by its sign. At ss_hot
-# the latch's gain from the input is only about 86 at the read time, so
-# about 4e-4 of the decisions near the threshold land there, and only a
+# the latch's gain from the input is only about 120 at the read time, so
+# about 3e-4 of the decisions near the threshold land there, and only a
 # share above UNDECIDED_SHARE is taken for a latch that does not regenerate.
 def read_decisions(path):
     """(input in V, high decisions, decisions) for each input, and the undecided count."""

@@ -290,10 +290,10 @@ def main(argv):
     parser.add_argument("--netlist", required=True)
     parser.add_argument("--cell", default="heida_cmp")
     parser.add_argument("--deck", default="benches/noise.sp")
-    parser.add_argument("--known-cycles", type=positive_int, default=400,
-                        help="decisions at each input with the known input noise")
-    parser.add_argument("--device-cycles", type=positive_int, default=60,
-                        help="decisions at each input with device noise")
+    parser.add_argument("--known-decisions", type=positive_int, default=300,
+                        help="decisions at each main-stage input with the known input noise")
+    parser.add_argument("--device-decisions", type=positive_int, default=160,
+                        help="decisions at each main-stage input with device noise")
     parser.add_argument("--samples", type=positive_int, default=4000, help="integrator runs of the scale check")
     parser.add_argument("--keep", help="folder for the decks and logs")
     args = parser.parse_args(argv)
@@ -303,11 +303,11 @@ def main(argv):
     if not netlist.is_file():
         raise Failure(f"netlist {args.netlist} missing")
     models_of = read_devices(netlist, args.cell)
-    # Without device noise, 50 ps steps move the noiseless threshold by
-    # 3 uV at tt.
+    # The device sources are silent in the known case, so their sample
+    # time can be half the integration, which keeps the steps coarse.
     known = bench_deck(models, netlist, args.deck,
-                       f"devnoise=0 innoise={KNOWN_NOISE:g} tmax=50p cycles={args.known_cycles}")
-    device = bench_deck(models, netlist, args.deck, f"cycles={args.device_cycles}")
+                       f"devnoise=0 innoise={KNOWN_NOISE:g} resolution=2 decisions={args.known_decisions}")
+    device = bench_deck(models, netlist, args.deck, f"decisions={args.device_decisions}")
 
     # scale: 1e-22 A^2/Hz into 1 pF over 1 ns
     density, step, span, capacitance = 1e-22, 10e-12, 1e-9, 1e-12
@@ -332,9 +332,9 @@ def main(argv):
     table = [
         ("trnoise scale", f"{scale:.4g}", "V", f"expected {expected_scale:.4g}, {args.samples} runs"),
         ("known input", f"{1e6 * known_sigma:.4g}", "uV",
-         f"+-{1e6 * known_error:.2g} uV, input draw {1e6 * KNOWN_NOISE:g} uV rms, {args.known_cycles} decisions an input"),
+         f"+-{1e6 * known_error:.2g} uV, input draw {1e6 * KNOWN_NOISE:g} uV rms, {args.known_decisions} decisions a main input"),
         ("device noise", f"{1e6 * device_sigma:.4g}", "uV",
-         f"+-{1e6 * device_error:.2g} uV, {args.device_cycles} decisions an input"),
+         f"+-{1e6 * device_error:.2g} uV, {args.device_decisions} decisions a main input"),
         (".noise estimate", f"{1e6 * estimate:.4g}", "uV", "boxcar of the integration time"),
         window_row(device_sigma / estimate),
     ]

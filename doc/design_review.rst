@@ -17,7 +17,9 @@ All four hold for the plan as written, and they concern parts that are not
 built yet. Rows 15 to 17 were found by measuring the first landed
 prim_mim_full (its GDS records counted, its capacitance-only extraction
 summed per net), and rows 18 to 21 by one reviewer of the changed plan, with
-each case checked before the plan was changed. Section numbers refer to the
+each case checked before the plan was changed. Row 23 was found by running
+the noise bench twelve times on the landed heida_cmp, and row 24 by one
+reviewer of the plan changed after it. Section numbers refer to the
 heida architecture document, and step numbers to its release plan
 (section 8).
 
@@ -397,6 +399,46 @@ The table below lists every finding with its coverage and status.
        and CI prints the times. The record bench is not built, open in
        ``signoff/pending`` as ``plan:heida_adc:sndr_record`` and
        ``plan:ci:time_budget``.
+   * - 23
+     - The noise row can fail by chance
+     - high
+     - Twelve runs of the first noise bench at ss_hot on one extracted
+       heida_cmp gave 190 to 287 uV (mean 236 uV, sigma 31 uV or 13 %),
+       so the 300 uV row, once met, failed about one CI run in fifty by
+       chance. One CI run of the weights change failed it another way,
+       with a decision at the threshold left within 10 uV of zero at the
+       read time.
+     - The bench's scatter at most 5 % at every corner, shown by repeated
+       runs, and the mean plus three sigmas below 300 uV, reached in the
+       circuit if need be (section 4.3).
+     - The repeated runs in README section 4.2 and the noise row.
+     - Covered. The rebuilt bench takes 1,080 decisions a corner placed
+       about the pilot's sigma and prints the fit's standard error. Eight
+       runs at each corner on 2026-12-21 spread by 4.9 % (tt), 4.6 %
+       (ss_hot) and 3.6 % (ff_cold), with the mean plus three sigmas at
+       230.6, 261.2 and 199.5 uV. The comparator was not changed. A
+       split within 10 uV of zero counts by its sign, and more than 1 %
+       of such decisions fails the bench.
+   * - 24
+     - The noise rule did not fit the CI budget
+     - high
+     - A probit fit needs about 1,000 decisions a corner for a 5 %
+       scatter, sized for about 4 %. At the first bench's 0.3 s a
+       decision that is 5 to 8 CPU minutes a corner, against 10 CPU
+       minutes for five benches.
+     - The noise bench gets 12 CPU minutes for three corners, its
+       trnoise bandwidth is set from the integration time instead of
+       25 GHz, and inputs are placed adaptively (sections 4.3 and 7).
+     - The noise bench's timing and CI's printed times.
+     - Covered. The trnoise sample time is 1/16 of the integration time
+       and the decision is read 2.5 integration times after CLK's
+       midpoint. A run took 2.4 to 3.6 minutes of one core at ss_hot,
+       2.8 to 3.6 at tt and 3.0 to 3.9 at ff_cold (24 runs on
+       2026-12-21, seven sharing eight cores), against 8.3 to 8.9
+       minutes at ss_hot with the first bench's 20 ps. Four runs at
+       20 ps gave a mean 2.7 % above the eight at 1/16, within the
+       3.4 % uncertainty of the difference, and noise_cross passed on
+       the new bench.
 
 2 Status
 ========
@@ -412,7 +454,8 @@ three corners in ``signoff/heida_adc.toml``, with the fault finger_narrowed
 caught. Its GDS is over its 10 KB budget. Rows 4, 5 and 6 are covered in
 full. Row 3 is covered in part, and so are rows 8, 19 and 21, whose checks
 and time print are built while the parts they measure are not all built.
-Every other row stays open through the named row in ``signoff/pending``
+Rows 23 and 24 are covered by the rebuilt noise bench and its repeated
+runs. Every other row stays open through the named row in ``signoff/pending``
 until its part is built and its coverage runs.
 
 Note on row 5. The 1.48 um capm-to-capm spacing holds in one direction

@@ -229,13 +229,13 @@ The gate capacitors (8 um² on each of DP and DN) lengthen the integration to 0.
 
 Each row's tracks and gate buses are placed in a given order (the mos_row keys `tracks` and `buses`, where an underscore leaves a slot empty) so that DP and DN, and XP and XN, see the same wiring. The rows' source and drain tracks leave on the left to met3 straps, their gate buses leave on the right to met3 straps, and the nets that are both (XP, XN, OUTP, OUTN, DP, DN) are joined over the rows on met4. An underscore in the strap lists keeps the outputs' straps away from the latch nodes' and inputs'. OUTP, OUTN and VALID are ports on their straps at the bottom edge, INP, INN and CLK on theirs.
 
-The comparator's figures are listed below, from `make signoff` on 2026-12-20, in which `signoff run signoff/heida_adc.toml` ended SIGNOFF OPEN with every failure on the pending list and took 247 s of wall time on 8 cores (the whole `make signoff` took 20.6 CPU minutes). They are taken on the extracted netlist. The rows marked locked are the specification's. The offset rows take 40 Monte Carlo samples at each corner. Over six runs of the same cell the noise at ss_hot ranged from 202 to 273 uV (mean 239 uV), because trnoise does not repeat between runs.
+The comparator's figures are listed below, from `make signoff` on 2026-12-20, in which `signoff run signoff/heida_adc.toml` ended SIGNOFF OPEN with every failure on the pending list and took 247 s of wall time on 8 cores (the whole `make signoff` took 20.6 CPU minutes). They are taken on the extracted netlist. The rows marked locked are the specification's. The offset rows take 40 Monte Carlo samples at each corner. The noise row is from `make hand-checks` on 2026-12-21, with the bench of section 4.1, in which heida_adc ended SIGNOFF OPEN in 672 s with every failure on the pending list. It is a single run, whose scatter from run to run section 4.2 gives.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | offset_sigma (locked) | at most 5 mV | 3.70 mV | 3.70 mV | 3.70 mV |
 | offset_mean (locked) | within 2 mV | 1.01 mV | 0.90 mV | 1.19 mV |
-| noise (locked) | at most 300 uV | 201 uV | 202 uV | 195 uV |
+| noise (locked) | at most 300 uV | 190.7 uV | 232.0 uV | 177.3 uV |
 | cmp_delay (own) | below 15 ns | 2.84 ns | 4.63 ns | 1.74 ns |
 
 The figures below are printed by the benches and gate nothing. They were taken without mismatch in the same build with `signoff sim signoff/heida_adc.toml offset --samples 0 --corner C`.
@@ -253,15 +253,42 @@ The figures below are printed by the benches and gate nothing. They were taken w
 
 The offset bench (`benches/offset.sp`) bisects the input over ±150 mV in 11 decisions, each a transient of 9 ns from the reset operating point with the output latch set low by `.ic`, CLK rising at 1 ns and the decision read 8 ns later. It then searches the threshold with the latch set high, within 2 mV of the first, in 6 decisions. `offset_mv` is the mean of the two thresholds, and `hysteresis_mv` half their difference. A threshold beyond the range prints the range's edge. The input is changed with `alter` rather than `alterparam`, because each `alterparam` parses the model files again, which took more time than a decision. One sample takes 3.5 to 4.2 s of one core, model loading included. The bench then takes the delay for 1 mV past the threshold with the latch holding the opposite decision, and the kickback with each input floating on 200 fF behind 1 Mohm, as node A does on Cser.
 
-The noise bench (`benches/noise.sp`, with `benches/probit.py` as its post script) holds DP, DN, XP, XN and T at two moments of the evaluation for a `.noise` analysis, which gives each device's drain-current noise density. trnoise current sources of those densities, white to 25 GHz, are placed across the input pair, tail and latch devices, and 30 fresh decisions at each of 7 inputs around the noiseless threshold give the decision probability, to which `probit.py` fits a normal distribution. The decision is the sign of XN - XP at the end of a 3 ns window, from which the latch regenerates without noise. trnoise does not repeat between runs, so the result scatters by about 12 % (one sigma), which `probit.py` prints as `noise_error_uv`. A corner takes 60 to 80 s of one core.
+The noise bench (`benches/noise.sp`, with `benches/probit.py` as its post script) holds DP, DN, XP, XN and T at two moments of the evaluation for a `.noise` analysis, which gives each device's drain-current noise density. trnoise current sources of those densities are placed across the input pair, tail and latch devices. Their sample time nt is 1/16 of the integration time (CLK's midpoint until XP and XN start to fall), so the sources are white to eight times the integration's noise bandwidth. Each decision is one transient from the reset operating point, read as the sign of XN - XP 2.5 integration times after CLK's midpoint. A pilot of 60 decisions at each of the noiseless threshold ±1.6 times the `.noise` estimate gives a first sigma and centre, and 160 decisions at each of ±1.3, ±1.6 and ±1.9 of that sigma follow, 1,080 in all. `probit.py` counts every logged decision against the deck's own count for each input, fits a normal distribution by maximum likelihood and prints its standard error as `noise_error_uv`. A split below 10 uV still counts by its sign and is reported as undecided, and more than 1 % undecided fails the bench.
 
-Two cross-checks run after sign-off with the hand checks. `check/offset_cross.py` runs the offset bench on the schematic with mismatch off and a known source in series with INP: +3 mV must move the offset by -3 mV and -3 mV by +3 mV, each within 0.2 mV, so a swapped sign fails. `check/noise_cross.py` runs the noise bench on the schematic with device noise off and a known input noise of 500 uV rms (one Gaussian draw from a trrandom source per decision), which the probit must find within 10 %, compares the result with device noise against the `.noise` estimate (ratio within 0.7 to 1.4), and compares each device's density with ngspice's own. It takes about 4 minutes of wall time.
+The table below gives the bench's time grid at each corner, from the repeated runs of section 4.2.
 
-### 4.2 Fault
+| Corner | Integration | nt | Read time | Time a run |
+|---|---|---|---|---|
+| tt | 691 ps | 43.2 ps | 1.83 ns | 2.8 to 3.6 min |
+| ss_hot | 1,246 ps | 73.3 ps | 3.19 ns | 2.4 to 3.6 min |
+| ff_cold | 396 ps | 24.7 ps | 1.10 ns | 3.0 to 3.9 min |
+
+The read time counts from t = 0, 55 ps before CLK starts to rise. The times are wall times of single-threaded runs, extraction included, with seven runs sharing the eight cores of the build machine, and stay within the plan's 4 minutes a corner. ngspice steps each transient at every trnoise sample, about five steps a sample, so nt sets the bench's time. At the first bench's fixed 20 ps a run at ss_hot took 8.3 to 8.9 minutes. The read time scales with the integration time because the latch regenerates faster at the fast corners. At the read time a noiseless input 100 uV from the threshold has split XP and XN by 10 to 13 mV, and in a scratch run at tt and ff_cold that also read each decision at 3.06 ns, 4 of 1,080 decisions at each corner changed sign between the two reads, and the fitted sigma moved by 0.8 % and 1.4 %. Several decisions in one transient, with the 8 ns reset between them, did not save time: in a scratch deck at ss_hot with nt = 125 ps, ten decisions in one transient took 4.2 s against 2.0 s for ten separate transients, because the reset's 8 ns are stepped at every sample as well.
+
+Two cross-checks run after sign-off with the hand checks. `check/offset_cross.py` runs the offset bench on the schematic with mismatch off and a known source in series with INP: +3 mV must move the offset by -3 mV and -3 mV by +3 mV, each within 0.2 mV, so a swapped sign fails. `check/noise_cross.py` runs the noise bench on the schematic with device noise off and a known input noise of 500 uV rms (one Gaussian draw from a trrandom source per decision), which the probit must find within 10 %, compares the result with device noise against the `.noise` estimate (ratio within 0.7 to 1.4), and compares each device's density with ngspice's own. The known case places 300 decisions at each main input and lets the silent device sources sample at half the integration time. It takes about 2 minutes of wall time on two cores. On 2026-12-21 it found 509 uV for the known input, and 264.7 uV with device noise against a `.noise` estimate of 269.5 uV (ratio 0.98).
+
+### 4.2 Noise runs
+
+trnoise does not repeat between runs, so the noise figure scatters, and the row's margin is shown by repeated runs of the same extracted cell. Each run below was made on 2026-12-21 by the command below, with a fresh folder OUT for each run and CORNER one of tt, ss_hot and ff_cold:
+
+    signoff sim signoff/heida_adc.toml noise --corner CORNER --out OUT -j 1
+
+The runs' values, in uV, are listed below with their mean, their spread (one sigma, also as a share of the mean), the mean plus three sigmas and the mean of the `noise_error_uv` that each run printed.
+
+| Corner | Runs | Values | Mean | Spread | Mean + 3 sigma | noise_error_uv |
+|---|---|---|---|---|---|---|
+| tt | 8 | 188.5, 215.1, 193.3, 197.4, 215.9, 197.6, 202.9, 196.5 | 200.9 | 9.9 (4.9 %) | 230.6 | 8.4 (4.2 %) |
+| ss_hot | 8 | 231.6, 228.0, 235.4, 252.3, 224.5, 220.8, 221.9, 221.7 | 229.5 | 10.6 (4.6 %) | 261.2 | 9.4 (4.1 %) |
+| ff_cold | 8 | 181.0, 169.1, 176.7, 183.9, 183.1, 191.3, 177.8, 177.3 | 180.0 | 6.5 (3.6 %) | 199.5 | 7.3 (4.1 %) |
+| ss_hot at nt = 20 ps | 4 | 254.0, 226.3, 238.9, 224.1 | 235.8 | 13.8 (5.8 %) | | 9.6 (4.1 %) |
+
+The spread stays within 5 % at every corner, and the mean plus three sigmas lies 38.8 to 100.5 uV below the 300 uV limit. The fit's standard error of about 4.1 % agrees with the spread, whose own uncertainty over eight runs is about 27 %, and with the 4.0 % expected from the decisions' Fisher information at the chosen inputs. Only 1 of the 24 runs had an undecided decision. The last row repeats the bench with the first bench's 20 ps sample time (`--at resolution=62`). Its mean lies 6.3 uV (2.7 %) above that at 1/16 of the integration, within the 7.8 uV uncertainty of the difference. The ramps of trnoise between samples are expected to lower a boxcar integration's sigma by about 0.23 nt/t, which is 1.4 % at nt = t/16 and 0.4 % at 20 ps.
+
+### 4.3 Fault
 
 The fault finger_narrowed (`tests/faults/finger_narrowed.patch`) redraws the first INP finger with a 0.42 um gate in the layout and the schematic alike, so that XA has 6.42 um against XB's 8 um. Its comments expect about +25 mV from the 20 % current-factor loss at 0.25 V of overdrive, and a run of the patched cell at tt without mismatch gave +25.5 mV. Signoff reruns offset_mean with the patch and must see it fail.
 
-### 4.3 Weaknesses
+### 4.4 Weaknesses
 
 The known weaknesses of the comparator are listed below.
 
@@ -269,7 +296,10 @@ The known weaknesses of the comparator are listed below.
 - offset_mean over 40 samples lies 0.9 to 1.2 mV from zero, of which 0.4 to 0.7 mV is the layout's systematic offset and the rest the scatter of a 40-sample mean (0.59 mV, one sigma). The margin to the 2 mV limit is therefore about 1.5 sigma of that scatter, and a layout change can move it.
 - VALID comes from XP and XN directly, so it rises 0.24 to 0.47 ns before the NAND latch has flipped. The SAR logic must take the decision with that much delay after VALID.
 - The offset bench starts every decision from a complete reset. Its hysteresis figure therefore leaves out a reset shorter than the ADC's 8 ns of DAC settling.
-- The noise at ss_hot scatters from run to run with a sigma of about 26 uV around 239 uV, so the 300 uV limit lies only about 2.4 sigma away and a CI run can fail the row by chance. Six gate-capacitor fingers a side instead of four lowered the `.noise` estimate at ss_hot by 10 % but gave 272 and 251 uV in two runs, so the cell keeps four.
+- The noise bench takes up to 3.9 minutes of one core a corner against the plan's 4, when seven runs share the machine. A slower CI core could take it over.
+- The spread at tt came out at 4.9 % over eight runs, close to the 5 % rule, although the fit's error and the pooled spread of all 24 runs (4.4 %) put the bench nearer 4 %.
+- trnoise's ramps between samples lower the noise by about 1.4 % at nt = t/16 by a boxcar estimate, and the figure is not corrected for it.
+- The read time of 2.5 integration times leaves the latch's noise after it out, divided by a gain of 100 to 125 from the input.
 - The kickback of 7 to 8 mV differential on 200 fF comes after the decision, during regeneration, and is not yet seen by any ADC bench.
 
 ## 5 CDAC
