@@ -26,6 +26,13 @@ def read_count(text, what, where):
     return int(value)
 
 
+def parse(pattern, line, kind, where):
+    match = pattern.fullmatch(line.strip())
+    if not match:
+        raise Failure(f"{where} is not a {kind} line: {line.strip()!r}")
+    return match
+
+
 # A split within SPLIT_FLOOR of zero still counts by its sign. At ss_hot
 # the latch's gain from the input is only about 120 at the read time, so
 # about 3e-4 of the decisions near the threshold land there, and only a
@@ -42,9 +49,7 @@ def read_decisions(path):
     for row, line in enumerate(text.splitlines(), 1):
         where = f"{path}:{row}"
         if line.startswith("decision"):
-            match = DECISION.fullmatch(line.strip())
-            if not match:
-                raise Failure(f"{where} is not a decision line: {line.strip()!r}")
+            match = parse(DECISION, line, "decision", where)
             index = read_count(match["input"], "input index", where)
             split = number(match["split"], "split", where)
             if index in points:
@@ -53,9 +58,7 @@ def read_decisions(path):
             first.setdefault(index, where)
 
         elif line.startswith("probit"):
-            match = SUMMARY.fullmatch(line.strip())
-            if not match:
-                raise Failure(f"{where} is not a probit line: {line.strip()!r}")
+            match = parse(SUMMARY, line, "probit", where)
             index = read_count(match["input"], "input index", where)
             vin = number(match["vin"], "input", where)
             total = read_count(match["total"], "total", where)
