@@ -217,8 +217,11 @@ proc res_ladder::draw_resistor {name geometry} {
 # contacts are written as arrays, as prim/views.tcl does. The resistor is
 # therefore written once with separate cuts and read back read-only, so
 # that every later GDS write copies that structure.
+# The GDS is named without its folder, so that the cell's folder can be
+# moved. Magic looks for it in the working directory and along the cell
+# search path, not beside the .mag file.
 proc res_ladder::freeze {name parent} {
-    set file [file join [pwd] $name.gds]
+    set file $name.gds
     magic::load $name
     select top cell
     gds contacts no

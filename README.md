@@ -166,7 +166,9 @@ The pfet fingers are twice as wide so that the mirror's source-gate voltage at 1
 
 A ladder is a row of res_xhigh_po stripes, each one segment, with dummy stripes at both ends. Segment k runs upwards when k is even and downwards when it is odd, so the junction of segments k - 1 and k lies above the stripes when k is odd and below them when it is even. Each stripe end is a poly contact head with an mcon field under a met1 pad. Every junction net has a met2 track in the channel above or below the stripes, each head reaches its net's track through a via1, and every track leaves the cell at its left edge as a tap port T0 to TN. Because the wiring follows the nets and not the stripe positions, the segments can be placed in any order. Both ends of each dummy stripe are tied to the ring's net, and the dummies are written into the netlist.
 
-Magic writes the slot cuts of a resistor head as one cut over the whole head when contacts are written as arrays, as `prim/views.tcl` does. The bare resistor cell is therefore written to GDS once with separate cuts during the build and read back read-only, so that every later GDS write copies it. The copy held in memory has its heads erased, and its `.mag` file names that GDS by an absolute path, so a built `build/` folder cannot be moved. Magic then no longer merges the implants of neighbouring stripes at their heads, so the stripes are spaced until the resistor implant of each stays clear of the next (1.26 um between 5.73 um stripes).
+Magic writes the slot cuts of a resistor head as one cut over the whole head when contacts are written as arrays, as `prim/views.tcl` does. The bare resistor cell is therefore written to GDS once with separate cuts during the build and read back read-only, so that every later GDS write copies it. The copy held in memory has its heads erased. Magic then no longer merges the implants of neighbouring stripes at their heads, so the stripes are spaced until the resistor implant of each stays clear of the next (1.26 um between 5.73 um stripes).
+
+The built views are self-contained. The resistor's `.mag` file names its GDS (`prim_ladder_8_r.gds`, in the same folder) by file name alone, and no other `.mag` file names a path, so each folder `build/mag/<cell>/` can be copied into another chip's tree. Magic 8.3.629 looks for the resistor's GDS in the working directory and along the cell search path, not beside the `.mag` file, so the copied folder must be added with `addpath` before GDS is written. Otherwise Magic reports that it can't find the GDS file and leaves the resistor out, although it still exits with 0. `tests/test_mag_copy.py` copies every cell folder, reads each top cell from the copy with its folder on the search path, writes its GDS and fails on any message about a missing cell or file. It compares prim_ladder_8's GDS with `build/gds/prim_ladder_8.gds` byte for byte, except for the modification dates, which Magic sets to the time of writing. The test fails when the views have not been built.
 
 The dictionary keys are listed below.
 
