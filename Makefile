@@ -39,7 +39,17 @@ netlists: $(SPICE)
 # Magic is fed from /dev/null so that a script error ends the run
 # instead of waiting at its prompt.
 
-$(BUILD)/mag/%/.drawn: $(PRIM_SOURCES)
+# The cells without a net are drawn once, into their own folder, before
+# any cell that places them.
+SHARED := $(BUILD)/mag/shared
+
+$(SHARED)/.drawn: $(PRIM_SOURCES)
+	@rm -rf $(@D) && mkdir -p $(BUILD)/log $(@D)
+	CELLS="$(CELLS)" MAGDIR=$(@D) $(MAGIC) prim/shared.tcl < /dev/null > $(BUILD)/log/shared.draw.log 2>&1
+	@ls $(@D)/*.mag > /dev/null 2>&1 || { echo "no shared cells, see $(BUILD)/log/shared.draw.log"; exit 1; }
+	@touch $@
+
+$(BUILD)/mag/%/.drawn: $(PRIM_SOURCES) $(SHARED)/.drawn
 	@rm -rf $(@D) && mkdir -p $(BUILD)/log $(@D)
 	CELL=$* MAGDIR=$(@D) $(MAGIC) prim/build.tcl < /dev/null > $(BUILD)/log/$*.draw.log 2>&1
 	@test -s $(@D)/$*.mag || { echo "no layout for $*, see $(BUILD)/log/$*.draw.log"; exit 1; }

@@ -196,11 +196,11 @@ proc heida_cdac::draw_core {name params} {
     lassign [via_span $pfet $pfet_x VDD] x0 x1
     heida::rect m2 [expr {$tap_x + $band / 2.0 - $half - $ext}] [expr {$y - $half}] \
         [expr {$x1 + $ext}] [expr {$y + $half}]
-    heida::place ${name}_v vdd [expr {$tap_x + $band / 2.0}] $y
+    heida::place [mos_row::via_cell] vdd [expr {$tap_x + $band / 2.0}] $y
     lassign [via_span $nfet $nfet_x VSS] x0 x1
     heida::rect m2 [expr {$x0 - $ext}] [expr {$y - $half}] \
         [expr {$tie_x + $band / 2.0 + $half + $ext}] [expr {$y + $half}]
-    heida::place ${name}_v vss [expr {$tie_x + $band / 2.0}] $y
+    heida::place [mos_row::via_cell] vss [expr {$tie_x + $band / 2.0}] $y
 
     # ------------------------------------------------ output
     set y [output_y $params]

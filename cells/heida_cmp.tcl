@@ -4,38 +4,46 @@
 
 namespace eval heida_cmp {
     variable strap_width 0.34
+    variable strap_gap   0.40
     variable row_gap     0.60
-    variable well_gap    1.30
-    variable join_pitch  0.65
+    variable well_gap    2.20
+    variable cross_pitch 0.42
 }
-# m3.1 m3.2 via2.4a via3.1 m4.1 m4.2, diff/tap.9 with the well's margin
+# m3.1 m3.2 via2.4a, m2.2 between crossings, diff/tap.9 with the well's margin
 
 # ------------------------------------------------------------ heida_cmp
-# The input row holds the pair round the tail, so both inputs and the
-# tail share one centroid, and gate capacitors K and L on DP and DN, which
-# lengthen the integration and so lower the input-referred noise. Above
-# it sit the NMOS latch and logic row, then the PMOS row in its n-well
-# ring. Those two rows are mirrored about their centres, P side to the
-# left, and every row's tracks and buses are ordered so that mirrored
-# nets see the same neighbours. Letters of a row name its devices only
-# within that row.
+# Every row is mirrored about the cell's centre line, and the three left
+# halves with their straps form one cell that is placed twice, the second
+# copy flipped. The input row holds the pair round the tail, so both
+# inputs and the tail share one centroid, and gate capacitors K and L on
+# DP and DN, which lengthen the integration and so lower the input-
+# referred noise. The input row maps every net to itself. Its tail takes
+# CLK on a bus above the row and on one below (CLKB, joined to CLK at the
+# strap), so that DP and DN each lie between an input and a clock bus.
+# The NMOS latch
+# and logic row and the PMOS row in its n-well ring map each P net to its
+# N partner. Letters of a row name its devices only within that row.
 
 dict set heida::params heida_cmp heida_cmp {
     input {
         device   nfet_01v8
         w        2.0
         l        0.5
-        pattern  dAACKKKKCBBBBCLLLLCAAd
+        pattern  dAACKKLLDBBBBDLLKKCAAd
         devices {
-            A {d DP  g INP s T}
-            B {d DN  g INN s T}
-            C {d T   g CLK s VSS}
-            K {d VSS g DP  s VSS}
-            L {d VSS g DN  s VSS}
+            A {d DP  g INP  s T}
+            B {d DN  g INN  s T}
+            C {d T   g CLK  s VSS}
+            D {d T   g CLKB s VSS}
+            K {d VSS g DP   s VSS}
+            L {d VSS g DN   s VSS}
         }
-        buses    {INP INN DP DN _ _ CLK VSS}
+        tracks   {VSS _ _ DP T DN _ _ _}
+        buses    {INP INN DP DN CLK CLKB VSS}
+        through  {INP INN DP DN CLK CLKB}
+        joined   {CLKB CLK}
         matched  {A B}
-        tracks   {DP T DN VSS}
+        mirror   {}
         dummy    VSS
         bulk     VSS
     }
@@ -44,7 +52,8 @@ dict set heida::params heida_cmp heida_cmp {
         w        1.0
         l        0.36
         pattern  dPQdAAdVWXYdBBdRSd
-        tracks   {OUTP SP XP DP SV1 VSS VALID SV2 DN XN SN OUTN}
+        tracks   {VSS OUTP XP DP VALID}
+        buses    {XP OUTN XN VSS}
         devices {
             A {d XP    g XN   s DP}
             B {d XN    g XP   s DN}
@@ -58,6 +67,8 @@ dict set heida::params heida_cmp heida_cmp {
             Y {d VALID g XN   s SV2}
         }
         matched  {}
+        mirror   {XP XN DP DN OUTP OUTN SP SN SV1 SV2}
+        local    {SP SV1}
         dummy    VSS
         bulk     VSS
     }
@@ -66,8 +77,8 @@ dict set heida::params heida_cmp heida_cmp {
         w        1.0
         l        0.36
         pattern  dHIdCCEEAAdLMdBBFFGGdKJd
-        tracks   {OUTP XP DP VDD VALID DN XN OUTN}
-        buses    {XP XN OUTP OUTN CLK VDD}
+        tracks   {VALID XP DP OUTP VDD}
+        buses    {XP CLK OUTN XN VDD}
         devices {
             C {d DP    g CLK  s VDD}
             E {d XP    g CLK  s VDD}
@@ -83,12 +94,13 @@ dict set heida::params heida_cmp heida_cmp {
             M {d VALID g XN   s VDD}
         }
         matched  {}
+        mirror   {XP XN DP DN OUTP OUTN}
         dummy    VDD
         bulk     VDD
     }
-    left     {OUTP XP DP VALID DN XN OUTN}
-    right    {INP DP XP OUTP CLK OUTN XN DN INN}
-    labels   {T SP SN SV1 SV2}
+    straps   {DP CLK VALID OUTP XP XN OUTN}
+    crossing {OUTP XP XN OUTN}
+    labels   {T DP DN XP SP SV1}
     ports    {VDD VSS INP INN CLK OUTP OUTN VALID}
 }
 
@@ -99,22 +111,131 @@ proc heida_cmp::row_names {} {
 }
 
 # Rows share the wider pitches that leave room for via2 pads between
-# neighbouring tracks and gate stubs.
+# neighbouring tracks and gate buses, and leave every bus to the cell.
 proc heida_cmp::row {params name} {
     set row [dict get $params $name]
     dict set row track_pitch 0.42
     dict set row bus_pitch 0.42
+    dict set row pads 0
+    dict set row lattice 1
     return $row
 }
 
+# ================================================================ layout
+# The left half is laid out here, in the cell's coordinates. Straps on
+# met3 stand left of the rows, one per net in the order given from the
+# rows outwards. The n-well ring holds the PMOS row and the straps beside
+# it, so that gate buses reach their straps on li inside the well.
+
+proc heida_cmp::strap_pitch {} {
+    variable strap_width
+    return [expr {$strap_width + [heida::r m3_space]}]
+}
+
+proc heida_cmp::layout {params} {
+    variable strap_gap
+    variable row_gap
+    variable well_gap
+    variable cross_pitch
+    set straps [dict get $params straps]
+
+    # ------------------------------------------------ rows about the centre
+    set half_width 0.0
+    foreach name [row_names] {
+        set geometry [mos_row::geometry [row $params $name]]
+        dict set geometries $name $geometry
+        set half_width [expr {max($half_width, [dict get $geometry centre])}]
+    }
+    set ring_room [expr {$::ring::margin + $::ring::band + $::ring::well_encl}]
+    set rows_left [expr {[mos_row::pad_offset] + [mos_row::pad_width] + $strap_gap \
+        + [llength $straps] * [strap_pitch] + $ring_room}]
+    set centre [heida::on_grid [expr {$rows_left + $half_width}]]
+
+    set strap_x [dict create]
+    set k 0
+    foreach net $straps {
+        dict set strap_x $net [expr {$centre - $half_width - [mos_row::pad_offset] - [mos_row::pad_width] \
+            - $strap_gap - [strap_pitch] * $k - [strap_pitch] / 2.0}]
+        incr k
+    }
+    set pad_x [expr {$centre - $half_width - [mos_row::pad_offset] - [mos_row::pad_width] / 2.0}]
+
+    set y 0.0
+    set origins {}
+    set boxes {}
+    foreach name [row_names] {
+        set geometry [dict get $geometries $name]
+        lassign [mos_row::extent $geometry] x0 y0 x1 y1
+        if {$name eq "pmos"} {
+            set y [expr {$y + $well_gap - $row_gap}]
+        }
+        set origin_y [heida::on_grid [expr {$y - $y0}]]
+        set origin_x [heida::on_grid [expr {$centre - [dict get $geometry centre]}]]
+        dict set origins $name [list $origin_x $origin_y]
+        dict set boxes $name [list $origin_x [expr {$origin_y + $y0}] \
+            [expr {$origin_x + [dict get $geometry right]}] [expr {$origin_y + $y1}]]
+        set y [expr {$origin_y + $y1 + $row_gap}]
+    }
+
+    # ------------------------------------------------ crossings and rings
+    set logic_top [lindex [dict get $boxes logic] 3]
+    set crossings [dict create]
+    set k 0
+    foreach net [dict get $params crossing] {
+        dict set crossings $net [heida::on_grid [expr {$logic_top + 0.45 + $k * $cross_pitch}]]
+        incr k
+    }
+    set last_strap [expr {[dict get $strap_x [lindex $straps end]] - [strap_pitch] / 2.0}]
+    lassign [dict get $boxes pmos] x0 y0 x1 y1
+    set well [list [heida::on_grid $last_strap] $y0 [heida::on_grid [expr {2 * $centre - $last_strap}]] $y1]
+    set well_outer [ring::grow $well $ring_room]
+    set guard [list [lindex $well_outer 0] 0.0 [lindex $well_outer 2] [lindex $well_outer 3]]
+
+    return [dict create centre $centre geometries $geometries origins $origins boxes $boxes \
+        strap_x $strap_x pad_x $pad_x crossings $crossings well $well guard $guard \
+        ring_room $ring_room]
+}
+
 # ================================================================ descriptor
+# The internal nets are named at a point of their own metal, so the
+# layout check can name the devices on them without labels in the GDS.
+
+# A net joined to another outside the row is that net to the layout
+# check, and groups that then agree in every net are one group.
+proc heida_cmp::joined_groups {groups joined} {
+    set merged {}
+    set index [dict create]
+    foreach group $groups {
+        set nets [dict get $group nets]
+        dict for {terminal net} $nets {
+            if {[dict exists $joined $net]} {
+                dict set nets $terminal [dict get $joined $net]
+            }
+        }
+        dict set group nets $nets
+        set key [list [dict get $group device] $nets [dict get $group w] [dict get $group l] \
+            [dict get $group matched]]
+        if {[dict exists $index $key]} {
+            set k [dict get $index $key]
+            set other [lindex $merged $k]
+            dict set other units [expr {[dict get $other units] + [dict get $group units]}]
+            lset merged $k $other
+            continue
+        }
+        dict set index $key [llength $merged]
+        lappend merged $group
+    }
+    return $merged
+}
 
 proc heida_cmp::describe {cell params} {
+    set layout [layout $params]
     set arrays {}
     set all {}
     set pmos {}
     foreach name [row_names] {
-        set groups [mos_row::groups [row $params $name]]
+        set groups [joined_groups [mos_row::groups [row $params $name]] \
+            [heida::field [dict get $params $name] joined {}]]
         lappend arrays [dict create name $name kind mos groups $groups]
         foreach group $groups {
             if {[string match dummy* [dict get $group name]]} {
@@ -128,209 +249,204 @@ proc heida_cmp::describe {cell params} {
     }
     set guard [lindex [ring::describe_rings {kind ptap net VSS} $all] 0]
     set well [lindex [ring::describe_rings {kind ntap net VDD} $pmos] 0]
-    return [dict create cell $cell arrays $arrays \
-        rings [list $guard [dict replace $well name well]]]
-}
 
-# ================================================================ geometry
-# The rows sit right of one met3 strap per left net and left of one per
-# right net. Nets on both sides are joined over the rows on met4.
-
-proc heida_cmp::strap_pitch {} {
-    variable strap_width
-    return [expr {$strap_width + [heida::r m3_space]}]
-}
-
-proc heida_cmp::layout {params} {
-    variable row_gap
-    variable well_gap
-    set left [llength [dict get $params left]]
-    set origin_x [heida::on_grid [expr {$left * [strap_pitch] + 0.40}]]
-
-    set y 0.0
-    set boxes {}
-    set origins {}
-    set right 0.0
-    foreach name [row_names] {
-        set box [mos_row::extent [mos_row::geometry [row $params $name]]]
-        lassign $box x0 y0 x1 y1
-        if {$name eq "pmos"} {
-            set y [expr {$y + $well_gap - $row_gap}]
+    set labels {}
+    set centre [dict get $layout centre]
+    foreach net [dict get $params labels] {
+        foreach name [row_names] {
+            set geometry [dict get $layout geometries $name]
+            lassign [dict get $layout origins $name] x y
+            set columns [mos_row::diffusion_columns [dict get $geometry fingers]]
+            set index [lsearch -exact $columns $net]
+            if {$index < 0} {
+                continue
+            }
+            set lx [expr {$x + [mos_row::column_centre $geometry $index]}]
+            set ly [expr {$y + [dict get $geometry w] / 2.0}]
+            lappend labels [dict create net $net layer met1 x $lx y $ly]
+            set image [mos_row::mapped [dict get $geometry map] $net]
+            if {$image ne $net} {
+                lappend labels [dict create net $image layer met1 x [expr {2 * $centre - $lx}] y $ly]
+            }
+            break
         }
-        set origin_y [heida::on_grid [expr {$y - $y0}]]
-        dict set origins $name $origin_y
-        dict set boxes $name [list $origin_x [expr {$origin_y + $y0}] \
-            [expr {$origin_x + $x1}] [expr {$origin_y + $y1}]]
-        set right [expr {max($right, $origin_x + $x1)}]
-        set y [expr {$origin_y + $y1 + $row_gap}]
     }
-    set top [lindex [dict get $boxes pmos] 3]
-    set straps_x [heida::on_grid [expr {$right + 0.40}]]
-    set count [llength [dict get $params right]]
-    set width [expr {$straps_x + $count * [strap_pitch]}]
-    return [dict create origin_x $origin_x origins $origins boxes $boxes \
-        straps_x $straps_x box [list 0.0 0.0 [heida::on_grid $width] $top]]
-}
-
-proc heida_cmp::left_x {params net} {
-    variable strap_width
-    set k [lsearch [dict get $params left] $net]
-    return [expr {$strap_width / 2.0 + $k * [strap_pitch]}]
-}
-
-proc heida_cmp::right_x {params layout net} {
-    variable strap_width
-    set k [lsearch [dict get $params right] $net]
-    return [expr {[dict get $layout straps_x] + $strap_width / 2.0 + $k * [strap_pitch]}]
+    return [dict create cell $cell arrays $arrays labels $labels \
+        rings [list $guard [dict replace $well name well]]]
 }
 
 # ================================================================ drawing
 
-# A via2 with its met2 pad, centred on the cell's origin and placed on
-# the straps by reference
-proc heida_cmp::draw_via2 {name} {
-    set half [expr {[heida::r via2_size] / 2.0}]
-    set ext [heida::r via2_m2_ext]
-    heida::new_cell $name
-    heida::rect m2 [expr {-$half - $ext}] -$half [expr {$half + $ext}] $half
-    heida::rect via2 -$half -$half $half $half
-}
-
-proc heida_cmp::via2 {x y} {
-    variable via2_cell
-    variable via2_count
-    heida::place $via2_cell w[incr via2_count] $x $y
-}
-
-proc heida_cmp::via3 {x y} {
-    set half [expr {[heida::r via3_size] / 2.0}]
-    heida::rect via3 [expr {$x - $half}] [expr {$y - $half}] \
-        [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# A via1 from a track onto a ring's met1 band
-proc heida_cmp::via1 {x y} {
+# The three left halves and their straps, drawn into the cell named by
+# core. Returns the y of every strap's ends and of every stub by row,
+# layer and net.
+proc heida_cmp::draw_core {core params layout cells} {
+    variable strap_width
+    set strap_x [dict get $layout strap_x]
     set half [expr {[heida::r via1_size] / 2.0}]
-    heida::rect via1 [expr {$x - $half}] [expr {$y - $half}] \
-        [expr {$x + $half}] [expr {$y + $half}]
+    set pad2 [expr {[heida::r via2_size] / 2.0 + [heida::r via2_m2_ext]}]
+    set via1 [mos_row::via_cell]
+    set stack [mos_row::stack_cell]
+    set via2 [mos_row::via2_cell]
+    set tower [mos_row::tower_cell]
+    set well_band [expr {[lindex [dict get $layout well] 0] - $::ring::margin - $::ring::band / 2.0}]
+    set guard_band [expr {[lindex [dict get $layout guard] 0] - $::ring::margin - $::ring::band / 2.0}]
+
+    heida::new_cell $core
+    set ends [dict create]
+    set at_y [dict create]
+    set row_joined [dict create]
+    foreach name [row_names] {
+        dict set row_joined $name [heida::field [dict get $params $name] joined {}]
+    }
+    foreach name [row_names] tag {i n p} {
+        lassign [dict get $layout origins $name] x y
+        set stubs [mos_row::place_row [row $params $name] [dict get $layout geometries $name] \
+            [dict get $cells $name] $x $y "" $tag]
+        set supply [expr {$name eq "pmos" ? "VDD" : "VSS"}]
+        set band [expr {$name eq "pmos" ? $well_band : $guard_band}]
+        foreach stub $stubs {
+            lassign $stub net layer side y0 y1 at
+            if {$side ne "left"} {
+                continue
+            }
+            set cy [expr {($y0 + $y1) / 2.0}]
+
+            # the supply's track and the dummies' bus go to the ring
+            if {$net eq $supply} {
+                if {$layer eq "li"} {
+                    heida::rect li $band $y0 $at $y1
+                } else {
+                    heida::rect m2 [expr {$band - $half - [heida::r via1_metal_ext]}] $y0 $at $y1
+                    heida::place $via1 ${tag}r $band $cy
+                }
+                continue
+            }
+
+            # the pair's inputs take a pad at the row's end
+            if {$net in {INP INN}} {
+                set px [dict get $layout pad_x]
+                heida::rect li [expr {$px - [mos_row::pad_width] / 2.0}] $y0 $at $y1
+                heida::place $stack ${tag}$net $px $cy
+                dict set at_y $name/$layer/$net $cy
+                continue
+            }
+
+            # The input row's DP and DN reach the DP strap, and the cell
+            # joins each to its own side's strap.
+            set target $net
+            if {$name eq "input" && $net in {DP DN}} {
+                set target DP
+            }
+            if {[dict exists $row_joined $name $net]} {
+                set target [dict get $row_joined $name $net]
+            }
+            if {![dict exists $strap_x $target]} {
+                continue
+            }
+            set sx [dict get $strap_x $target]
+            if {$layer eq "li"} {
+                heida::rect li [expr {$sx - [mos_row::pad_width] / 2.0}] $y0 $at $y1
+                if {$name ne "input" || $target eq "CLK"} {
+                    heida::place $tower ${tag}t$net $sx $cy
+                }
+            } else {
+                heida::rect m2 [expr {$sx - $pad2}] $y0 $at $y1
+                if {$name ne "input"} {
+                    heida::place $via2 ${tag}w$net $sx $cy
+                }
+            }
+            dict lappend ends $target $cy
+            dict set at_y $name/$layer/$net $cy
+        }
+    }
+
+    # ------------------------------------------------ straps
+    # A strap also spans the crossings that land on its copy.
+    set image [dict create XP XN XN XP OUTP OUTN OUTN OUTP]
+    foreach net [dict get $params crossing] {
+        dict lappend ends $net [dict get $layout crossings $net]
+        dict lappend ends [dict get $image $net] [dict get $layout crossings $net]
+    }
+    set width [expr {$strap_width / 2.0}]
+    foreach net [dict get $params straps] {
+        set ys [dict get $ends $net]
+        set sx [dict get $strap_x $net]
+        heida::rect m3 [expr {$sx - $width}] [expr {[tcl::mathfunc::min {*}$ys] - 0.20}] \
+            [expr {$sx + $width}] [expr {[tcl::mathfunc::max {*}$ys] + 0.20}]
+    }
+    return [dict create ends $ends at_y $at_y]
 }
 
 proc heida_cmp::draw {cell params} {
     variable strap_width
-    variable join_pitch
     set layout [layout $params]
-    set origin_x [dict get $layout origin_x]
-    set left_nets [dict get $params left]
-    set right_nets [dict get $params right]
+    set centre [dict get $layout centre]
+    set strap_x [dict get $layout strap_x]
+    set half [expr {[heida::r via1_size] / 2.0}]
+    set pad2 [expr {[heida::r via2_size] / 2.0 + [heida::r via2_m2_ext]}]
+    set width [expr {$strap_width / 2.0}]
+    set image [dict create XP XN XN XP OUTP OUTN OUTN OUTP]
 
-    variable via2_cell ${cell}_w
-    variable via2_count 0
-    draw_via2 $via2_cell
-    heida::new_cell $cell
-    set stubs [dict create]
-    foreach name [row_names] tag {i n p} {
-        set tie [expr {$name eq "pmos" ? "VDD" : "VSS"}]
-        dict set stubs $name [mos_row::draw_row $cell [row $params $name] \
-            $origin_x [dict get $layout origins $name] $tie $tag]
-    }
-    magic::load $cell
-
-    # ------------------------------------------------ rings
-    set well [ring::surround $cell {kind ntap net VDD} [dict get $layout boxes pmos]]
-    ring::pin VDD [expr {[lsearch [dict get $params ports] VDD] + 1}]
-    lassign [dict get $layout box] x0 y0 x1 y1
-    set inner [list $x0 $y0 $x1 [lindex [dict get $well outer] 3]]
-    set guard [ring::surround $cell {kind ptap net VSS} $inner]
-    ring::pin VSS [expr {[lsearch [dict get $params ports] VSS] + 1}]
-    set well_x [dict get $well join_x]
-    set guard_x [dict get $guard join_x]
-
-    # ------------------------------------------------ tracks and gate stubs
-    # Every track runs the row's whole length, so that mirrored nets
-    # see the same wiring.
-    set reach [dict create]
+    # ------------------------------------------------ shared cells
+    set cells [dict create]
     foreach name [row_names] {
-        set ring_x [expr {$name eq "pmos" ? $well_x : $guard_x}]
-        set row_end [expr {$origin_x + [dict get [mos_row::geometry [row $params $name]] right] \
-            + [heida::r via1_size] / 2.0 + [heida::r via1_metal_ext] - [heida::r licon_size] / 2.0 \
-            - [heida::r licon_gate_space]}]
-        foreach stub [dict get $stubs $name] {
-            lassign $stub net layer side y0 y1 x
-            if {$side eq "left"} {
-                set x [expr {max($x, $row_end)}]
-            }
-            set cy [expr {($y0 + $y1) / 2.0}]
-            if {$layer eq "li"} {
-                heida::rect li $ring_x $y0 $x $y1
-                continue
-            }
-            if {$side eq "left"} {
-                if {$net in $left_nets} {
-                    set sx [left_x $params $net]
-                    heida::rect m2 $sx $y0 $x $y1
-                    via2 $sx $cy
-                    dict lappend reach left/$net $cy
-                } elseif {$net in {VDD VSS}} {
-                    set reach_x [expr {($y1 - $y0) / 2.0 + [heida::r via1_metal_ext]}]
-                    heida::rect m2 [expr {$ring_x - $reach_x}] $y0 $x $y1
-                    via1 $ring_x $cy
-                } else {
-                    heida::rect m2 [expr {$origin_x - 0.10}] $y0 $x $y1
-                    if {$net in [dict get $params labels]} {
-                        label $net c m2
-                    }
-                }
-            } else {
-                set sx [right_x $params $layout $net]
-                heida::rect m2 $x $y0 $sx $y1
-                via2 $sx $cy
-                dict lappend reach right/$net $cy
-            }
-        }
+        dict set cells $name [mos_row::cells [row $params $name] [dict get $layout geometries $name]]
+    }
+    set via2 [mos_row::via2_cell]
+    set tower [mos_row::tower_cell]
+
+    set core ${cell}_h
+    set drawn [draw_core $core $params $layout $cells]
+    set ends [dict get $drawn ends]
+    set at_y [dict get $drawn at_y]
+
+    # ------------------------------------------------ top
+    heida::new_cell $cell
+    heida::place $core h 0 0
+    heida::place_flipped $core m [expr {2 * $centre}] 0
+
+    # rings
+    set well [ring::surround $cell {kind ntap net VDD} [dict get $layout well]]
+    ring::pin VDD [expr {[lsearch [dict get $params ports] VDD] + 1}]
+    set guard [ring::surround $cell {kind ptap net VSS} [dict get $layout guard]]
+    ring::pin VSS [expr {[lsearch [dict get $params ports] VSS] + 1}]
+
+    # the input row's DP and DN, each on its own side's strap
+    set sx [dict get $strap_x DP]
+    heida::place $via2 wp $sx [dict get $at_y input/m2/DP]
+    heida::place $tower tp $sx [dict get $at_y input/li/DP]
+    heida::place $via2 wn [expr {2 * $centre - $sx}] [dict get $at_y input/m2/DN]
+    heida::place $tower tn [expr {2 * $centre - $sx}] [dict get $at_y input/li/DN]
+
+    # Each latch output crosses on met2 from its own strap to the other
+    # half's strap of its gates.
+    foreach net [dict get $params crossing] {
+        set y [dict get $layout crossings $net]
+        set x0 [dict get $strap_x $net]
+        set x1 [expr {2 * $centre - [dict get $strap_x [dict get $image $net]]}]
+        heida::rect m2 [expr {min($x0, $x1) - $pad2}] [expr {$y - $half}] \
+            [expr {max($x0, $x1) + $pad2}] [expr {$y + $half}]
+        heida::place $via2 c${net}0 $x0 $y
+        heida::place $via2 c${net}1 $x1 $y
     }
 
-    # ------------------------------------------------ joins over the rows
-    set box [dict get $layout box]
-    set join_y [expr {[lindex [dict get $layout boxes pmos] 1] - 0.40}]
-    foreach net $left_nets {
-        if {$net ni $right_nets} {
-            continue
-        }
-        set lx [left_x $params $net]
-        set rx [right_x $params $layout $net]
-        set half [expr {[heida::r via3_size] / 2.0 + [heida::r via3_m4_encl]}]
-        heida::rect m4 [expr {$lx - $half}] [expr {$join_y - $half}] \
-            [expr {$rx + $half}] [expr {$join_y + $half}]
-        via3 $lx $join_y
-        via3 $rx $join_y
-        dict lappend reach left/$net $join_y
-        dict lappend reach right/$net $join_y
-        set join_y [expr {$join_y - $join_pitch}]
-    }
-
-    # ------------------------------------------------ straps and ports
-    set half [expr {$strap_width / 2.0}]
-    set index 1
+    # ports
     set ports [dict get $params ports]
-    dict for {key ys} $reach {
-        lassign [split $key /] side net
-        set sx [expr {$side eq "left" ? [left_x $params $net] : [right_x $params $layout $net]}]
-        set low [expr {[tcl::mathfunc::min {*}$ys] - 0.20}]
-        set high [expr {[tcl::mathfunc::max {*}$ys] + 0.20}]
-        if {$net in $ports && !($side eq "right" && $net in $left_nets)} {
-            set low [expr {[lindex $box 1] + 0.10}]
-        }
-        heida::rect m3 [expr {$sx - $half}] $low [expr {$sx + $half}] $high
-        if {$net in $ports && !($side eq "right" && $net in $left_nets)} {
-            heida::pin $net m3 [expr {$sx - $half}] $low [expr {$sx + $half}] \
-                [expr {$low + 2 * $half}] [expr {[lsearch $ports $net] + 1}]
-        } elseif {$side eq "left"} {
-            box_label $net $sx $high
-        }
+    foreach net {OUTP VALID CLK} {
+        set sx [dict get $strap_x $net]
+        set y [lindex [dict get $ends $net] 0]
+        heida::port_label $net m3 [expr {$sx - $width}] [expr {$y - $width}] [expr {$sx + $width}] \
+            [expr {$y + $width}] [expr {[lsearch $ports $net] + 1}]
     }
-}
-
-proc heida_cmp::box_label {net x y} {
-    heida::box_um $x [expr {$y - 0.20}] $x [expr {$y - 0.20}]
-    label $net c m3
+    set sx [expr {2 * $centre - [dict get $strap_x OUTP]}]
+    set y [lindex [dict get $ends OUTP] 0]
+    heida::port_label OUTN m3 [expr {$sx - $width}] [expr {$y - $width}] [expr {$sx + $width}] \
+        [expr {$y + $width}] [expr {[lsearch $ports OUTN] + 1}]
+    set px [dict get $layout pad_x]
+    foreach net {INP INN} {
+        set y [dict get $at_y input/li/$net]
+        heida::port_label $net m2 [expr {$px - $half}] [expr {$y - $half}] [expr {$px + $half}] \
+            [expr {$y + $half}] [expr {[lsearch $ports $net] + 1}]
+    }
 }

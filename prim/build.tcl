@@ -2,6 +2,9 @@
 # build.tcl  draws one reference instance into Magic cells
 # ----------------------------------------------------------------------
 
+# The shared cells are read from their own folder beside the cell's,
+# which prim/shared.tcl has drawn first.
+
 if {[catch {
     set root [file dirname [file dirname [file normalize [info script]]]]
     source [file join $root prim lib.tcl]
@@ -11,6 +14,8 @@ if {[catch {
     set folder [file normalize $::env(MAGDIR)]
     file mkdir $folder
     cd $folder
+    addpath ../shared
+    set heida::shared_folder ../shared
 
     units internal
     snap internal
@@ -20,7 +25,7 @@ if {[catch {
 
     magic::load $cell
     cellname delete (UNNAMED)
-    writeall force
+    heida::save_cells
 } message]} {
     puts stderr "magic: $message"
     puts stderr $::errorInfo

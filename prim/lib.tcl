@@ -108,7 +108,7 @@ proc heida::fmt {x} {
 proc heida::load_library {folder} {
     variable params
     foreach file [lsort [glob -directory $folder *.tcl]] {
-        if {[file tail $file] ni {lib.tcl build.tcl views.tcl netlist.tcl describe.tcl}} {
+        if {[file tail $file] ni {lib.tcl build.tcl shared.tcl views.tcl netlist.tcl describe.tcl}} {
             uplevel #0 [list source $file]
         }
     }
@@ -201,9 +201,76 @@ proc heida::port_label {name layer x0 y0 x1 y1 index {use signal}} {
     port use $use
 }
 
+# A copy flipped left to right about the vertical line at x, which the
+# child's own origin is mapped onto
+proc heida::place_flipped {cell instance x y} {
+    box_um $x $y $x $y
+    getcell $cell h child 0 0
+    identify $instance
+    select clear
+}
+
 # A bare contact cut, centred on the cell's origin, placed by reference
 proc heida::cut_cell {name layer size} {
     new_cell $name
     set half [expr {$size / 2.0}]
     rect $layer -$half -$half $half $half
+}
+
+# ---------------------------------------------------------------- shared cells
+# A cell without a net is named by its kind and a digest of what sets
+# its geometry, so that every row and block that needs it places the same
+# structure, and two libraries merged into one chip agree on each name.
+
+namespace eval heida {
+    variable shared [dict create]
+    variable shared_folder ""
+}
+
+# FNV-1a, 32 bits
+proc heida::digest {text} {
+    set hash 0x811c9dc5
+    foreach char [split $text ""] {
+        scan $char %c code
+        set hash [expr {(($hash ^ $code) * 0x01000193) & 0xffffffff}]
+    }
+    return [format %08x $hash]
+}
+
+# The cell's name, and whether the caller must still draw it in this
+# session. A digest met again under another key is an error. Once the
+# shared cells have been drawn into their own folder, every block reads
+# them from there, so each is one file for every block on the search path.
+proc heida::shared_cell {kind key} {
+    variable shared
+    variable shared_folder
+    set name hd$kind[digest "$kind $key"]
+    if {[dict exists $shared $name]} {
+        if {[dict get $shared $name] ne $key} {
+            error "heida: shared cell $name stands for both [dict get $shared $name] and $key"
+        }
+        return [list $name 0]
+    }
+    dict set shared $name $key
+    if {$shared_folder eq ""} {
+        return [list $name 1]
+    }
+    if {![file exists [file join $shared_folder $name.mag]]} {
+        error "heida: shared cell $name ($kind $key) is not in $shared_folder"
+    }
+    return [list $name 0]
+}
+
+# Every cell in memory but the shared ones, which stay in their folder.
+# Magic marks a cell that it reads from there as changed, because it
+# scales the cell on reading, so a plain writeall would write it again.
+proc heida::save_cells {} {
+    variable shared
+    set names {}
+    foreach name [cellname list allcells] {
+        if {$name ne "(UNNAMED)" && ![dict exists $shared $name]} {
+            lappend names $name
+        }
+    }
+    writeall force {*}$names
 }

@@ -161,6 +161,13 @@ proc mos_row::gate_nets {params fingers} {
 # contact column at x = 0. Gate buses alternate above and below it, the
 # first gate net nearest the diffusion on top. Source and drain tracks run
 # on met2 centred on the diffusion.
+#
+# A row given a mirror map (pairs of nets that swap, or none) is drawn as
+# its left half placed twice, the second copy flipped about the centre
+# column. Tracks and buses then hold the left half's nets only, a net that
+# maps to itself runs on to the centre and meets its copy there (a bus
+# only if the key through names it, where that key is given), and the
+# half's gate pads sit at its outer end.
 
 # A given order of tracks or buses must name every net once, and may
 # hold underscores for empty slots.
@@ -176,11 +183,45 @@ proc mos_row::ordered {params key nets} {
     return $order
 }
 
+proc mos_row::mapped {map net} {
+    if {[dict exists $map $net]} {
+        return [dict get $map $net]
+    }
+    return $net
+}
+
+# The mirror map both ways, checked against the finger list
+proc mos_row::mirror_map {params fingers} {
+    set map [dict create]
+    foreach {first second} [dict get $params mirror] {
+        dict set map $first $second
+        dict set map $second $first
+    }
+    set count [llength $fingers]
+    if {$count % 2} {
+        error "mos_row: a mirrored row needs an even number of fingers, not $count"
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        set finger [lindex $fingers $i]
+        set image [lindex $fingers end-$i]
+        set expected [list [mapped $map [dict get $image right]] [mapped $map [dict get $image gate]] \
+            [mapped $map [dict get $image left]]]
+        if {[list [dict get $finger left] [dict get $finger gate] [dict get $finger right]] ne $expected} {
+            error "mos_row: finger $i is not the mirror image of finger [expr {$count - 1 - $i}]"
+        }
+    }
+    return $map
+}
+
 proc mos_row::geometry {params} {
     set width [dict get $params w]
     set length [dict get $params l]
     set fingers [fingers $params]
-    set contact [expr {[heida::r licon_size] + 2 * [heida::r licon_gate_space]}]
+
+    # An even number of grid steps keeps the contact column symmetric, so
+    # a column and its flipped copy overlap exactly.
+    set contact [expr {2 * [heida::r licon_gate_space] + [heida::r licon_size]}]
+    set contact [expr {2 * ceil($contact / (2 * $heida::grid) - 1e-9) * $heida::grid}]
     set pitch [expr {$length + $contact}]
 
     # Gate pads of neighbouring fingers face each other at the finger
@@ -212,7 +253,24 @@ proc mos_row::geometry {params} {
     set track_pitch [heida::field $params track_pitch $least_pitch]
     set bus_pitch [heida::field $params bus_pitch $least_pitch]
 
-    set tracks [ordered $params tracks [diffusion_nets $fingers]]
+    # ------------------------------------------------ half
+    set halved [dict exists $params mirror]
+    set map [dict create]
+    set drawn $fingers
+    if {$halved} {
+        set map [mirror_map $params $fingers]
+        set drawn [lrange $fingers 0 [expr {[llength $fingers] / 2 - 1}]]
+    }
+    set local [heida::field $params local {}]
+    set diffusion {}
+    foreach net [diffusion_nets $drawn] {
+        if {$net ni $local} {
+            lappend diffusion $net
+        }
+    }
+
+    # ------------------------------------------------ tracks
+    set tracks [ordered $params tracks $diffusion]
     set span [expr {[llength $tracks] * $track_pitch - [heida::r m2_space]}]
     set track_y {}
     set spare {}
@@ -229,12 +287,32 @@ proc mos_row::geometry {params} {
     set strip_bottom [expr {min(0.0, $width / 2.0 - $span / 2.0 - [heida::r via1_metal_ext])}]
     set strip_top [expr {max($width, $width / 2.0 + $span / 2.0 + [heida::r via1_metal_ext])}]
 
+    # ------------------------------------------------ buses
+    # On the track lattice the buses continue the tracks' pitch outwards,
+    # so that a cell which takes tracks and buses past each other on met2
+    # finds every one of them a pitch apart.
     set buses {}
-    set gates [ordered $params buses [gate_nets $params $fingers]]
+    set gates [ordered $params buses [gate_nets $params $drawn]]
     set above 0
     set below 0
+    set licon [heida::r licon_size]
     set pc_space [dict get [kind $params] pc_space]
     set first [expr {$width + $pc_space}]
+    set last [expr {-$pc_space - $licon}]
+    if {[heida::field $params lattice 0] && [llength $tracks]} {
+        set slots [concat [dict values $track_y] $spare]
+        set step [expr {[tcl::mathfunc::max {*}$slots] + $track_pitch - $licon / 2.0}]
+        while {$step < $first - 1e-9} {
+            set step [expr {$step + $track_pitch}]
+        }
+        set first $step
+        set step [expr {[tcl::mathfunc::min {*}$slots] - $track_pitch - $licon / 2.0}]
+        while {$step > $last + 1e-9} {
+            set step [expr {$step - $track_pitch}]
+        }
+        set last $step
+        set bus_pitch $track_pitch
+    }
     set k 0
     foreach net $gates {
         set top [expr {$k % 2 == 0}]
@@ -248,12 +326,23 @@ proc mos_row::geometry {params} {
             incr above
             dict set buses $net [list top [heida::on_grid $y0]]
         } else {
-            set y0 [expr {-$pc_space - [heida::r licon_size] - $below * $bus_pitch}]
+            set y0 [expr {$last - $below * $bus_pitch}]
             incr below
             dict set buses $net [list bottom [heida::on_grid $y0]]
         }
     }
 
+    # Every finger's poly runs past every bus level of the row, so one
+    # finger cell and one pad cell serve every gate net.
+    set poly_top [expr {$width + [heida::r poly_endcap]}]
+    set poly_bottom [expr {-[heida::r poly_endcap]}]
+    dict for {net bus} $buses {
+        lassign $bus side y0
+        set poly_top [expr {max($poly_top, $y0 + [heida::r licon_size] + [heida::r poly_pc_end])}]
+        set poly_bottom [expr {min($poly_bottom, $y0 - [heida::r poly_pc_end])}]
+    }
+
+    set right [heida::on_grid [expr {$columns * $contact + [llength $fingers] * $length}]]
     return [dict create \
         w           $width \
         l           $length \
@@ -261,29 +350,31 @@ proc mos_row::geometry {params} {
         contact     [heida::on_grid $contact] \
         pitch       [heida::on_grid $pitch] \
         columns     $columns \
-        right       [heida::on_grid [expr {$columns * $contact + [llength $fingers] * $length}]] \
+        right       $right \
         tracks      $track_y \
         spare       $spare \
         strip       [list [heida::on_grid $strip_bottom] [heida::on_grid $strip_top]] \
-        buses       $buses]
+        buses       $buses \
+        poly        [list [heida::on_grid $poly_bottom] [heida::on_grid $poly_top]] \
+        halved      $halved \
+        map         $map \
+        local       $local \
+        centre      [expr {$right / 2.0}]]
 }
 
 # Bounding box of everything the row draws, pins excluded
 proc mos_row::extent {geometry} {
     set bottom [lindex [dict get $geometry strip] 0]
     set top [lindex [dict get $geometry strip] 1]
-    dict for {net bus} [dict get $geometry buses] {
-        lassign $bus side y0
-        set pad_bottom [expr {$y0 - [heida::r poly_pc_end]}]
-        set pad_top [expr {$y0 + [heida::r licon_size] + [heida::r poly_pc_end]}]
-        set bottom [expr {min($bottom, $pad_bottom, -[heida::r poly_endcap])}]
-        set top [expr {max($top, $pad_top, [dict get $geometry w] + [heida::r poly_endcap])}]
-    }
+    lassign [dict get $geometry poly] poly_bottom poly_top
+    set bottom [expr {min($bottom, $poly_bottom)}]
+    set top [expr {max($top, $poly_top)}]
     set right [expr {[dict get $geometry right] + [pad_offset] + [pad_width]}]
-    return [list 0.0 [heida::on_grid $bottom] [heida::on_grid $right] [heida::on_grid $top]]
+    set left [expr {[dict get $geometry halved] ? -[pad_offset] - [pad_width] : 0.0}]
+    return [list [heida::on_grid $left] [heida::on_grid $bottom] [heida::on_grid $right] [heida::on_grid $top]]
 }
 
-# Gate pads sit right of the last contact column, clear of its met1.
+# Gate pads sit beyond the outer contact column, clear of its met1.
 proc mos_row::pad_offset {} {
     return [expr {[heida::r m1_space] + [heida::r via1_metal_ext] + 0.03}]
 }
@@ -297,11 +388,15 @@ proc mos_row::column_centre {geometry index} {
     return [expr {$index * [dict get $geometry pitch] + [dict get $geometry contact] / 2.0}]
 }
 
-# Centre of the pad stack on a gate net's bus, from the row's origin
+# Centre of the pad stack on a gate net's bus, from the row's origin: at
+# the right end of a whole row, at the left end of a mirrored row's half
 proc mos_row::pad_centre {geometry net} {
     lassign [dict get $geometry buses $net] side y0
-    return [list [expr {[dict get $geometry right] + [pad_offset] + [pad_width] / 2.0}] \
-                 [expr {$y0 + [heida::r licon_size] / 2.0}]]
+    set x [expr {[dict get $geometry right] + [pad_offset] + [pad_width] / 2.0}]
+    if {[dict get $geometry halved]} {
+        set x [expr {-[pad_offset] - [pad_width] / 2.0}]
+    }
+    return [list $x [expr {$y0 + [heida::r licon_size] / 2.0}]]
 }
 
 # ================================================================ netlist
@@ -392,60 +487,52 @@ proc mos_row::describe {cell params} {
 }
 
 # ================================================================ drawing
+# The column, finger, pad and via cells carry no net, so every row and
+# every block places the same few structures.
 
 proc mos_row::draw_column {name params geometry} {
     set kind [kind $params]
     set width [dict get $geometry w]
     set contact [dict get $geometry contact]
     set licon [heida::r licon_size]
-    set space [heida::r licon_gate_space]
     set encl [heida::r diff_licon_encl]
     set ext [heida::r li_licon_ext]
     lassign [dict get $geometry strip] strip_bottom strip_top
     set half [expr {[heida::r via1_size] / 2.0}]
     set centre [expr {$contact / 2.0}]
+    set x0 [expr {$centre - $licon / 2.0}]
+    set x1 [expr {$centre + $licon / 2.0}]
 
     heida::new_cell $name
     heida::rect [dict get $kind diff] 0 0 $contact $width
-    heida::rect [dict get $kind contact] $space $encl [expr {$space + $licon}] [expr {$width - $encl}]
-    heida::rect li $space [expr {$encl - $ext}] [expr {$space + $licon}] [expr {$width - $encl + $ext}]
-    heida::rect mcon $space $encl [expr {$space + $licon}] [expr {$width - $encl}]
+    heida::rect [dict get $kind contact] $x0 $encl $x1 [expr {$width - $encl}]
+    heida::rect li $x0 [expr {$encl - $ext}] $x1 [expr {$width - $encl + $ext}]
+    heida::rect mcon $x0 $encl $x1 [expr {$width - $encl}]
     heida::rect m1 [expr {$centre - $half}] $strip_bottom [expr {$centre + $half}] $strip_top
 }
 
-# One gate finger over the diffusion, the same for every finger of the
-# row, so the row places it as one array.
+# One gate finger, its poly running past every bus level of the row
 proc mos_row::draw_finger {name params geometry} {
     set kind [kind $params]
     set width [dict get $geometry w]
     set length [dict get $geometry l]
-    set endcap [heida::r poly_endcap]
+    lassign [dict get $geometry poly] bottom top
 
     heida::new_cell $name
-    heida::rect poly 0 -$endcap $length [expr {$width + $endcap}]
+    heida::rect poly 0 $bottom $length $top
     heida::rect [dict get $kind gate] 0 0 $length $width
 }
 
-# The poly that runs from a finger's end to its gate bus, with the poly
-# contact on the bus, one cell for each bus
-proc mos_row::draw_pad {name params geometry side y0} {
-    set width [dict get $geometry w]
-    set length [dict get $geometry l]
+# A poly contact with its pad, centred on x = 0 and standing on y = 0
+proc mos_row::draw_pad {name} {
     set licon [heida::r licon_size]
     set end [heida::r poly_pc_end]
-    set endcap [heida::r poly_endcap]
-    set pad [expr {max($length, $licon + 2 * [heida::r poly_pc_encl])}]
-    set x0 [expr {($length - $pad) / 2.0}]
-    set centre [expr {$length / 2.0}]
+    set pad [expr {($licon + 2 * [heida::r poly_pc_encl]) / 2.0}]
+    set half [expr {$licon / 2.0}]
 
     heida::new_cell $name
-    if {$side eq "top"} {
-        heida::rect poly 0 [expr {$width + $endcap}] $length [expr {$y0 + $licon + $end}]
-    } else {
-        heida::rect poly 0 [expr {$y0 - $end}] $length -$endcap
-    }
-    heida::rect poly $x0 [expr {$y0 - $end}] [expr {$x0 + $pad}] [expr {$y0 + $licon + $end}]
-    heida::rect pc [expr {$centre - $licon / 2.0}] $y0 [expr {$centre + $licon / 2.0}] [expr {$y0 + $licon}]
+    heida::rect poly -$pad -$end $pad [expr {$licon + $end}]
+    heida::rect pc -$half 0 $half $licon
 }
 
 # The stack from a gate bus to met2, centred on the cell's origin: an
@@ -457,7 +544,78 @@ proc mos_row::draw_pad_stack {name} {
     heida::new_cell $name
     heida::rect mcon -$mcon -$mcon $mcon $mcon
     heida::rect m1 -$pad -$half $pad $half
+    heida::rect m2 -$pad -$half $pad $half
     heida::rect via1 -$half -$half $half $half
+}
+
+proc mos_row::via_cell {} {
+    lassign [heida::shared_cell v [list via1 [heida::r via1_size]]] name fresh
+    if {$fresh} {
+        heida::cut_cell $name via1 [heida::r via1_size]
+    }
+    return $name
+}
+
+proc mos_row::stack_cell {} {
+    set key [list mcon [heida::r mcon_size] via1 [heida::r via1_size] [pad_width]]
+    lassign [heida::shared_cell s $key] name fresh
+    if {$fresh} {
+        draw_pad_stack $name
+    }
+    return $name
+}
+
+# A via2 on a met2 pad, centred on the cell's origin
+proc mos_row::via2_cell {} {
+    set size [heida::r via2_size]
+    set ext [heida::r via2_m2_ext]
+    lassign [heida::shared_cell w [list via2 $size $ext]] name fresh
+    if {$fresh} {
+        set half [expr {$size / 2.0}]
+        heida::new_cell $name
+        heida::rect m2 [expr {-$half - $ext}] -$half [expr {$half + $ext}] $half
+        heida::rect via2 -$half -$half $half $half
+    }
+    return $name
+}
+
+# The pad stack with a via2 on top, from a gate bus straight to met3
+proc mos_row::tower_cell {} {
+    set size [heida::r via2_size]
+    set ext [heida::r via2_m2_ext]
+    set key [list mcon [heida::r mcon_size] via1 [heida::r via1_size] [pad_width] via2 $size $ext]
+    lassign [heida::shared_cell t $key] name fresh
+    if {$fresh} {
+        set half [expr {$size / 2.0}]
+        draw_pad_stack $name
+        heida::rect m2 [expr {-$half - $ext}] -$half [expr {$half + $ext}] $half
+        heida::rect via2 -$half -$half $half $half
+    }
+    return $name
+}
+
+# Draws what the row needs and not yet drawn in this session. The cell
+# being edited changes, so the caller loads its own again.
+proc mos_row::cells {params geometry} {
+    set kind [kind $params]
+    set key [list [dict get $kind diff] [dict get $kind contact] [dict get $geometry w] \
+        [dict get $geometry contact] [dict get $geometry strip]]
+    lassign [heida::shared_cell c $key] column fresh
+    if {$fresh} {
+        draw_column $column $params $geometry
+    }
+    set key [list [dict get $kind gate] [dict get $geometry w] [dict get $geometry l] \
+        [dict get $geometry poly]]
+    lassign [heida::shared_cell f $key] finger fresh
+    if {$fresh} {
+        draw_finger $finger $params $geometry
+    }
+    set key [list pc [heida::r licon_size] [heida::r poly_pc_encl] [heida::r poly_pc_end]]
+    lassign [heida::shared_cell p $key] pad fresh
+    if {$fresh} {
+        draw_pad $pad
+    }
+    return [dict create column $column finger $finger pad $pad via [via_cell] stack [stack_cell]]
 }
 
 # Evenly spaced columns that hold the same name, as a flat list of
@@ -501,105 +659,151 @@ proc mos_row::place_run {cell instance x y count pitch} {
     }
 }
 
-# Draws the row's subcells, then places them into the cell named by
-# parent at the given origin. Returns the pin stubs that the caller
-# extends to the cell's edge: S/D tracks to the left, gate pads to the
-# right, and the bus of the tie net on li to the left. A tag keeps the
-# subcell and instance names of two rows in one cell apart.
-proc mos_row::draw_row {parent params origin_x origin_y {tie ""} {tag ""}} {
-    set geometry [geometry $params]
+# Places a whole row, or a mirrored row's left half, into the cell being
+# edited, with the row's origin at x y. Returns the pin stubs that the
+# caller extends to the cell's edge, each as net, layer, side, bottom,
+# top and the x where the stub meets the row. A whole row's tracks leave
+# to the left and its gate pads to the right, and the bus of the tie net
+# leaves on li to the left. A half's tracks are drawn in the half, its
+# pads leave to the left, and the copy's nets leave to the right.
+proc mos_row::place_row {params geometry cells x y tie tag} {
     set fingers [dict get $geometry fingers]
+    set halved [dict get $geometry halved]
+    if {$halved} {
+        set fingers [lrange $fingers 0 [expr {[llength $fingers] / 2 - 1}]]
+    }
+    set count [llength $fingers]
     set length [dict get $geometry l]
     set contact [dict get $geometry contact]
     set pitch [dict get $geometry pitch]
     set tracks [dict get $geometry tracks]
     set buses [dict get $geometry buses]
+    set map [dict get $geometry map]
+    set centre [expr {$x + [dict get $geometry centre]}]
     set half [expr {[heida::r via1_size] / 2.0}]
     set licon [heida::r licon_size]
+    set reach [expr {$licon / 2.0 + [heida::r li_licon_ext]}]
+    set stubs {}
 
-    # ------------------------------------------------ subcells
-    draw_column ${parent}${tag}_c $params $geometry
-    draw_finger ${parent}${tag}_f $params $geometry
-    set gate_cells [dict create]
-    dict for {net bus} $buses {
-        lassign $bus side y0
-        set name ${parent}${tag}_g[dict size $gate_cells]
-        draw_pad $name $params $geometry $side $y0
-        dict set gate_cells $net $name
-    }
-    # every row of the parent shares the via1 cut and the gate pad
-    heida::cut_cell ${parent}_v via1 [heida::r via1_size]
-    draw_pad_stack ${parent}_p
-
-    # ------------------------------------------------ placement
-    magic::load $parent
-    set x [expr {$origin_x}]
-    set y [expr {$origin_y}]
-    set x_gate [expr {$x + $contact}]
-    heida::place_array ${parent}${tag}_c ${tag}c0 $x $y [dict get $geometry columns] 1 $pitch 1.0
-    place_run ${parent}${tag}_f ${tag}g $x_gate $y [llength $fingers] $pitch
+    # ------------------------------------------------ columns, fingers, pads
+    heida::place_array [dict get $cells column] ${tag}c $x $y [expr {$count + 1}] 1 $pitch 1.0
+    place_run [dict get $cells finger] ${tag}g [expr {$x + $contact}] $y $count $pitch
     set gates {}
     foreach finger $fingers {
         lappend gates [dict get $finger gate]
     }
-    foreach {net first step count} [runs $gates] {
-        set gx [expr {$x + $first * $pitch + $contact}]
-        place_run [dict get $gate_cells $net] ${tag}f$first $gx $y $count [expr {$step * $pitch}]
+    foreach {net first step run} [runs $gates] {
+        set px [expr {$x + $first * $pitch + $contact + $length / 2.0}]
+        set py [expr {$y + [lindex [dict get $buses $net] 1]}]
+        place_run [dict get $cells pad] ${tag}p$first $px $py $run [expr {$step * $pitch}]
     }
 
-    # source and drain vias on their tracks
-    set ends [dict create]
-    foreach {net first step count} [runs [diffusion_columns $fingers]] {
-        set cx [expr {$x + [column_centre $geometry $first]}]
-        set cy [expr {$y + [dict get $tracks $net]}]
-        place_run ${parent}_v ${tag}s$first $cx $cy $count [expr {$step * $pitch}]
-        set last [expr {$cx + ($count - 1) * $step * $pitch}]
-        if {![dict exists $ends $net] || [dict get $ends $net] < $last} {
-            dict set ends $net $last
+    # ------------------------------------------------ vias and tracks
+    set span [dict create]
+    foreach {net first step run} [runs [diffusion_columns $fingers]] {
+        if {$net in [dict get $geometry local]} {
+            continue
         }
+        set cx [expr {$x + [column_centre $geometry $first]}]
+        set last [expr {$cx + ($run - 1) * $step * $pitch}]
+        place_run [dict get $cells via] ${tag}s$first $cx [expr {$y + [dict get $tracks $net]}] \
+            $run [expr {$step * $pitch}]
+        if {[dict exists $span $net]} {
+            lassign [dict get $span $net] low high
+            set cx [expr {min($low, $cx)}]
+            set last [expr {max($high, $last)}]
+        }
+        dict set span $net [list $cx $last]
     }
-
-    # ------------------------------------------------ tracks
-    set stubs {}
     foreach {net offset} $tracks {
         set cy [expr {$y + $offset}]
-        set x1 [expr {[dict get $ends $net] + $half + [heida::r via1_metal_ext]}]
-        lappend stubs [list $net m2 left [expr {$cy - $half}] [expr {$cy + $half}] $x1]
+        lassign [dict get $span $net] low high
+        if {!$halved} {
+            set x1 [expr {$high + $half + [heida::r via1_metal_ext]}]
+            lappend stubs [list $net m2 left [expr {$cy - $half}] [expr {$cy + $half}] $x1]
+            continue
+        }
+        set ext [heida::r via1_metal_ext]
+        set end [expr {[mapped $map $net] eq $net ? $centre : $high + $half + $ext}]
+        heida::rect m2 [expr {$low - $half - $ext}] [expr {$cy - $half}] $end [expr {$cy + $half}]
+        lappend stubs [list $net m2 left [expr {$cy - $half}] [expr {$cy + $half}] $low]
     }
 
     # ------------------------------------------------ gate buses
     # A bus tied to the ring gets no pad: the caller joins it to the ring.
-    set right [expr {$x + [dict get $geometry right]}]
-    set pad_x0 [expr {$right + [pad_offset]}]
+    set pad_x0 [expr {$x + [dict get $geometry right] + [pad_offset]}]
     set pad_x1 [expr {$pad_x0 + [pad_width]}]
+    if {$halved} {
+        set pad_x1 [expr {$x - [pad_offset]}]
+        set pad_x0 [expr {$pad_x1 - [pad_width]}]
+    }
     dict for {net bus} $buses {
         lassign $bus side y0
         set by0 [expr {$y + $y0}]
         set by1 [expr {$by0 + $licon}]
-        set used {}
-        set index 0
-        foreach finger $fingers {
-            if {[dict get $finger gate] eq $net} {
-                lappend used [expr {$x + $index * $pitch + $contact}]
-            }
-            incr index
+        set used [lsearch -all -exact $gates $net]
+        set first [expr {$x + [lindex $used 0] * $pitch + $contact + $length / 2.0 - $reach}]
+        set last [expr {$x + [lindex $used end] * $pitch + $contact + $length / 2.0 + $reach}]
+        if {$halved && [mapped $map $net] eq $net && $net in [heida::field $params through [dict keys $buses]]} {
+            set last $centre
         }
-        # the bus overlaps its outer contacts by li.5 along its length
-        set reach [expr {$licon / 2.0 + [heida::r li_licon_ext]}]
-        set first [expr {[lindex $used 0] + $length / 2.0 - $reach}]
-        if {$net eq $tie} {
-            heida::rect li $first $by0 [expr {[lindex $used end] + $length / 2.0 + $reach}] $by1
+        if {$net eq $tie || ![heida::field $params pads 1]} {
+            heida::rect li $first $by0 $last $by1
             lappend stubs [list $net li left $by0 $by1 $first]
             continue
         }
-        heida::rect li $first $by0 $pad_x1 $by1
-        lassign [pad_centre $geometry $net] cx cy
-        set cx [expr {$x + $cx}]
-        set cy [expr {$y + $cy}]
-        heida::place ${parent}_p ${tag}p_$net $cx $cy
-        lappend stubs [list $net m2 right [expr {$cy - $half}] [expr {$cy + $half}] $pad_x0]
+        set cx [expr {($pad_x0 + $pad_x1) / 2.0}]
+        set cy [expr {$by0 + $licon / 2.0}]
+        heida::place [dict get $cells stack] ${tag}b_$net $cx $cy
+        if {$halved} {
+            heida::rect li $pad_x0 $by0 $last $by1
+            lappend stubs [list $net m2 left [expr {$cy - $half}] [expr {$cy + $half}] $pad_x1]
+        } else {
+            heida::rect li $first $by0 $pad_x1 $by1
+            lappend stubs [list $net m2 right [expr {$cy - $half}] [expr {$cy + $half}] $pad_x0]
+        }
     }
-    return $stubs
+    if {!$halved} {
+        return $stubs
+    }
+
+    # ------------------------------------------------ the flipped copy
+    # A net that maps to itself meets its copy at the centre.
+    set copies {}
+    foreach stub $stubs {
+        lassign $stub net layer side y0 y1 at
+        set image [mapped $map $net]
+        if {$image ne $net} {
+            lappend copies [list $image $layer right $y0 $y1 [expr {2 * $centre - $at}]]
+        }
+    }
+    return [concat $stubs $copies]
+}
+
+# Draws the row's cells, then places the row into the cell named by
+# parent at the given origin. A mirrored row's half is its own cell,
+# placed once as drawn and once flipped about the centre column. A tag
+# keeps the instance names of two rows in one cell apart.
+proc mos_row::draw_row {parent params origin_x origin_y {tie ""} {tag ""}} {
+    set geometry [geometry $params]
+    set cells [cells $params $geometry]
+    if {![dict get $geometry halved]} {
+        magic::load $parent
+        return [place_row $params $geometry $cells $origin_x $origin_y $tie $tag]
+    }
+    set half ${parent}${tag}_h
+    heida::new_cell $half
+    set stubs [place_row $params $geometry $cells 0 0 $tie ""]
+    magic::load $parent
+    heida::place $half ${tag}h $origin_x $origin_y
+    heida::place_flipped $half ${tag}m [expr {$origin_x + 2 * [dict get $geometry centre]}] $origin_y
+    set moved {}
+    foreach stub $stubs {
+        lassign $stub net layer side y0 y1 at
+        lappend moved [list $net $layer $side [expr {$y0 + $origin_y}] [expr {$y1 + $origin_y}] \
+            [expr {$at + $origin_x}]]
+    }
+    return $moved
 }
 
 proc mos_row::draw {cell params} {

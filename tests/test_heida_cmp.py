@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# test_heida_cmp.py  symmetry of the comparator's rows and orders
+# test_heida_cmp.py  symmetry of the comparator's rows and halves
 # ------------------------------------------------------------------
 import unittest
 
@@ -70,30 +70,55 @@ class MirroredRows(unittest.TestCase):
             self.assertAlmostEqual(sum(places) / len(places), centre, msg=gate)
 
 
-class MirroredOrders(unittest.TestCase):
+# Each row is drawn as its left half placed twice, so mirrored nets see
+# mirrored wiring by construction. The cell takes every track and bus of
+# a row to its straps on met2, which needs them a whole pitch apart.
+class HalvedRows(unittest.TestCase):
 
-    # A P or N net in slot k from one end has its partner in slot k from
-    # the other. Nets that are their own mirror, such as VDD and VALID,
-    # may take either of two middle slots.
-    def assert_symmetric(self, order):
-        last = len(order) - 1
-        for index, net in enumerate(order):
-            if mirrored(net) != net:
-                self.assertEqual(order[last - index], mirrored(net), f"{net} in {order}")
+    def geometry(self, name):
+        result = tcl(f"""
+            set params [dict get $heida::params heida_cmp heida_cmp]
+            set geometry [mos_row::geometry [heida_cmp::row $params {name}]]
+            puts [dict get $geometry halved]
+            set ys {{}}
+            foreach {{net y}} [dict get $geometry tracks] {{ lappend ys $y }}
+            dict for {{net bus}} [dict get $geometry buses] {{ lappend ys [expr {{[lindex $bus 1] + 0.085}}] }}
+            puts $ys
+        """)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        halved, levels = result.stdout.splitlines()
+        return halved, sorted(float(y) for y in levels.split())
 
-    def test_tracks_of_mirrored_rows(self):
-        for name in ("logic", "pmos"):
+    def test_rows_are_halved(self):
+        for name in ("input", "logic", "pmos"):
             with self.subTest(row=name):
-                self.assert_symmetric(row(name)[1]["tracks"])
+                self.assertEqual(self.geometry(name)[0], "1")
 
-    def test_straps(self):
-        for key in ("left", "right"):
-            with self.subTest(straps=key):
-                self.assert_symmetric(params(key))
+    def test_met2_levels_a_pitch_apart(self):
+        for name in ("input", "logic", "pmos"):
+            with self.subTest(row=name):
+                levels = self.geometry(name)[1]
+                for low, high in zip(levels, levels[1:]):
+                    steps = (high - low) / 0.42
+                    self.assertAlmostEqual(steps, round(steps), places=6)
+                    self.assertGreaterEqual(round(steps), 1)
 
-    def test_asymmetric_order_is_caught(self):
-        with self.assertRaises(AssertionError):
-            self.assert_symmetric(["OUTP", "XP", "DP", "DN", "OUTN", "XN"])
+    def test_unmapped_latch_row_is_refused(self):
+        result = tcl("""
+            set params [dict get $heida::params heida_cmp heida_cmp]
+            mos_row::geometry [dict replace [heida_cmp::row $params logic] mirror {}]
+        """)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("is not the mirror image", result.stderr)
+
+    # Each latch output crosses to the strap that takes its gates in the
+    # other half, so every crossing net and its partner need a strap.
+    def test_crossings_have_straps(self):
+        straps = params("straps")
+        for net in params("crossing"):
+            with self.subTest(net=net):
+                self.assertIn(net, straps)
+                self.assertIn(mirrored(net), straps)
 
 
 if __name__ == "__main__":

@@ -18,6 +18,7 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MAGICRC  = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
 COMPARED = "prim_ladder_8"
 RESISTOR = "prim_ladder_8_r"
+SHARED   = "shared"
 
 # Every copied folder goes on the search path, as a chip that uses the
 # cells must do, and Magic runs from a folder outside the copy. Magic
@@ -68,10 +69,10 @@ def inside(path, folder):
 
 
 def built_cells(mag=MAG, gds=GDS):
-    missing = [path for path in (mag, gds / f"{COMPARED}.gds") if not path.exists()]
+    missing = [path for path in (mag, mag / SHARED, gds / f"{COMPARED}.gds") if not path.exists()]
     if missing:
         raise AssertionError(f"{', '.join(map(str, missing))} missing, run make views first")
-    cells = sorted(folder.name for folder in mag.iterdir() if folder.is_dir())
+    cells = sorted(folder.name for folder in mag.iterdir() if folder.is_dir() and folder.name != SHARED)
     for cell in cells:
         if not (mag / cell / f"{cell}.mag").is_file():
             raise AssertionError(f"{mag / cell} holds no {cell}.mag, run make views first")
@@ -80,7 +81,8 @@ def built_cells(mag=MAG, gds=GDS):
     return [COMPARED] + [cell for cell in cells if cell != COMPARED]
 
 
-# Every file that a .mag names must lie in its own folder.
+# Every file that a .mag names must lie in its own folder, and a subcell
+# may also come from the shared cells' folder beside it.
 def path_faults(copy):
     faults = []
     for mag in sorted(copy.glob("*/*.mag")):
@@ -92,8 +94,9 @@ def path_faults(copy):
                 named = fields[3:]
             else:
                 continue
+            shared = fields[:1] == ["use"] and named == [f"../{SHARED}"]
             if (len(named) != 1 or Path(named[0]).is_absolute()
-                    or not inside((mag.parent / named[0]).resolve(), mag.parent.resolve())):
+                    or not (shared or inside((mag.parent / named[0]).resolve(), mag.parent.resolve()))):
                 faults.append(f"{mag.relative_to(copy)}:{number}: {line}")
     return faults
 
@@ -115,8 +118,9 @@ def run_magic(folder, copy, cells):
 
 
 # Magic ends with 0 after a missing cell or GDS file, so its output is
-# read instead. Each top cell's own folder must supply every cell and GDS
-# file that Magic reads for it, and any other line is a fault.
+# read instead. Each top cell's own folder, or the shared cells' folder,
+# must supply every cell and GDS file that Magic reads for it, and any
+# other line is a fault.
 def reading_faults(result, workdir, copy, cells):
     faults = [f"magic exited with {result.returncode}"] if result.returncode != 0 else []
     faults += [f"stderr: {line}" for line in result.stderr.splitlines() if line.strip()]
@@ -130,7 +134,8 @@ def reading_faults(result, workdir, copy, cells):
         if match := READ.match(line):
             folder = (workdir / match[2]).resolve()
             folders[match[1]] = folder
-            if len(wrote) >= len(cells) or folder != (copy / cells[len(wrote)]).resolve():
+            if len(wrote) >= len(cells) or folder not in ((copy / cells[len(wrote)]).resolve(),
+                                                          (copy / SHARED).resolve()):
                 faults.append(f"{match[1]} read from {match[2]}, outside its copied folder")
         elif match := COPIED.match(line):
             name, source = match.groups()
@@ -188,7 +193,7 @@ class MagCopy(unittest.TestCase):
 
     def copy(self, cells):
         copy = self.folder / "copy"
-        for cell in cells:
+        for cell in cells + [SHARED]:
             shutil.copytree(MAG / cell, copy / cell)
         return copy
 
@@ -254,12 +259,29 @@ class MagCopy(unittest.TestCase):
         (copy / COMPARED / f"{COMPARED}_v.mag").unlink()
         self.assert_flagged(copy, f"{COMPARED}_v.mag couldn't be read")
 
+    def test_shared_folder_missing(self):
+        cells = built_cells()
+        copy = self.copy(cells)
+        shutil.rmtree(copy / SHARED)
+        result, workdir, _ = run_magic(self.folder, copy, cells)
+        faults = reading_faults(result, workdir, copy, cells)
+        self.assertTrue(any("couldn't be read" in fault for fault in faults), "\n".join(faults))
+
+    def test_shared_by_absolute_path(self):
+        cells = built_cells()
+        copy = self.copy(cells)
+        half = copy / "prim_pair_n" / "prim_pair_n_h.mag"
+        text = half.read_text()
+        self.assertIn(f" ../{SHARED}\n", text)
+        half.write_text(text.replace(f" ../{SHARED}\n", f" {copy / SHARED}\n"))
+        self.assertTrue(path_faults(copy))
+
     # ------------------------------------------------ inputs of the check
 
     def fake_build(self, name):
         mag, gds = self.folder / name / "mag", self.folder / name / "gds"
         for path in (mag / COMPARED / f"{COMPARED}.mag", mag / "prim_pnp_068" / "prim_pnp_068.mag",
-                     gds / f"{COMPARED}.gds"):
+                     mag / SHARED / "hdv00000000.mag", gds / f"{COMPARED}.gds"):
             path.parent.mkdir(parents=True, exist_ok=True)
             path.touch()
         return mag, gds
@@ -268,7 +290,8 @@ class MagCopy(unittest.TestCase):
         self.assertEqual(built_cells(*self.fake_build("complete")), [COMPARED, "prim_pnp_068"])
 
     def test_build_incomplete(self):
-        for removed, message in (("mag", "mag missing"),
+        for removed, message in (("mag", "mag, .*mag/shared missing"),
+                                 (f"mag/{SHARED}", f"{SHARED} missing"),
                                  (f"gds/{COMPARED}.gds", f"{COMPARED}.gds missing"),
                                  (f"mag/{COMPARED}/{COMPARED}.mag", f"holds no {COMPARED}.mag"),
                                  (f"mag/{COMPARED}", f"holds no {COMPARED},")):

@@ -39,8 +39,11 @@ def build(folder):
     return undated((folder / target).read_bytes())
 
 
+# The shared cells are drawn from every reference instance, the blocks'
+# included, before any cell.
 def copy_project(folder):
     shutil.copytree(ROOT / "prim", folder / "prim")
+    shutil.copytree(ROOT / "cells", folder / "cells")
     shutil.copy(ROOT / "Makefile", folder / "Makefile")
 
 

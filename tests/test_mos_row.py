@@ -194,3 +194,124 @@ class Orders(unittest.TestCase):
         result = self.geometry("buses {GA GB}")
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("buses GA GB must name each of", result.stderr)
+
+
+class Mirror(unittest.TestCase):
+
+    def geometry(self, params, *keys):
+        script = f"set geometry [mos_row::geometry {{{params}}}]\n"
+        script += "".join(f"puts [dict get $geometry {key}]\n" for key in keys)
+        return tcl(script)
+
+    def test_pair_draws_its_left_half(self):
+        result = self.geometry(PAIR + " mirror {}", "halved", "tracks", "right", "centre")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        halved, tracks, right, centre = result.stdout.splitlines()
+        self.assertEqual(halved, "1")
+        self.assertEqual(tracks.split()[0::2], ["DA", "S", "DB"])
+        self.assertAlmostEqual(float(centre), float(right) / 2)
+
+    def test_swapped_nets_follow_the_map(self):
+        row = ("device nfet_01v8 w 1.0 l 0.5 pattern dABd dummy VSS bulk VSS "
+               "devices {A {d X g GA s S} B {d Y g GB s S}}")
+        result = self.geometry(row + " mirror {X Y GA GB}", "tracks", "buses")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        tracks, buses = result.stdout.splitlines()
+        self.assertEqual(tracks.split()[0::2], ["X", "S"])
+        self.assertEqual(tcl(f"puts [dict keys {{{buses}}}]").stdout.split(), ["GA", "VSS"])
+
+    def test_missing_pair_fails(self):
+        row = ("device nfet_01v8 w 1.0 l 0.5 pattern dABd dummy VSS bulk VSS "
+               "devices {A {d X g GA s S} B {d Y g GB s S}}")
+        result = self.geometry(row + " mirror {X Y}")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("finger 1 is not the mirror image of finger 2", result.stderr)
+
+    def test_asymmetric_pattern_fails(self):
+        result = self.geometry(PAIR.replace("dABBAd", "dAABBd") + " mirror {}")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("is not the mirror image", result.stderr)
+
+    def test_odd_finger_count_fails(self):
+        result = self.geometry(PAIR.replace("dABBAd", "dAd") + " mirror {}")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("needs an even number of fingers, not 3", result.stderr)
+
+    def test_local_net_has_no_track(self):
+        row = ("device nfet_01v8 w 1.0 l 0.5 pattern PQQP dummy VSS bulk VSS "
+               "devices {P {d O g G s M} Q {d M g H s VSS}} mirror {} local {M}")
+        result = self.geometry(row, "tracks")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(result.stdout.split()[0::2], ["O", "VSS"])
+
+
+# On the track lattice every bus centre lies a whole number of track
+# pitches beyond the outer track, and the first bus moves out one pitch
+# when the diffusion's own clearance would put it below that point.
+class Lattice(unittest.TestCase):
+
+    def levels(self, width):
+        row = (f"device nfet_01v8 w {width} l 0.5 pattern dABBAd dummy VSS bulk VSS "
+               "devices {A {d DA g GA s S} B {d DB g GB s S}} track_pitch 0.42 lattice 1")
+        result = tcl(f"""
+            set geometry [mos_row::geometry {{{row}}}]
+            set tracks {{}}
+            foreach {{net y}} [dict get $geometry tracks] {{ lappend tracks $y }}
+            puts $tracks
+            dict for {{net bus}} [dict get $geometry buses] {{ puts "$net [lindex $bus 0] [lindex $bus 1]" }}
+        """)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        lines = result.stdout.splitlines()
+        tracks = [float(y) for y in lines[0].split()]
+        buses = {}
+        for line in lines[1:]:
+            net, side, y0 = line.split()
+            buses[net] = (side, float(y0) + 0.085)
+        return tracks, buses
+
+    def assert_on_lattice(self, width):
+        tracks, buses = self.levels(width)
+        for side, centre in buses.values():
+            edge = max(tracks) if side == "top" else min(tracks)
+            steps = (centre - edge) / 0.42
+            self.assertAlmostEqual(steps, round(steps), places=6)
+            self.assertGreaterEqual(abs(round(steps)), 1)
+        return tracks, buses
+
+    def test_buses_continue_the_tracks(self):
+        self.assert_on_lattice(2.0)
+
+    # w = 1.13 puts the top track's next lattice point exactly at the
+    # poly contact's clearance from the diffusion, and w = 1.14 past it.
+    def test_first_bus_moves_out_past_the_clearance(self):
+        _, at = self.assert_on_lattice(1.13)
+        _, past = self.assert_on_lattice(1.14)
+        tracks_at, _ = self.levels(1.13)
+        tracks_past, _ = self.levels(1.14)
+        self.assertAlmostEqual(at["GA"][1] - max(tracks_at), 0.42)
+        self.assertAlmostEqual(past["GA"][1] - max(tracks_past), 0.84)
+
+
+class SharedCells(unittest.TestCase):
+
+    def test_digest_is_fnv1a(self):
+        result = tcl("puts [heida::digest a]; puts [heida::digest {}]")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(result.stdout.split(), ["e40c292c", "811c9dc5"])
+
+    def test_same_key_draws_once(self):
+        result = tcl("puts [heida::shared_cell f {a 1}]; puts [heida::shared_cell f {a 1}]")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        first, second = result.stdout.splitlines()
+        self.assertEqual(first.split()[1], "1")
+        self.assertEqual(second.split()[1], "0")
+        self.assertEqual(first.split()[0], second.split()[0])
+
+    def test_name_met_under_another_key_fails(self):
+        result = tcl("""
+            set name [lindex [heida::shared_cell f {a 1}] 0]
+            dict set heida::shared $name {a 2}
+            heida::shared_cell f {a 1}
+        """)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("stands for both a 2 and a 1", result.stderr)

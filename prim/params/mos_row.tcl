@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------
 
 # ------------------------------------------------------------ prim_pair_n
-# 2 um by 0.5 um fingers, 8 a device, ABBA with a dummy at each end
+# 2 um by 0.5 um fingers, 8 a device, ABBA with a dummy at each end,
+# drawn as one half placed twice
 
 dict set heida::params mos_row prim_pair_n {
     device   nfet_01v8
@@ -14,6 +15,7 @@ dict set heida::params mos_row prim_pair_n {
         A {d DA g GA s S}
         B {d DB g GB s S}
     }
+    mirror   {}
     dummy    VSS
     bulk     VSS
     ring     {kind ptap net VSS}
