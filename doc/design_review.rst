@@ -17,10 +17,11 @@ All four hold for the plan as written, and they concern parts that are not
 built yet. Rows 15 to 17 were found by measuring the first landed
 prim_mim_full (its GDS records counted, its capacitance-only extraction
 summed per net), and rows 18 to 21 by one reviewer of the changed plan, with
-each case checked before the plan was changed. Row 23 was found by running
-the noise bench twelve times on the landed heida_cmp, and row 24 by one
-reviewer of the plan changed after it. Section numbers refer to the
-heida architecture document, and step numbers to its release plan
+each case checked before the plan was changed. Row 22 was found by
+counting the GDS records of the landed heida_cmp. Row 23 was found by
+running the noise bench twelve times on the landed heida_cmp, and row 24
+by one reviewer of the plan changed after it. Section numbers refer to
+the heida architecture document, and step numbers to its release plan
 (section 8).
 
 The table below lists every finding with its coverage and status.
@@ -275,9 +276,9 @@ The table below lists every finding with its coverage and status.
      - Built in step 5, not met. One unit cell, column cells shared by
        a column and its image, AREFs for runs of units, dummies and bus
        vias took prim_mim_full from 41,968 to 16,424 bytes. heida_cdac
-       writes 21,392 bytes against its 18 KB, of which the drivers' two
-       mos_rows take 5.6 KB. Open in ``signoff/pending`` as
-       ``plan:size:heida_cdac``.
+       wrote 21,392 bytes against its 18 KB, and 20,554 bytes once its
+       drivers' rows placed mos_row's shared cells (row 22). Open in
+       ``signoff/pending`` as ``plan:size:heida_cdac``.
    * - 16
      - Half units broke the dummy ring
      - medium
@@ -359,13 +360,12 @@ The table below lists every finding with its coverage and status.
        budget, a named block without a GDS, or a projection over
        50,000 bytes fails. Its cases are in ``tests/test_sizes.py``.
      - The check and its tests are built, and the build passes it
-       heida_cmp's GDS. heida_cmp writes 27,492 bytes against its
-       10,000, so the projection is 66,492 bytes. Both stand in
-       ``signoff/pending`` as ``plan:size:heida_cmp`` and
-       ``plan:size:heida_adc``, which the size check reads so that they
-       are listed misses. heida_cdac has the 18 control ports, and its
-       21,392 bytes stand as ``plan:size:heida_cdac``, so the projection
-       is 69,884 bytes.
+       heida_cmp's and heida_cdac's GDS. After row 22, heida_cmp writes
+       16,586 bytes against its 10,000 and heida_cdac 20,554 against its
+       18,000, so the projection is 58,140 bytes. All three stand in
+       ``signoff/pending`` as ``plan:size:heida_cmp``,
+       ``plan:size:heida_cdac`` and ``plan:size:heida_adc``, which the
+       size check reads so that they are listed misses.
    * - 20
      - A 1.98 V device-voltage limit fails ordinary edges at ff_cold
      - medium
@@ -399,6 +399,29 @@ The table below lists every finding with its coverage and status.
        and CI prints the times. The record bench is not built, open in
        ``signoff/pending`` as ``plan:heida_adc:sndr_record`` and
        ``plan:ci:time_budget``.
+   * - 22
+     - Transistor blocks overrun their GDS budgets
+     - high
+     - heida_cmp wrote 27,492 bytes against its 10 KB budget, which
+       projected heida_adc to 66.5 KB against 50 KB. Its top cell held
+       240 elements (81 array references, 63 single references, 96
+       rectangles, 17 labels), and 17 gate-pad cells, one per gate net,
+       took about 300 bytes each.
+     - Fingers, gate pads and via stacks as cells without a net, shared
+       by every row and block, and mirrored rows drawn as one half placed
+       twice, all inside mos_row (section 3).
+     - The size check on heida_cmp and every later block, and the
+       projected heida_adc total.
+     - Covered in part. The size check (``check/sizes.py``, in
+       ``make check-sizes``) printed heida_cmp at 27,492 bytes and the
+       projection at 69,884 bytes before the change, and 16,586 and
+       58,140 bytes after it, in the builds of 2026-12-21. mos_row now
+       shares its finger, pad, column and via cells by digest and draws
+       a row with a mirror map as one half placed twice, and heida_cmp
+       places one cell of its three halves twice. Three recorded
+       attempts (README section 6.3) left heida_cmp over its budget,
+       open in ``signoff/pending`` as ``plan:size:heida_cmp``, with
+       ``plan:size:heida_cdac`` and ``plan:size:heida_adc``.
    * - 23
      - The noise row can fail by chance
      - high
@@ -416,9 +439,13 @@ The table below lists every finding with its coverage and status.
        about the pilot's sigma and prints the fit's standard error. Eight
        runs at each corner on 2026-12-21 spread by 4.9 % (tt), 4.6 %
        (ss_hot) and 3.6 % (ff_cold), with the mean plus three sigmas at
-       230.6, 261.2 and 199.5 uV. The comparator was not changed. A
-       split within 10 uV of zero counts by its sign, and more than 1 %
-       of such decisions fails the bench.
+       230.6, 261.2 and 199.5 uV. The comparator was then redrawn for
+       row 22, and the runs were repeated on the new cell on 2026-12-21:
+       sixteen at tt spread by 4.9 % (the first eight by 5.4 %), eight
+       at ss_hot by 3.0 % and eight at ff_cold by 3.3 %, with the mean
+       plus three sigmas at 222.9, 254.3 and 197.2 uV. A split within
+       10 uV of zero counts by its sign, and more than 1 % of such
+       decisions fails the bench.
    * - 24
      - The noise rule did not fit the CI budget
      - high
@@ -438,7 +465,10 @@ The table below lists every finding with its coverage and status.
        minutes at ss_hot with the first bench's 20 ps. Four runs at
        20 ps gave a mean 2.7 % above the eight at 1/16, within the
        3.4 % uncertainty of the difference, and noise_cross passed on
-       the new bench.
+       the new bench. On the cell redrawn for row 22 the integration is a
+       third longer, and a run took 2.8 to 4.3 minutes at tt, 2.6 to 3.8
+       at ss_hot and 3.2 to 3.8 at ff_cold (32 runs, seven or eight
+       sharing eight cores), at most 11.9 minutes for the three corners.
 
 2 Status
 ========
@@ -451,7 +481,8 @@ output-size check with the projected heida_adc total, and the faults
 mim_spacing_cut and ring_segment_deleted. The comparator heida_cmp is built
 and meets its rows offset_sigma, offset_mean, noise and cmp_delay at the
 three corners in ``signoff/heida_adc.toml``, with the fault finger_narrowed
-caught. Its GDS is over its 10 KB budget. Rows 4, 5 and 6 are covered in
+caught. Its GDS is over its 10 KB budget after the three attempts of
+row 22, which is covered in part. Rows 4, 5 and 6 are covered in
 full. Row 3 is covered in part, and so are rows 8, 19 and 21, whose checks
 and time print are built while the parts they measure are not all built.
 Rows 23 and 24 are covered by the rebuilt noise bench and its repeated

@@ -38,7 +38,7 @@ Each primitive is drawn by `PRIMITIVE::draw` in Magic and written as a subcircui
 | Primitive | Reference instances | Dictionary keys |
 |---|---|---|
 | mim_array | prim_mim_cc, prim_mim_full | `unit`, `half`, `spacing`, `core`, `dummy`, `groups` |
-| mos_row | prim_pair_n, prim_pair_p | `device`, `w`, `l`, `pattern`, `devices`, `dummy`, `bulk`, `matched`, `track_pitch`, `tracks`, `buses`, `bus_pitch`, `ring`, `ports` |
+| mos_row | prim_pair_n, prim_pair_p | `device`, `w`, `l`, `pattern`, `devices`, `dummy`, `bulk`, `matched`, `track_pitch`, `tracks`, `buses`, `bus_pitch`, `mirror`, `local`, `pads`, `lattice`, `ring`, `ports` |
 | ring | prim_ring_ptap, prim_ring_dnw | `kind`, `net`, `well`, `row`, `ports` |
 | mirror | prim_mirror_n, prim_mirror_p | `device`, `w`, `l`, `cascode`, `pattern`, `devices`, `gate`, `source`, `dummy`, `bulk`, `track_pitch`, `ring`, `ports` |
 | res_ladder | prim_ladder_8 | `width`, `length`, `segments`, `order`, `dummies`, `ring`, `ports` |
@@ -82,7 +82,11 @@ The reference instances are in `prim/params/mim_array.tcl` and are listed below.
 
 A row is one diffusion strip of gate fingers in the order of a pattern string, such as `dABBAd`, where each letter is a finger of that device and `d` is a dummy. Neighbouring fingers share their source or drain. The generator assigns a net to every diffusion between fingers so that each finger sees its own source and drain, and gives each dummy its neighbours' net where it can, so that the dummy is shorted. A pattern that would need a diffusion break is refused. Dummy gates are tied to the dummy net, which is the ring's tap net when the row sits in a ring.
 
-Each diffusion column holds a licon column on li, an mcon column and a met1 strip, and reaches its met2 track through one via1. The source and drain tracks run on met2 over the diffusion and leave the cell at its left edge. Gate fingers end in a poly contact on an li bus, one bus per gate net, with the first gate net above the diffusion, the second below it and so on outwards. Each bus ends right of the row in an mcon, a met1 pad and a via1, and leaves the cell at its right edge on met2. The dummies' bus joins the ring's li on the left instead. Every port is labelled on met2, or on the ring's met1 for the ring's net, so a block can reach each one over the ring. The contact column is one subcell placed as an array, and so is the gate finger, the same for the whole row. One pad subcell per gate bus carries the poly from the finger's end to its contact on the bus, and is placed once for each run of fingers on that bus.
+Each diffusion column holds a licon column on li, an mcon column and a met1 strip, and reaches its met2 track through one via1. The source and drain tracks run on met2 over the diffusion and leave the cell at its left edge. Gate buses on li lie above and below the diffusion, one per gate net, the first gate net above, the second below it and so on outwards. Every finger's poly runs past every bus level of its row, and a poly contact with its pad joins the finger to its own net's bus. Each bus ends right of the row in a pad stack (an mcon, a met1 pad and a via1) and leaves the cell at its right edge on met2. The dummies' bus joins the ring's li on the left instead. Every port is labelled on met2, or on the ring's met1 for the ring's net, so a block can reach each one over the ring.
+
+The contact column, the finger, the poly contact, the via1, the via2 and the pad stacks carry no net. Each is one cell, named `hd`, a letter for its kind and an FNV-1a digest of what sets its geometry (for example `hdf` and eight hex digits for a finger), so every row of a block and every block that needs one places the same structure, and two blocks merged into one chip agree on each name. A name met again under another key stops the build. `make` draws every reference instance once in a scratch folder and keeps only these cells, in `build/mag/shared/`, before it draws any cell (`prim/shared.tcl`). Each cell's own build then reads them from there, names them as `../shared` in its `.mag` files and writes only its own cells, so Magic, loading several blocks in one session, finds each shared cell in one file. A block that asks for a shared cell that the first pass did not draw stops its build. With a copy in each cell's folder instead, Magic renamed the second copy that it met (`Cell name conflict`), which would have written every shared cell twice into a chip holding two blocks. Runs of contacts on the same bus, and of source or drain vias on the same track, at an even step are placed as one array reference each.
+
+A row given a `mirror` key is drawn as its left half, placed twice, the second copy flipped about the centre column. The key lists the pairs of nets that swap between the halves, and is empty for a row that maps every net to itself, such as the pairs. The generator refuses a row with an odd number of fingers, or whose fingers are not mirror images under the key. The half holds its own tracks and buses only. A net that maps to itself runs on to the centre line and meets its copy there, and every other net stops short of it, so that the copy carries its partner. The centre column is drawn in both copies and overlaps itself exactly, as Magic requires of contacts, which holds because the contact column is an even number of grid steps wide (0.28 um). A half's gate pads sit at its outer end, so the copy's sit at the other end. A row drawn this way is symmetric in its wiring as well as its devices.
 
 A finger must be at least 0.29 um wide, to hold its contact column, and at least 0.2 um long, so that the gate pads of neighbouring fingers keep the poly spacing. Where two neighbouring fingers share a gate net, their poly contacts sit side by side on one bus, and Magic grows each into its own NPC area without merging those of two cells, so such a row needs fingers of at least 0.36 um (npc.2). The comparator's rows at 0.2 um failed KLayout's npc.2 before this limit was added. The generator refuses shorter or narrower fingers. The reference instances use nfet_01v8 and pfet_01v8. An nfet_01v8_lvt row (`dABBAd`, 1 um by 0.2 um fingers) was built once outside CI in a scratch configuration and passed signoff's drc, lvs, pex and lef there, before the npc.2 limit was known. It is not a reference instance.
 
@@ -101,6 +105,11 @@ The dictionary keys are listed below.
 | `tracks` | order of the source and drain tracks from the bottom, an underscore leaving a slot empty (default: order of first use) |
 | `buses` | order of the gate buses, the first above the diffusion, the second below it and so on outwards, an underscore leaving a level empty (default: order of first use, the dummy net last) |
 | `bus_pitch` | gate bus pitch in um (default 0.40) |
+| `mirror` | pairs of nets that swap between the two halves of a row drawn as one half placed twice (without the key, the row is drawn whole) |
+| `local` | nets of a single diffusion column, drawn without a track |
+| `through` | nets mapped to themselves whose buses run on to the centre line (default: every such net) |
+| `pads` | 0 leaves every bus on li to the cell that places the row, without a pad stack (default 1) |
+| `lattice` | 1 places the buses on the tracks' pitch beyond the outer tracks (default 0) |
 | `ring` | optional ring around the row, as in section 3.3 |
 | `ports` | port order of the subcircuit |
 
@@ -108,8 +117,10 @@ The reference instances are in `prim/params/mos_row.tcl` and are listed below.
 
 | Cell | Device | Fingers | Pattern | Ring |
 |---|---|---|---|---|
-| prim_pair_n | nfet_01v8 | 2 um by 0.5 um, 8 a device | `dABBAABBAABBAABBAd` (sources shared, drains DA and DB) | p-tap on VSS |
+| prim_pair_n | nfet_01v8 | 2 um by 0.5 um, 8 a device | `dABBAABBAABBAABBAd` (sources shared, drains DA and DB), drawn as one half placed twice | p-tap on VSS |
 | prim_pair_p | pfet_01v8 | the same | the same | n-tap on VDD in an n-well |
+
+A pair's GDS is 32 bytes larger as one half placed twice than as a whole row (6,518 against 6,486 bytes for prim_pair_n), because a half of nine fingers holds nearly as many references as the whole row. The pairs are drawn as halves for their symmetric gate wiring. The mirrors keep whole rows.
 
 ### 3.3 ring
 
@@ -168,7 +179,7 @@ A ladder is a row of res_xhigh_po stripes, each one segment, with dummy stripes 
 
 Magic writes the slot cuts of a resistor head as one cut over the whole head when contacts are written as arrays, as `prim/views.tcl` does. The bare resistor cell is therefore written to GDS once with separate cuts during the build and read back read-only, so that every later GDS write copies it. The copy held in memory has its heads erased. Magic then no longer merges the implants of neighbouring stripes at their heads, so the stripes are spaced until the resistor implant of each stays clear of the next (1.26 um between 5.73 um stripes).
 
-The built views are self-contained. The resistor's `.mag` file names its GDS (`prim_ladder_8_r.gds`, in the same folder) by file name alone, and no other `.mag` file names a path, so each folder `build/mag/<cell>/` can be copied into another chip's tree. Magic 8.3.629 looks for the resistor's GDS in the working directory and along the cell search path, not beside the `.mag` file, so the copied folder must be added with `addpath` before GDS is written. Otherwise Magic reports that it can't find the GDS file and leaves the resistor out, although it still exits with 0. `tests/test_mag_copy.py` copies every cell folder, reads each top cell from the copy with its folder on the search path, writes its GDS and fails on any message about a missing cell or file. It compares prim_ladder_8's GDS with `build/gds/prim_ladder_8.gds` byte for byte, except for the modification dates, which Magic sets to the time of writing. The test fails when the views have not been built.
+The built views are self-contained. The resistor's `.mag` file names its GDS (`prim_ladder_8_r.gds`, in the same folder) by file name alone. The only other path that a `.mag` file names is `../shared`, the folder of the cells without a net (section 3.2), so `build/mag/` can be copied whole into another chip's tree, or a cell's folder with `shared` beside it. Magic 8.3.629 looks for the resistor's GDS in the working directory and along the cell search path, not beside the `.mag` file, so the copied folder must be added with `addpath` before GDS is written. Otherwise Magic reports that it can't find the GDS file and leaves the resistor out, although it still exits with 0. `tests/test_mag_copy.py` copies every cell folder with the shared folder, reads each top cell from the copy with its folder on the search path, writes its GDS and fails on any message about a missing cell or file, or on a cell read from outside its own folder and the shared one. It compares prim_ladder_8's GDS with `build/gds/prim_ladder_8.gds` byte for byte, except for the modification dates, which Magic sets to the time of writing. The test fails when the views have not been built.
 
 The dictionary keys are listed below.
 
@@ -221,35 +232,38 @@ The devices are listed below. Every finger of a row has the row's size.
 
 | Devices | Type | Finger | Fingers | Row |
 |---|---|---|---|---|
-| input pair XA, XB | nfet_01v8 | 2 um by 0.5 um | 4 each, common centroid with the tail | input, `dAACKKKKCBBBBCLLLLCAAd` |
-| tail XT | nfet_01v8 | 2 um by 0.5 um | 4 | input |
+| input pair XA, XB | nfet_01v8 | 2 um by 0.5 um | 4 each, common centroid with the tail | input, `dAACKKLLDBBBBDLLKKCAAd` |
+| tail XT | nfet_01v8 | 2 um by 0.5 um | 4 (C and D in the pattern) | input |
 | gate capacitors on DP and DN | nfet_01v8 | 2 um by 0.5 um | 4 each | input |
 | NMOS latch XNA, XNB, NAND and VALID pull-downs | nfet_01v8 | 1 um by 0.36 um | 2 each for the latch, 1 for the rest | logic, mirrored about its centre |
 | PMOS latch XPA, XPB, resets, NAND and VALID pull-ups | pfet_01v8 | 1 um by 0.36 um | 2 each for the latch and the resets, 1 for the rest | PMOS, mirrored about its centre |
 
 The gate capacitors (8 um² on each of DP and DN) lengthen the integration to 0.69 ns at tt, which keeps the noise within its row at every corner. The four reset devices have two fingers each, because with one the winning latch node had not recovered when the next evaluation began, and the threshold moved by up to 9 mV with the previous decision at ss_hot. The NAND latch's inputs at XP and XN drive the NMOS next to VSS, whose channel sits at VSS whatever the held decision. VALID comes from two NAND stacks in opposite order, so it loads XP and XN alike.
 
-Each row's tracks and gate buses are placed in a given order (the mos_row keys `tracks` and `buses`, where an underscore leaves a slot empty) so that DP and DN, and XP and XN, see the same wiring. The rows' source and drain tracks leave on the left to met3 straps, their gate buses leave on the right to met3 straps, and the nets that are both (XP, XN, OUTP, OUTN, DP, DN) are joined over the rows on met4. An underscore in the strap lists keeps the outputs' straps away from the latch nodes' and inputs'. OUTP, OUTN and VALID are ports on their straps at the bottom edge, INP, INN and CLK on theirs.
+Every row is mirrored about the cell's centre line, and the three left halves with their straps are one cell, which the top cell places twice, the second copy flipped. The P and N sides therefore see the same wiring by construction. The input row maps every net to itself. Its gate capacitors are split K K L L on the left and L L K K on the right, and its tail takes CLK on a bus above the row (C) and on one below (D, whose bus CLKB joins CLK at the strap), so that the buses above the diffusion hold INP, DP and CLK and those below INN, DN and CLKB. DP and DN thus lie each between its own input and a clock bus. The dummies' VSS bus lies outside CLK and ends at the dummy. The input row's tracks are VSS, two empty slots, DP, T, DN and three empty slots from the bottom, so that DP and DN lie symmetric about the tail and the VSS track stays three pitches from either. The logic and PMOS rows map each P net to its N partner.
 
-The comparator's figures are listed below, from `make signoff` on 2026-12-20, in which `signoff run signoff/heida_adc.toml` ended SIGNOFF OPEN with every failure on the pending list and took 247 s of wall time on 8 cores (the whole `make signoff` took 20.6 CPU minutes). They are taken on the extracted netlist. The rows marked locked are the specification's. The offset rows take 40 Monte Carlo samples at each corner. The noise row is from `make hand-checks` on 2026-12-21, with the bench of section 4.1, in which heida_adc ended SIGNOFF OPEN in 672 s with every failure on the pending list. It is a single run, whose scatter from run to run section 4.2 gives.
+Every track and bus of the half leaves to the left, on met2 and li, to one met3 strap per net left of the rows (DP, CLK, VALID, OUTP, XP, XN and OUTN from the rows outwards). The buses sit on the tracks' 0.42 um pitch beyond the outer tracks (the mos_row key `lattice`), so every met2 stub passes the other straps' vias a pitch away. The n-well ring takes in the straps beside the PMOS row, so that its buses reach their straps on li inside the well. XP and OUTP are the left half's own outputs, and its XN and OUTN straps take the gates of the other half's outputs. Each output therefore crosses on met2, between the logic and PMOS rows, from its own strap to the other copy's strap of its gates, in the order OUTP, XP, XN and OUTN from the bottom, so that XP and XN have mirrored neighbours. The input row's DP and DN tracks and gate-capacitor buses reach both copies of the DP strap and meet their own side's through vias of the top cell. The crossings and these vias are the only parts of the cell that its mirror symmetry does not hold. The VSS and VDD tracks and the dummies' buses go to the rings' left bands. OUTP, VALID and CLK are ports on their left straps, OUTN on the right copy of OUTP's strap, and INP and INN on pad stacks at the left end of their buses. The internal nets (DP, DN, XP, XN, T, SP, SN, SV1 and SV2) carry no label in the GDS, and the descriptor names them for the layout check at a point of their own metal.
+
+The comparator's figures are listed below, from `make hand-checks` on 2026-12-21 on the cell of this section, in which `signoff run signoff/heida_adc.toml` ended SIGNOFF OPEN with every failure on the pending list and took 734 s of wall time on 8 cores. They are taken on the extracted netlist. The rows marked locked are the specification's. The offset rows take 40 Monte Carlo samples at each corner. The noise row is a single run, whose scatter from run to run section 4.2 gives. The cell measures 606 um² (signoff's figure), against 551 um² for the first layout.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| offset_sigma (locked) | at most 5 mV | 3.70 mV | 3.70 mV | 3.70 mV |
-| offset_mean (locked) | within 2 mV | 1.01 mV | 0.90 mV | 1.19 mV |
-| noise (locked) | at most 300 uV | 190.7 uV | 232.0 uV | 177.3 uV |
-| cmp_delay (own) | below 15 ns | 2.84 ns | 4.63 ns | 1.74 ns |
+| offset_sigma (locked) | at most 5 mV | 3.74 mV | 3.75 mV | 3.75 mV |
+| offset_mean (locked) | within 2 mV | -0.24 mV | -0.24 mV | -0.23 mV |
+| noise (locked) | at most 300 uV | 183.5 uV | 231.8 uV | 173.6 uV |
+| cmp_delay (own) | below 15 ns | 2.93 ns | 4.71 ns | 1.78 ns |
 
-The figures below are printed by the benches and gate nothing. They were taken without mismatch in the same build with `signoff sim signoff/heida_adc.toml offset --samples 0 --corner C`.
+The figures below are printed by the benches and gate nothing. They were taken without mismatch on the cell of this section with `signoff sim signoff/heida_adc.toml offset --samples 0 --corner C` on 2026-12-21. The offset without mismatch was 0.41 to 0.72 mV on the first layout and 1.6 to 2.2 mV on a trial of the mirrored cell with CLK only above the input row, where CLK coupled 0.6 fF more to DP than to DN in the extraction. With the clock on both sides and the input row's tracks symmetric about the tail, every coupling of DP in the tt extraction matches its mirror on DN within 0.3 fF, and so does every coupling of XP on XN. OUTN has 1.2 fF more to VDD than OUTP, from the crossings' order under the n-well ring.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| offset without mismatch | 0.55 mV | 0.41 mV | 0.72 mV |
-| hysteresis (half the threshold difference after a high and a low decision) | 0.11 mV | -0.05 mV | 0.23 mV |
-| CLK to the latch flip, 1 mV past the threshold | 3.19 ns | 5.10 ns | 1.98 ns |
-| kickback at the inputs floating on 200 fF, differential, 1 mV input | 7.2 mV | 7.8 mV | 7.0 mV |
-| kickback, common mode | 72.9 mV | 66.3 mV | 82.1 mV |
-| area (signoff's figure) | 551 um² | | |
+| offset without mismatch | 0.03 mV | 0.06 mV | -0.005 mV |
+| hysteresis (half the threshold difference after a high and a low decision) | 0.05 mV | 0.02 mV | 0.08 mV |
+| CLK to the latch flip, 1 mV past the threshold | 3.16 ns | 5.03 ns | 1.94 ns |
+| kickback at the inputs floating on 200 fF, differential, 1 mV input | 6.2 mV | 7.3 mV | 5.7 mV |
+| kickback, common mode | 76.3 mV | 69.8 mV | 83.5 mV |
+
+The offset bench settles its thresholds to about 0.06 mV, so the offsets without mismatch above lie within a step of zero.
 
 ### 4.1 Benches
 
@@ -261,48 +275,50 @@ The table below gives the bench's time grid at each corner, from the repeated ru
 
 | Corner | Integration | nt | Read time | Time a run |
 |---|---|---|---|---|
-| tt | 691 ps | 43.2 ps | 1.83 ns | 2.8 to 3.6 min |
-| ss_hot | 1,246 ps | 73.3 ps | 3.19 ns | 2.4 to 3.6 min |
-| ff_cold | 396 ps | 24.7 ps | 1.10 ns | 3.0 to 3.9 min |
+| tt | 917 ps | 49.8 ps | 2.41 ns | 2.8 to 4.3 min |
+| ss_hot | 1,649 ps | 102.0 ps | 4.23 ns | 2.6 to 3.8 min |
+| ff_cold | 520 ps | 32.5 ps | 1.41 ns | 3.2 to 3.8 min |
 
-The read time counts from t = 0, 55 ps before CLK starts to rise. The times are wall times of single-threaded runs, extraction included, with seven runs sharing the eight cores of the build machine, and stay within the plan's 4 minutes a corner. ngspice steps each transient at every trnoise sample, about five steps a sample, so nt sets the bench's time. At the first bench's fixed 20 ps a run at ss_hot took 8.3 to 8.9 minutes. The read time scales with the integration time because the latch regenerates faster at the fast corners. At the read time a noiseless input 100 uV from the threshold has split XP and XN by 10 to 13 mV, and in a scratch run at tt and ff_cold that also read each decision at 3.06 ns, 4 of 1,080 decisions at each corner changed sign between the two reads, and the fitted sigma moved by 0.8 % and 1.4 %. Several decisions in one transient, with the 8 ns reset between them, did not save time: in a scratch deck at ss_hot with nt = 125 ps, ten decisions in one transient took 4.2 s against 2.0 s for ten separate transients, because the reset's 8 ns are stepped at every sample as well.
+The read time counts from t = 0, 55 ps before CLK starts to rise. The times are wall times of single-threaded runs, extraction included, with seven or eight runs sharing the eight cores of the build machine. Three of the 32 runs at tt took longer than the plan's 4 minutes a corner. The integration is a third longer than on the first layout (691, 1,246 and 396 ps), and the read time follows it. Runs of the bench's noiseless part on both cells at tt (`--at decisions=10 --at pilot=10`) show DP and DN falling to 75 % of the supply at nearly the same time (546 and 566 ps), and XP and XN reaching 75 % only 59 ps later, but 95 % 226 ps later. XP and XN thus sagged early on the first layout, and on the mirrored cell they stay at the supply until the latch turns on. The cause of the early sag was not traced. ngspice steps each transient at every trnoise sample, about five steps a sample, so nt sets the bench's time. At the first bench's fixed 20 ps a run at ss_hot took 8.3 to 8.9 minutes. The read time scales with the integration time because the latch regenerates faster at the fast corners. At the read time a noiseless input 100 uV from the threshold has split XP and XN by 10 to 13 mV, and in a scratch run at tt and ff_cold that also read each decision at 3.06 ns, 4 of 1,080 decisions at each corner changed sign between the two reads, and the fitted sigma moved by 0.8 % and 1.4 %. Several decisions in one transient, with the 8 ns reset between them, did not save time: in a scratch deck at ss_hot with nt = 125 ps, ten decisions in one transient took 4.2 s against 2.0 s for ten separate transients, because the reset's 8 ns are stepped at every sample as well.
 
 Two cross-checks run after sign-off with the hand checks. `check/offset_cross.py` runs the offset bench on the schematic with mismatch off and a known source in series with INP: +3 mV must move the offset by -3 mV and -3 mV by +3 mV, each within 0.2 mV, so a swapped sign fails. `check/noise_cross.py` runs the noise bench on the schematic with device noise off and a known input noise of 500 uV rms (one Gaussian draw from a trrandom source per decision), which the probit must find within 10 %, compares the result with device noise against the `.noise` estimate (ratio within 0.7 to 1.4), and compares each device's density with ngspice's own. The known case places 300 decisions at each main input and lets the silent device sources sample at half the integration time. It takes about 2 minutes of wall time on two cores. On 2026-12-21 it found 509 uV for the known input, and 264.7 uV with device noise against a `.noise` estimate of 269.5 uV (ratio 0.98).
 
 ### 4.2 Noise runs
 
-trnoise does not repeat between runs, so the noise figure scatters, and the row's margin is shown by repeated runs of the same extracted cell. Each run below was made on 2026-12-21 by the command below, with a fresh folder OUT for each run and CORNER one of tt, ss_hot and ff_cold:
+trnoise does not repeat between runs, so the noise figure scatters, and the row's margin is shown by repeated runs of the same extracted cell. Each run below was made on 2026-12-21 on the cell of this section by the command below, with a fresh folder OUT for each run and CORNER one of tt, ss_hot and ff_cold:
 
     signoff sim signoff/heida_adc.toml noise --corner CORNER --out OUT -j 1
 
-The runs' values, in uV, are listed below with their mean, their spread (one sigma, also as a share of the mean), the mean plus three sigmas and the mean of the `noise_error_uv` that each run printed.
+The runs' values, in uV, are listed below with their mean, their spread (one sigma, also as a share of the mean), the mean plus three sigmas and the mean of the `noise_error_uv` that each run printed. The first eight runs at tt spread by 5.4 %, so eight more were made there, and both sets and all sixteen are listed.
 
 | Corner | Runs | Values | Mean | Spread | Mean + 3 sigma | noise_error_uv |
 |---|---|---|---|---|---|---|
-| tt | 8 | 188.5, 215.1, 193.3, 197.4, 215.9, 197.6, 202.9, 196.5 | 200.9 | 9.9 (4.9 %) | 230.6 | 8.4 (4.2 %) |
-| ss_hot | 8 | 231.6, 228.0, 235.4, 252.3, 224.5, 220.8, 221.9, 221.7 | 229.5 | 10.6 (4.6 %) | 261.2 | 9.4 (4.1 %) |
-| ff_cold | 8 | 181.0, 169.1, 176.7, 183.9, 183.1, 191.3, 177.8, 177.3 | 180.0 | 6.5 (3.6 %) | 199.5 | 7.3 (4.1 %) |
-| ss_hot at nt = 20 ps | 4 | 254.0, 226.3, 238.9, 224.1 | 235.8 | 13.8 (5.8 %) | | 9.6 (4.1 %) |
+| tt, first eight | 8 | 206.9, 194.9, 183.9, 189.3, 207.3, 206.3, 191.8, 181.5 | 195.2 | 10.5 (5.4 %) | 226.7 | 8.0 (4.1 %) |
+| tt, second eight | 8 | 184.1, 189.9, 204.2, 181.0, 201.5, 196.5, 189.9, 203.8 | 193.9 | 9.0 (4.6 %) | 220.7 | 7.9 (4.1 %) |
+| tt, all | 16 | the above | 194.5 | 9.4 (4.9 %) | 222.9 | 7.9 (4.1 %) |
+| ss_hot | 8 | 233.1, 237.8, 239.4, 234.2, 236.3, 217.3, 236.7, 233.1 | 233.5 | 6.9 (3.0 %) | 254.3 | 9.6 (4.1 %) |
+| ff_cold | 8 | 170.7, 180.4, 178.2, 188.5, 185.8, 175.4, 173.8, 180.8 | 179.2 | 6.0 (3.3 %) | 197.2 | 7.3 (4.1 %) |
 
-The spread stays within 5 % at every corner, and the mean plus three sigmas lies 38.8 to 100.5 uV below the 300 uV limit. The fit's standard error of about 4.1 % agrees with the spread, whose own uncertainty over eight runs is about 27 %, and with the 4.0 % expected from the decisions' Fisher information at the chosen inputs. Only 1 of the 24 runs had an undecided decision. The last row repeats the bench with the first bench's 20 ps sample time (`--at resolution=62`). Its mean lies 6.3 uV (2.7 %) above that at 1/16 of the integration, within the 7.8 uV uncertainty of the difference. The ramps of trnoise between samples are expected to lower a boxcar integration's sigma by about 0.23 nt/t, which is 1.4 % at nt = t/16 and 0.4 % at 20 ps.
+The spread over all runs of a corner stays within 5 %, and the mean plus three sigmas lies 45.7 to 102.8 uV below the 300 uV limit. The fit's standard error of 4.1 % at every corner agrees with the pooled spread of all 32 runs (4.1 %), and the spread of eight runs has an uncertainty of its own of about 27 %, which covers the first eight at tt. Two of the 32 runs had undecided decisions, one and two of their 1,080. On the first layout, eight runs a corner had given means of 200.9, 229.5 and 180.0 uV with spreads of 4.9, 4.6 and 3.6 %, and four runs at ss_hot with the first bench's 20 ps sample time (`--at resolution=62`) a mean 2.7 % above those at 1/16 of the integration, within the 3.4 % uncertainty of the difference. The ramps of trnoise between samples are expected to lower a boxcar integration's sigma by about 0.23 nt/t, which is 1.4 % at nt = t/16.
 
 ### 4.3 Fault
 
-The fault finger_narrowed (`tests/faults/finger_narrowed.patch`) redraws the first INP finger with a 0.42 um gate in the layout and the schematic alike, so that XA has 6.42 um against XB's 8 um. Its comments expect about +25 mV from the 20 % current-factor loss at 0.25 V of overdrive, and a run of the patched cell at tt without mismatch gave +25.5 mV. Signoff reruns offset_mean with the patch and must see it fail.
+The fault finger_narrowed (`tests/faults/finger_narrowed.patch`) redraws the first INP finger with a 0.42 um gate in the layout and the schematic alike, so that XA has 6.42 um against XB's 8 um. Its comments expect about +25 mV from the 20 % current-factor loss at 0.25 V of overdrive. Both copies of the cell's left half share one cell, so the patch draws the left copy as a cell of its own and narrows exactly one finger there, which `tests/test_cmp_fault.py` checks in the built views. Signoff reruns offset_mean with the patch and must see it fail. In the run above it read 22.6 to 27.8 mV at the three corners.
 
 ### 4.4 Weaknesses
 
 The known weaknesses of the comparator are listed below.
 
-- The GDS is 27,492 bytes against the block's 10 KB budget, and the projected heida_adc total is 69,884 bytes against 50,000 with heida_cdac built. Both stand in `signoff/pending`.
-- offset_mean over 40 samples lies 0.9 to 1.2 mV from zero, of which 0.4 to 0.7 mV is the layout's systematic offset and the rest the scatter of a 40-sample mean (0.59 mV, one sigma). The margin to the 2 mV limit is therefore about 1.5 sigma of that scatter, and a layout change can move it.
-- VALID comes from XP and XN directly, so it rises 0.24 to 0.47 ns before the NAND latch has flipped. The SAR logic must take the decision with that much delay after VALID.
+- The GDS is 16,586 bytes against the block's 10 KB budget after three recorded attempts (section 6.3), and the projected heida_adc total is 58,140 bytes against 50,000 with heida_cdac built. Both stand in `signoff/pending`.
+- offset_mean over 40 samples lies 0.23 to 0.24 mV from zero, within the scatter of a 40-sample mean (0.59 mV, one sigma), since the systematic offset is below the bench's 0.06 mV step. The margin to the 2 mV limit is about 3 sigma of that scatter.
+- The crossings lie between the logic and PMOS rows in the order OUTP, XP, XN and OUTN from the bottom, so OUTN, next to the n-well ring, has 1.2 fF more to VDD than OUTP, and XN 0.26 fF more than XP.
+- VALID comes from XP and XN directly, so it rises 0.16 to 0.32 ns before the NAND latch has flipped. The SAR logic must take the decision with that much delay after VALID.
 - The offset bench starts every decision from a complete reset. Its hysteresis figure therefore leaves out a reset shorter than the ADC's 8 ns of DAC settling.
-- The noise bench takes up to 3.9 minutes of one core a corner against the plan's 4, when seven runs share the machine. A slower CI core could take it over.
-- The spread at tt came out at 4.9 % over eight runs, close to the 5 % rule, although the fit's error and the pooled spread of all 24 runs (4.4 %) put the bench nearer 4 %.
+- The noise bench took up to 4.3 minutes of one core a corner at tt against the plan's 4, when seven or eight runs shared the machine, because the integration, and with it the read time, is a third longer on the mirrored cell.
+- The spread at tt came out at 5.4 % over the first eight runs and 4.9 % over sixteen, close to the 5 % rule, although the fit's error and the pooled spread of all 32 runs (4.1 %) put the bench nearer 4 %.
 - trnoise's ramps between samples lower the noise by about 1.4 % at nt = t/16 by a boxcar estimate, and the figure is not corrected for it.
-- The read time of 2.5 integration times leaves the latch's noise after it out, divided by a gain of 100 to 125 from the input.
-- The kickback of 7 to 8 mV differential on 200 fF comes after the decision, during regeneration, and is not yet seen by any ADC bench.
+- The read time of 2.5 integration times leaves the latch's noise after it out, divided by its gain from the input (100 to 125 on the first layout, not measured again).
+- The kickback of 5.7 to 7.3 mV differential on 200 fF comes after the decision, during regeneration, and is not yet seen by any ADC bench.
 
 ## 5 CDAC
 
@@ -333,7 +349,7 @@ The matched core is 16 columns by 16 rows in the pattern P N N P, with two spare
 
 Each driver is an inverter from two mos_rows: nfet_01v8 in three fingers and pfet_01v8 in eight, each finger 1 um by 0.2 um. Neighbouring fingers take their gates from two buses, above and below the row, because mos_row refuses neighbours on one gate net below 0.36 um. The nfet and pfet rows lie side by side between a VDD n-tap on the outer side and a VSS p-tap on the inner side, and the output crosses the p-tap on met2 to a via1 at the inner edge. The drivers stand in two stacks at a pitch of 2.3 um, the P nets' left of the array and the N nets' right of it, and each driver carries its own met1 bus under the array to the other stack's inner edge. An N half's driver takes its input from the end of the opposite P half's bus, so its stack sits 0.975 um lower than the left one. The array's tracks meet the buses through via1s. The VSS rails meet on a met1 strap and the VDD rails on a met2 strap below the stacks, and the left VSS rail reaches the ring's corner dummy through a met3 stub. The bottom-plate nets have no port, so the descriptor names each bus for the layout check at a point just inside the array.
 
-The cell measures 99.7 um by 146.3 um (14,578 um², signoff's figure), and its GDS is 21,392 bytes against its 18 KB budget (section 6.3).
+The cell measures 99.7 um by 146.3 um (14,578 um², signoff's figure), and its GDS is 20,554 bytes against its 18 KB budget (section 6.3).
 
 ### 5.2 Settling
 
@@ -412,7 +428,7 @@ The freed positions of both msb_halved layouts hold core dummies (section 3.1). 
 
 The known weaknesses of the CDAC are listed below.
 
-- The GDS is 21,392 bytes against the 18 KB budget. The drivers' two mos_rows write ten subcells of 5.6 KB, four of them gate-pad cells, the bus vias take 2.4 KB and the 22 ports 2.3 KB. It stands in `signoff/pending` as `plan:size:heida_cdac`.
+- The GDS is 20,554 bytes against the 18 KB budget. The drivers' rows now place the shared cells of section 3.2, which took 838 bytes off. The driver core takes 2,768 bytes, the bus vias 2.4 KB, the 22 ports 2.3 KB and Magic's eleven contact cells 2,940 bytes. It stands in `signoff/pending` as `plan:size:heida_cdac`.
 - The top plates carry 313 fF (TOPP) and 239 fF (TOPN) to VSS, 9 % to 12 % of a side, which scales the DAC's steps to 0.86 to 0.90 of a side's capacitance ratio and so narrows the input range that the conversion can follow. The sides differ by the ring strips, which sit beside P columns only, so a decision also moves the top plates' common mode by about 1 % of its step, and the weight-1 step is 0.987 LSB on the P side and 1.013 LSB on the N side. That asymmetry alone gives 0.013 LSB of DNL. The comparator's and error feedback's capacitance on each top plate will dilute it in the ADC.
 - The half unit is 3 um by 1.425 um, whose modelled area is half the unit's only at the nominal edge shrink. It reads +0.018 LSB at ss_hot and -0.009 LSB at ff_cold. It moves only the residue handed to the error feedback, and no row judges it.
 - Every driver is sized for a weight-64 half, so the weight-1, termination and half-unit nets have drivers 32 to 64 times stronger than they need. Scaled drivers would take fewer fingers, less area and less of the weights bench's load time.
@@ -485,32 +501,43 @@ In the run above every cell passed. Every matched group, those of both mirror ro
 
 ### 6.3 File sizes
 
-Each built GDS, LEF and SPICE file must be at most 50,000 bytes (`check/sizes.py`). The GDS sizes of the run above are listed below.
+Each built GDS, LEF and SPICE file must be at most 50,000 bytes (`check/sizes.py`). The GDS sizes are listed below, before the GDS economy of mos_row (as this section gave them before it) and after it (the build of the sign-off run in section 6.1).
 
-| Cell | GDS bytes |
-|---|---|
-| prim_mim_cc | 6,300 |
-| prim_mim_full | 16,424 |
-| prim_pair_n | 7,140 |
-| prim_pair_p | 7,204 |
-| prim_ring_ptap | 5,694 |
-| prim_ring_dnw | 7,224 |
-| prim_mirror_n | 11,208 |
-| prim_mirror_p | 11,272 |
-| prim_ladder_8 | 7,956 |
-| prim_pnp_068 | 4,374 |
-| heida_cmp | 27,492 |
-| heida_cdac | 21,392 |
+| Cell | Before | After |
+|---|---|---|
+| prim_mim_cc | 6,300 | 6,300 |
+| prim_mim_full | 16,424 | 16,424 |
+| prim_pair_n | 7,140 | 6,518 |
+| prim_pair_p | 7,204 | 6,582 |
+| prim_ring_ptap | 5,694 | 5,328 |
+| prim_ring_dnw | 7,224 | 6,866 |
+| prim_mirror_n | 11,208 | 10,102 |
+| prim_mirror_p | 11,272 | 10,166 |
+| prim_ladder_8 | 7,956 | 7,956 |
+| prim_pnp_068 | 4,374 | 4,374 |
+| heida_cmp | 27,492 | 16,586 |
+| heida_cdac | 21,392 | 20,554 |
 
-Runs of fingers with the same gate net, and of source or drain vias on the same track at an even step, are placed as one array reference each. GDS is written without the implant patches that Magic otherwise adds to the parent where subcells meet, which took 1.4 KB off each pair and 2.2 KB off each mirror, and with merged polygons, which took another 0.7 KB and 1.3 KB. The gate finger, the gate pad stack and the comparator's strap via2 are each one cell placed by reference. The MiM array writes one unit cell, one dummy cell, one ring cell with a strip, one cell per column pattern shared by a column and its image, and the via2 of a run of units, the dummies of a row and the bus vias of a net at an even column step as one array reference each. heida_cdac's control ports are labels with pin rectangles on the drivers' metal, without a metal rectangle of their own.
+Runs of fingers with the same gate net, and of source or drain vias on the same track at an even step, are placed as one array reference each. GDS is written without the implant patches that Magic otherwise adds to the parent where subcells meet, which took 1.4 KB off each pair and 2.2 KB off each mirror, and with merged polygons, which took another 0.7 KB and 1.3 KB. The MiM array writes one unit cell, one dummy cell, one ring cell with a strip, one cell per column pattern shared by a column and its image, and the via2 of a run of units, the dummies of a row and the bus vias of a net at an even column step as one array reference each. heida_cdac's control ports are labels with pin rectangles on the drivers' metal, without a metal rectangle of their own. Every mos_row places the shared cells of section 3.2.
 
-The size check also prints each ADC block's GDS against its budget and the projected heida_adc total, which counts built blocks as measured and the rest at their budget. In the run above the projection was 69,884 bytes against 50,000, because heida_cmp is 27,492 bytes against its 10,000 and heida_cdac 21,392 bytes against its 18,000. All three stand in `signoff/pending` as `plan:size:heida_cmp`, `plan:size:heida_cdac` and `plan:size:heida_adc`. The size check reads that list, prints them as listed misses, and fails on any block over budget that is not listed.
+heida_cmp must come within its 10 KB budget, and three recorded attempts did not bring it there. Each attempt is listed below with the size of heida_cmp's GDS that it gave.
+
+| Attempt | What changed | heida_cmp GDS bytes |
+|---|---|---|
+| 0 | the first comparator, with one gate-pad cell per gate net | 27,492 |
+| 1 | every finger's poly runs past every bus level, so one finger cell and one pad cell serve every gate net, and the finger, column, pad and via cells carry no net and are shared by digest | 22,564 |
+| 2 | all three rows mirrored, their left halves with the straps drawn as one cell placed twice, buses on the tracks' pitch so that met2 stubs pass each other's vias, and the internal nets named in the descriptor instead of by GDS labels | 16,432 |
+| 3 | the rings' contacts placed as two arrays of one shared cut cell a band instead of eight contact strips | 16,584, so it was taken back |
+
+The tail's second clock bus and the input row's symmetric tracks, added for the systematic offset (section 4), then brought attempt 2 to the 16,586 bytes of the table above. Attempt 3 lost because a cell of one licon and one mcon writes the contacts' own layers again besides Magic's contact cells, 432 bytes a ring kind against the 768 bytes that the twelve saved array references took. The remaining bytes are held as follows: Magic's eight contact cells take 2,226 bytes, the eleven shared cells 3,668, the half cell 6,708 (38 single and 27 array references and 37 polygons), and the top cell 3,912 (the two rings with their 16 contact strips, the four crossings with their eight via2, the four vias that join DP and DN, and the eight ports). The budget would need about 40 % fewer elements than a half of three rows with their straps holds. heida_cdac's drivers gained 838 bytes from the shared cells, and the rest of its excess is in its array and ports (section 5.5).
+
+The size check also prints each ADC block's GDS against its budget and the projected heida_adc total, which counts built blocks as measured and the rest at their budget. In the build above the projection was 58,140 bytes against 50,000, because heida_cmp is 16,586 bytes against its 10,000 and heida_cdac 20,554 bytes against its 18,000. All three stand in `signoff/pending` as `plan:size:heida_cmp`, `plan:size:heida_cdac` and `plan:size:heida_adc`. The size check reads that list, prints them as listed misses, and fails on any block over budget that is not listed.
 
 ## 7 Repository
 
 | Folder | Contents |
 |---|---|
-| `prim/` | `lib.tcl` with the rules and drawing helpers, one Tcl file per primitive, the Magic drivers `build.tcl` and `views.tcl`, `netlist.tcl`, and `describe.tcl`, which writes the layout check's descriptor |
+| `prim/` | `lib.tcl` with the rules and drawing helpers, one Tcl file per primitive, the Magic drivers `shared.tcl`, `build.tcl` and `views.tcl`, `netlist.tcl`, and `describe.tcl`, which writes the layout check's descriptor |
 | `prim/params/` | one parameter dictionary per primitive with its reference instances |
 | `cells/` | ADC blocks drawn from the primitives, each with its dictionary in the Tcl file and its hand-written SPICE schematic |
 | `benches/` | ngspice decks judged by signoff |
