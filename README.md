@@ -529,7 +529,7 @@ heida_cmp must come within its 10 KB budget, and three recorded attempts did not
 | 2 | all three rows mirrored, their left halves with the straps drawn as one cell placed twice, buses on the tracks' pitch so that met2 stubs pass each other's vias, and the internal nets named in the descriptor instead of by GDS labels | 16,432 |
 | 3 | the rings' contacts placed as two arrays of one shared cut cell a band instead of eight contact strips | 16,584, so it was taken back |
 
-The tail's second clock bus and the input row's symmetric tracks, added for the systematic offset (section 4), then brought attempt 2 to the 16,586 bytes of the table above. Attempt 3 lost because a cell of one licon and one mcon writes the contacts' own layers again besides Magic's contact cells, 432 bytes a ring kind against the 768 bytes that the twelve saved array references took. The remaining bytes are held as follows: Magic's eight contact cells take 2,226 bytes, the eleven shared cells 3,668, the half cell 6,708 (38 single and 27 array references and 37 polygons), and the top cell 3,912 (the two rings with their 16 contact strips, the four crossings with their eight via2, the four vias that join DP and DN, and the eight ports). The budget would need about 40 % fewer elements than a half of three rows with their straps holds. heida_cdac's drivers gained 838 bytes from the shared cells, and the rest of its excess is in its array and ports (section 5.5).
+The tail's second clock bus and the input row's symmetric tracks, added for the systematic offset (section 4), then brought attempt 2 to the 16,586 bytes of the table above. Attempt 3 lost because a cell of one licon and one mcon writes the contacts' own layers again besides Magic's contact cells, 432 bytes a ring kind against the 768 bytes that the twelve saved array references took. The remaining bytes are held as follows: Magic's eight contact cells take 2,226 bytes, the eleven shared cells 3,668, the half cell 6,708 (38 single and 27 array references and 37 polygons), and the top cell 3,912 (the two rings with their 16 contact strips, the four crossings with their eight via2, the four vias that join DP and DN, and the eight ports). Reaching 10,000 bytes would take away 6,586 bytes, about as much as the whole half cell holds. heida_cdac's drivers gained 838 bytes from the shared cells, and the rest of its excess is in its array and ports (section 5.5).
 
 The size check also prints each ADC block's GDS against its budget and the projected heida_adc total, which counts built blocks as measured and the rest at their budget. In the build above the projection was 58,140 bytes against 50,000, because heida_cmp is 16,586 bytes against its 10,000 and heida_cdac 20,554 bytes against its 18,000. All three stand in `signoff/pending` as `plan:size:heida_cmp`, `plan:size:heida_cdac` and `plan:size:heida_adc`. The size check reads that list, prints them as listed misses, and fails on any block over budget that is not listed.
 
