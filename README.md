@@ -86,7 +86,7 @@ Each diffusion column holds a licon column on li, an mcon column and a met1 stri
 
 The contact column, the finger, the poly contact, the via1, the via2 and the pad stacks carry no net. Each is one cell, named `hd`, a letter for its kind and an FNV-1a digest of what sets its geometry (for example `hdf` and eight hex digits for a finger), so every row of a block and every block that needs one places the same structure, and two blocks merged into one chip agree on each name. A name met again under another key stops the build. `make` draws every reference instance once in a scratch folder and keeps only these cells, in `build/mag/shared/`, before it draws any cell (`prim/shared.tcl`). Each cell's own build then reads them from there, names them as `../shared` in its `.mag` files and writes only its own cells, so Magic, loading several blocks in one session, finds each shared cell in one file. A block that asks for a shared cell that the first pass did not draw stops its build. With a copy in each cell's folder instead, Magic renamed the second copy that it met (`Cell name conflict`), which would have written every shared cell twice into a chip holding two blocks. Runs of contacts on the same bus, and of source or drain vias on the same track, at an even step are placed as one array reference each.
 
-A row given a `mirror` key is drawn as its left half, placed twice, the second copy flipped about the centre column. The key lists the pairs of nets that swap between the halves, and is empty for a row that maps every net to itself, such as the pairs. The generator refuses a row with an odd number of fingers, or whose fingers are not mirror images under the key. The half holds its own tracks and buses only. A net that maps to itself runs on to the centre line and meets its copy there, and every other net stops short of it, so that the copy carries its partner. The centre column is drawn in both copies and overlaps itself exactly, as Magic requires of contacts, which holds because the contact column is an even number of grid steps wide (0.28 um). A half's gate pads sit at its outer end, so the copy's sit at the other end. A row drawn this way is symmetric in its wiring as well as its devices.
+A row given a `mirror` key is drawn as its left half, placed twice, the second copy flipped about the centre column. The key lists the pairs of nets that swap between the halves, and is empty for a row that maps every net to itself, such as the pairs. The generator refuses a row with an odd number of fingers, or whose fingers are not mirror images under the key. The half holds its own tracks and buses only. A net that maps to itself runs on to the centre line and meets its copy there (a bus only if the key `through` names it, where that key is given), and every other net stops short of it, so that the copy carries its partner. The centre column is drawn in both copies and overlaps itself exactly, as Magic requires of contacts, which holds because the contact column is an even number of grid steps wide (0.28 um). A half's gate pads sit at its outer end, so the copy's sit at the other end. A row drawn this way is symmetric in its wiring as well as its devices.
 
 A finger must be at least 0.29 um wide, to hold its contact column, and at least 0.2 um long, so that the gate pads of neighbouring fingers keep the poly spacing. Where two neighbouring fingers share a gate net, their poly contacts sit side by side on one bus, and Magic grows each into its own NPC area without merging those of two cells, so such a row needs fingers of at least 0.36 um (npc.2). The comparator's rows at 0.2 um failed KLayout's npc.2 before this limit was added. The generator refuses shorter or narrower fingers. The reference instances use nfet_01v8 and pfet_01v8. An nfet_01v8_lvt row (`dABBAd`, 1 um by 0.2 um fingers) was built once outside CI in a scratch configuration and passed signoff's drc, lvs, pex and lef there, before the npc.2 limit was known. It is not a reference instance.
 
