@@ -240,7 +240,7 @@ The devices are listed below. Every finger of a row has the row's size.
 
 The gate capacitors (8 um² on each of DP and DN) lengthen the integration to 0.69 ns at tt, which keeps the noise within its row at every corner. The four reset devices have two fingers each, because with one the winning latch node had not recovered when the next evaluation began, and the threshold moved by up to 9 mV with the previous decision at ss_hot. The NAND latch's inputs at XP and XN drive the NMOS next to VSS, whose channel sits at VSS whatever the held decision. VALID comes from two NAND stacks in opposite order, so it loads XP and XN alike.
 
-Every row is mirrored about the cell's centre line, and the three left halves with their straps are one cell, which the top cell places twice, the second copy flipped. The P and N sides therefore see the same wiring by construction. The input row maps every net to itself. Its gate capacitors are split K K L L on the left and L L K K on the right, and its tail takes CLK on a bus above the row (C) and on one below (D, whose bus CLKB joins CLK at the strap), so that the buses above the diffusion hold INP, DP and CLK and those below INN, DN and CLKB. DP and DN thus lie each between its own input and a clock bus. The dummies' VSS bus lies outside CLK and ends at the dummy. The input row's tracks are VSS, two empty slots, DP, T, DN and three empty slots from the bottom, so that DP and DN lie symmetric about the tail and the VSS track stays three pitches from either. The logic and PMOS rows map each P net to its N partner.
+Every row is mirrored about the cell's centre line, and the three left halves with their straps are one cell, which the top cell places twice, the second copy flipped. The P and N sides therefore see the same wiring by construction. The input row maps every net to itself. Its gate capacitors are split K K L L on the left and L L K K on the right, and its tail takes CLK on a bus above the row (C) and on one below (D, whose bus CLKB joins CLK at the strap), so that the buses above the diffusion hold INP, DP and CLK and those below INN, DN and CLKB. DP and DN thus lie each between its own input and a clock bus. The dummies' VSS bus lies outside CLK and ends at the dummy. The input row's tracks are VSS, two empty slots, DP, T, DN and three empty slots from the bottom, so that DP and DN lie symmetric about the tail, each four pitches from the nearest input bus, and the VSS track lies three pitches below DP. The logic and PMOS rows map each P net to its N partner.
 
 Every track and bus of the half leaves to the left, on met2 and li, to one met3 strap per net left of the rows (DP, CLK, VALID, OUTP, XP, XN and OUTN from the rows outwards). The buses sit on the tracks' 0.42 um pitch beyond the outer tracks (the mos_row key `lattice`), so every met2 stub passes the other straps' vias a pitch away. The n-well ring takes in the straps beside the PMOS row, so that its buses reach their straps on li inside the well. XP and OUTP are the left half's own outputs, and its XN and OUTN straps take the gates of the other half's outputs. Each output therefore crosses on met2, between the logic and PMOS rows, from its own strap to the other copy's strap of its gates, in the order OUTP, XP, XN and OUTN from the bottom, so that XP and XN have mirrored neighbours. The input row's DP and DN tracks and gate-capacitor buses reach both copies of the DP strap and meet their own side's through vias of the top cell. The crossings and these vias are the only parts of the cell that its mirror symmetry does not hold. The VSS and VDD tracks and the dummies' buses go to the rings' left bands. OUTP, VALID and CLK are ports on their left straps, OUTN on the right copy of OUTP's strap, and INP and INN on pad stacks at the left end of their buses. The internal nets (DP, DN, XP, XN, T, SP, SN, SV1 and SV2) carry no label in the GDS, and the descriptor names them for the layout check at a point of their own metal.
 
