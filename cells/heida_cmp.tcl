@@ -110,6 +110,20 @@ proc heida_cmp::row_names {} {
     return {input logic pmos}
 }
 
+# The N partner of a P net and the other way round, as the latch rows
+# map them
+proc heida_cmp::partner {params net} {
+    foreach {first second} [dict get $params logic mirror] {
+        if {$net eq $first} {
+            return $second
+        }
+        if {$net eq $second} {
+            return $first
+        }
+    }
+    return $net
+}
+
 # Rows share the wider pitches that leave room for via2 pads between
 # neighbouring tracks and gate buses, and leave every bus to the cell.
 proc heida_cmp::row {params name} {
@@ -363,10 +377,9 @@ proc heida_cmp::draw_core {core params layout cells} {
 
     # ------------------------------------------------ straps
     # A strap also spans the crossings that land on its copy.
-    set image [dict create XP XN XN XP OUTP OUTN OUTN OUTP]
     foreach net [dict get $params crossing] {
         dict lappend ends $net [dict get $layout crossings $net]
-        dict lappend ends [dict get $image $net] [dict get $layout crossings $net]
+        dict lappend ends [partner $params $net] [dict get $layout crossings $net]
     }
     set width [expr {$strap_width / 2.0}]
     foreach net [dict get $params straps] {
@@ -386,7 +399,6 @@ proc heida_cmp::draw {cell params} {
     set half [expr {[heida::r via1_size] / 2.0}]
     set pad2 [expr {[heida::r via2_size] / 2.0 + [heida::r via2_m2_ext]}]
     set width [expr {$strap_width / 2.0}]
-    set image [dict create XP XN XN XP OUTP OUTN OUTN OUTP]
 
     # ------------------------------------------------ shared cells
     set cells [dict create]
@@ -424,7 +436,7 @@ proc heida_cmp::draw {cell params} {
     foreach net [dict get $params crossing] {
         set y [dict get $layout crossings $net]
         set x0 [dict get $strap_x $net]
-        set x1 [expr {2 * $centre - [dict get $strap_x [dict get $image $net]]}]
+        set x1 [expr {2 * $centre - [dict get $strap_x [partner $params $net]]}]
         heida::rect m2 [expr {min($x0, $x1) - $pad2}] [expr {$y - $half}] \
             [expr {max($x0, $x1) + $pad2}] [expr {$y + $half}]
         heida::place $via2 c${net}0 $x0 $y

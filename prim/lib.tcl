@@ -261,6 +261,16 @@ proc heida::shared_cell {kind key} {
     return [list $name 0]
 }
 
+# The shared cell's name. When this session has not drawn it yet, the
+# command draws it with the name as its first argument.
+proc heida::shared_drawn {kind key command} {
+    lassign [shared_cell $kind $key] name fresh
+    if {$fresh} {
+        {*}[linsert $command 1 $name]
+    }
+    return $name
+}
+
 # Every cell in memory but the shared ones, which stay in their folder.
 # Magic marks a cell that it reads from there as changed, because it
 # scales the cell on reading, so a plain writeall would write it again.

@@ -549,49 +549,43 @@ proc mos_row::draw_pad_stack {name} {
 }
 
 proc mos_row::via_cell {} {
-    lassign [heida::shared_cell v [list via1 [heida::r via1_size]]] name fresh
-    if {$fresh} {
-        heida::cut_cell $name via1 [heida::r via1_size]
-    }
-    return $name
+    return [heida::shared_drawn v [list via1 [heida::r via1_size]] \
+        [list heida::cut_cell via1 [heida::r via1_size]]]
 }
 
 proc mos_row::stack_cell {} {
     set key [list mcon [heida::r mcon_size] via1 [heida::r via1_size] [pad_width]]
-    lassign [heida::shared_cell s $key] name fresh
-    if {$fresh} {
-        draw_pad_stack $name
-    }
-    return $name
+    return [heida::shared_drawn s $key mos_row::draw_pad_stack]
 }
 
-# A via2 on a met2 pad, centred on the cell's origin
-proc mos_row::via2_cell {} {
-    set size [heida::r via2_size]
+# A via2 on its met2 pad, centred on the origin of the cell being edited
+proc mos_row::paint_via2 {} {
+    set half [expr {[heida::r via2_size] / 2.0}]
     set ext [heida::r via2_m2_ext]
-    lassign [heida::shared_cell w [list via2 $size $ext]] name fresh
-    if {$fresh} {
-        set half [expr {$size / 2.0}]
-        heida::new_cell $name
-        heida::rect m2 [expr {-$half - $ext}] -$half [expr {$half + $ext}] $half
-        heida::rect via2 -$half -$half $half $half
-    }
-    return $name
+    heida::rect m2 [expr {-$half - $ext}] -$half [expr {$half + $ext}] $half
+    heida::rect via2 -$half -$half $half $half
+}
+
+proc mos_row::draw_via2 {name} {
+    heida::new_cell $name
+    paint_via2
 }
 
 # The pad stack with a via2 on top, from a gate bus straight to met3
+proc mos_row::draw_tower {name} {
+    draw_pad_stack $name
+    paint_via2
+}
+
+proc mos_row::via2_cell {} {
+    return [heida::shared_drawn w [list via2 [heida::r via2_size] [heida::r via2_m2_ext]] \
+        mos_row::draw_via2]
+}
+
 proc mos_row::tower_cell {} {
-    set size [heida::r via2_size]
-    set ext [heida::r via2_m2_ext]
-    set key [list mcon [heida::r mcon_size] via1 [heida::r via1_size] [pad_width] via2 $size $ext]
-    lassign [heida::shared_cell t $key] name fresh
-    if {$fresh} {
-        set half [expr {$size / 2.0}]
-        draw_pad_stack $name
-        heida::rect m2 [expr {-$half - $ext}] -$half [expr {$half + $ext}] $half
-        heida::rect via2 -$half -$half $half $half
-    }
-    return $name
+    set key [list mcon [heida::r mcon_size] via1 [heida::r via1_size] [pad_width] \
+        via2 [heida::r via2_size] [heida::r via2_m2_ext]]
+    return [heida::shared_drawn t $key mos_row::draw_tower]
 }
 
 # Draws what the row needs and not yet drawn in this session. The cell
@@ -600,21 +594,12 @@ proc mos_row::cells {params geometry} {
     set kind [kind $params]
     set key [list [dict get $kind diff] [dict get $kind contact] [dict get $geometry w] \
         [dict get $geometry contact] [dict get $geometry strip]]
-    lassign [heida::shared_cell c $key] column fresh
-    if {$fresh} {
-        draw_column $column $params $geometry
-    }
+    set column [heida::shared_drawn c $key [list mos_row::draw_column $params $geometry]]
     set key [list [dict get $kind gate] [dict get $geometry w] [dict get $geometry l] \
         [dict get $geometry poly]]
-    lassign [heida::shared_cell f $key] finger fresh
-    if {$fresh} {
-        draw_finger $finger $params $geometry
-    }
+    set finger [heida::shared_drawn f $key [list mos_row::draw_finger $params $geometry]]
     set key [list pc [heida::r licon_size] [heida::r poly_pc_encl] [heida::r poly_pc_end]]
-    lassign [heida::shared_cell p $key] pad fresh
-    if {$fresh} {
-        draw_pad $pad
-    }
+    set pad [heida::shared_drawn p $key mos_row::draw_pad]
     return [dict create column $column finger $finger pad $pad via [via_cell] stack [stack_cell]]
 }
 

@@ -2,6 +2,7 @@
 # support.py  shared helpers of the unit tests
 # ------------------------------------------------------------------
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -42,3 +43,12 @@ def run_post(script, *arguments, directory=None):
         environment["SIGNOFF_DIR"] = str(directory)
     return subprocess.run([sys.executable, str(script), *map(str, arguments)], capture_output=True,
                           text=True, timeout=60, env=environment)
+
+
+# The sources that make draws from, copied into a scratch folder. The
+# shared cells are drawn from every reference instance, the blocks
+# included, before any cell.
+def copy_project(folder):
+    for part in ("prim", "cells"):
+        shutil.copytree(ROOT / part, folder / part)
+    shutil.copy(ROOT / "Makefile", folder / "Makefile")

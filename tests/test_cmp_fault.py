@@ -2,11 +2,12 @@
 # test_cmp_fault.py  finger_narrowed narrows exactly one finger
 # ------------------------------------------------------------------
 import re
-import shutil
 import subprocess
 import tempfile
 import unittest
 from pathlib import Path
+
+from support import copy_project
 
 ROOT  = Path(__file__).resolve().parent.parent
 PATCH = ROOT / "tests" / "faults" / "finger_narrowed.patch"
@@ -34,9 +35,7 @@ class FingerNarrowed(unittest.TestCase):
     def test_one_copy_carries_one_narrow_finger(self):
         with tempfile.TemporaryDirectory() as scratch:
             folder = Path(scratch)
-            for part in ("prim", "cells"):
-                shutil.copytree(ROOT / part, folder / part)
-            shutil.copy(ROOT / "Makefile", folder)
+            copy_project(folder)
             applied = subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=folder,
                                      capture_output=True, text=True)
             self.assertEqual(applied.returncode, 0, applied.stdout + applied.stderr)

@@ -9,7 +9,7 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from support import ROOT, tcl
+from support import ROOT, copy_project, tcl
 
 # ================================================================ capture
 # The drawing procedures run in tclsh with Magic's commands replaced by
@@ -452,11 +452,9 @@ class SignoffDrc(unittest.TestCase):
     def test_core_dummies_drc_clean(self):
         with tempfile.TemporaryDirectory() as scratch:
             folder = Path(scratch)
-            for part in ("prim", "cells"):
-                shutil.copytree(ROOT / part, folder / part)
+            copy_project(folder)
             (folder / "signoff").mkdir()
             shutil.copy(ROOT / "signoff" / "heida_prims.limits.toml", folder / "signoff")
-            shutil.copy(ROOT / "Makefile", folder)
             (folder / "prim" / "params" / "scratch.tcl").write_text(
                 f"dict set heida::params mim_array scratch_spare [{SPARE}]\n"
                 f"dict set heida::params mim_array scratch_empty [{EMPTY}]\n")

@@ -2,12 +2,13 @@
 # test_mim_fault.py  the spacing fault changes the drawn GDS
 # ----------------------------------------------------------------------
 
-import shutil
 import struct
 import subprocess
 import tempfile
 import unittest
 from pathlib import Path
+
+from support import copy_project
 
 ROOT = Path(__file__).resolve().parent.parent
 PATCH = ROOT / "tests" / "faults" / "mim_spacing_cut.patch"
@@ -37,14 +38,6 @@ def build(folder):
     subprocess.run(["make", "-s", target], cwd=folder, check=True,
                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     return undated((folder / target).read_bytes())
-
-
-# The shared cells are drawn from every reference instance, the blocks'
-# included, before any cell.
-def copy_project(folder):
-    shutil.copytree(ROOT / "prim", folder / "prim")
-    shutil.copytree(ROOT / "cells", folder / "cells")
-    shutil.copy(ROOT / "Makefile", folder / "Makefile")
 
 
 class SpacingFault(unittest.TestCase):
