@@ -260,14 +260,14 @@ The figures below are printed by the benches and gate nothing. They were taken w
 | offset without mismatch | 0.03 mV | 0.06 mV | -0.005 mV |
 | hysteresis (half the threshold difference after a high and a low decision) | 0.05 mV | 0.02 mV | 0.08 mV |
 | CLK to the latch flip, 1 mV past the threshold | 3.16 ns | 5.03 ns | 1.94 ns |
-| kickback at the inputs floating on 200 fF, differential, 1 mV input | 6.2 mV | 7.3 mV | 5.7 mV |
+| kickback at the inputs floating on 200 fF, differential, INP 1 mV above the threshold | 6.2 mV | 7.3 mV | 5.7 mV |
 | kickback, common mode | 76.3 mV | 69.8 mV | 83.5 mV |
 
-The offset bench settles its thresholds to about 0.06 mV, so the offsets without mismatch above lie within a step of zero.
+The offset bench settles its thresholds to about 0.06 mV, so the offsets without mismatch above lie within a step of zero. The kickback is taken for one sign of the decision only. With INP 1 mV below the threshold and the latch holding a high decision the comparator kicks more, and the project has not measured that case.
 
 ### 4.1 Benches
 
-The offset bench (`benches/offset.sp`) bisects the input over ±150 mV in 11 decisions, each a transient of 9 ns from the reset operating point with the output latch set low by `.ic`, CLK rising at 1 ns and the decision read 8 ns later. It then searches the threshold with the latch set high, within 2 mV of the first, in 6 decisions. `offset_mv` is the mean of the two thresholds, and `hysteresis_mv` half their difference. A threshold beyond the range prints the range's edge. The input is changed with `alter` rather than `alterparam`, because each `alterparam` parses the model files again, which took more time than a decision. One sample takes 3.5 to 4.2 s of one core, model loading included. The bench then takes the delay for 1 mV past the threshold with the latch holding the opposite decision, and the kickback with each input floating on 200 fF behind 1 Mohm, as node A does on Cser.
+The offset bench (`benches/offset.sp`) bisects the input over ±150 mV in 11 decisions, each a transient of 9 ns from the reset operating point with the output latch set low by `.ic`, CLK rising at 1 ns and the decision read 8 ns later. It then searches the threshold with the latch set high, within 2 mV of the first, in 6 decisions. `offset_mv` is the mean of the two thresholds, and `hysteresis_mv` half their difference. A threshold beyond the range prints the range's edge. The input is changed with `alter` rather than `alterparam`, because each `alterparam` parses the model files again, which took more time than a decision. One sample takes 3.5 to 4.2 s of one core, model loading included. The bench then takes the delay with INP 1 mV above the threshold and the latch holding a low decision, and the kickback in the same state with each input floating on 200 fF behind 1 Mohm, as node A does on Cser.
 
 The noise bench (`benches/noise.sp`, with `benches/probit.py` as its post script) holds DP, DN, XP, XN and T at two moments of the evaluation for a `.noise` analysis, which gives each device's drain-current noise density. trnoise current sources of those densities are placed across the input pair, tail and latch devices. Their sample time nt is 1/16 of the integration time (CLK's midpoint until XP and XN start to fall), so the sources are white to eight times the integration's noise bandwidth. Each decision is one transient from the reset operating point, read as the sign of XN - XP 2.5 integration times after CLK's midpoint. A pilot of 60 decisions at each of the noiseless threshold ±1.6 times the `.noise` estimate gives a first sigma and centre, and 160 decisions at each of ±1.3, ±1.6 and ±1.9 of that sigma follow, 1,080 in all. `probit.py` counts every logged decision against the deck's own count for each input, fits a normal distribution by maximum likelihood and prints its standard error as `noise_error_uv`. A split below 10 uV still counts by its sign and is reported as undecided, and more than 1 % undecided fails the bench.
 
@@ -312,13 +312,14 @@ The known weaknesses of the comparator are listed below.
 - The GDS is 16,586 bytes against the block's 10 KB budget after three recorded attempts (section 6.3), and the projected heida_adc total is 58,140 bytes against 50,000 with heida_cdac built. Both stand in `signoff/pending`.
 - offset_mean over 40 samples lies 0.23 to 0.24 mV from zero, within the scatter of a 40-sample mean (0.59 mV, one sigma), since the systematic offset is below the bench's 0.06 mV step. The margin to the 2 mV limit is about 3 sigma of that scatter.
 - The crossings lie between the logic and PMOS rows in the order OUTP, XP, XN and OUTN from the bottom, so OUTN, next to the n-well ring, has 1.2 fF more to VDD than OUTP, and XN 0.26 fF more than XP.
+- heida_cmp fails the device-voltage check (`plan:check:device_voltages`, not built yet) at ff_cold, whose supply is 1.98 V. The check is worded as in section 6.3 of the plan, so no terminal pair of a 1.8 V device may stay above 2.03 V for longer than 1 ns at any corner, whatever the corner's supply. With a large input, such as the first decisions of a conversion near either end of the range, the losing side's input device stays off through the whole evaluation, so nothing holds that side's DP or DN. The CLK edge lifts it above VDD through the reset PMOS's gate-drain capacitance, and it floats there for most of the evaluation, until the next reset. That voltage lies across the gate capacitor on DP or DN and across the input device from its drain to T. No row of the specification sets a device-voltage limit, so the circuit is unchanged, and no project run has measured the figure.
 - VALID comes from XP and XN directly, so it rises 0.16 to 0.32 ns before the NAND latch has flipped. The SAR logic must take the decision with that much delay after VALID.
 - The offset bench starts every decision from a complete reset. Its hysteresis figure therefore leaves out a reset shorter than the ADC's 8 ns of DAC settling.
 - The noise bench took up to 4.3 minutes of one core a corner at tt against the plan's 4, when seven or eight runs shared the machine, because the integration, and with it the read time, is a third longer on the mirrored cell.
 - The spread at tt came out at 5.4 % over the first eight runs and 4.9 % over sixteen, close to the 5 % rule, although the fit's error and the pooled spread of all 32 runs (4.1 %) put the bench nearer 4 %.
 - trnoise's ramps between samples lower the noise by about 1.4 % at nt = t/16 by a boxcar estimate, and the figure is not corrected for it.
 - The read time of 2.5 integration times leaves the latch's noise after it out, divided by its gain from the input (100 to 125 on the first layout, not measured again).
-- The kickback of 5.7 to 7.3 mV differential on 200 fF comes after the decision, during regeneration, and is not yet seen by any ADC bench.
+- The kickback of 5.7 to 7.3 mV differential on 200 fF, measured for INP above the threshold only, comes after the decision, during regeneration, and is not yet seen by any ADC bench.
 
 ## 5 CDAC
 
@@ -430,6 +431,7 @@ The known weaknesses of the CDAC are listed below.
 
 - The GDS is 20,554 bytes against the 18 KB budget. The drivers' rows now place the shared cells of section 3.2, which took 838 bytes off. The driver core takes 2,768 bytes, the bus vias 2.4 KB, the 22 ports 2.3 KB and Magic's eleven contact cells 2,940 bytes. It stands in `signoff/pending` as `plan:size:heida_cdac`.
 - The top plates carry 313 fF (TOPP) and 239 fF (TOPN) to VSS, 9 % to 12 % of a side, which scales the DAC's steps to 0.86 to 0.90 of a side's capacitance ratio and so narrows the input range that the conversion can follow. The sides differ by the ring strips, which sit beside P columns only, so a decision also moves the top plates' common mode by about 1 % of its step, and the weight-1 step is 0.987 LSB on the P side and 1.013 LSB on the N side. That asymmetry alone gives 0.013 LSB of DNL. The comparator's and error feedback's capacitance on each top plate will dilute it in the ADC.
+- The ADC's differential full scale is the range that the CDAC converts, 128 of its LSB steps either side of zero, and not ±VDD, because of the top-plate capacitance above. From the MSB steps of section 5.2 (`make hand-checks` on 2026-12-21), scaled by 128 of a side's 128.5 units, it is about ±0.88 VDD at tt, ±0.89 VDD at ss_hot and ±0.86 VDD at ff_cold (±1.58 V, ±1.45 V and ±1.70 V), and -1 dBFS is taken against it. A -1 dBFS sine taken against ±VDD (a differential amplitude of 1.60 V at 1.8 V) would lie beyond that range at tt and ff_cold, where its peaks would clip, and reach its edge at ss_hot. The comparator's and the error feedback's capacitance on the top plates will narrow the full scale further.
 - The half unit is 3 um by 1.425 um, whose modelled area is half the unit's only at the nominal edge shrink. It reads +0.018 LSB at ss_hot and -0.009 LSB at ff_cold. It moves only the residue handed to the error feedback, and no row judges it.
 - Every driver is sized for a weight-64 half, so the weight-1, termination and half-unit nets have drivers 32 to 64 times stronger than they need. Scaled drivers would take fewer fingers, less area and less of the weights bench's load time.
 - A ring strip is 1.18 um wide where a neighbour's top plate is 2.48 um, so it matches the neighbour's fringe as Magic extracts it. No field solver was run on it. Units in the first and last rows of the core still lack a same-side neighbour above or below, whose fringe is smaller because the rows lie further apart.
