@@ -18,14 +18,14 @@ signoff sim signoff/heida_adc.toml offset --corner ff_cold --at temp=125 --at vd
 
 At ss -40 °C the bench's read 8 ns after CLK comes before the slowest decisions near the threshold have settled. In a scratch copy of the deck an input 0.1 mV above the bisected threshold flipped the latch 12.1 ns after CLK there, and one 0.3 mV above it 9.2 ns after CLK, against 6.1 ns and 5.6 ns at ss_hot. The bisection then reads an unfinished decision as the one that the latch still holds, so the threshold, the hysteresis and the 1 mV delay that the bench prints at that crossing are not valid. A second scratch copy, with every transient run to 41 ns and each decision and the kickback window read up to 40 ns after CLK, was run at all five cases through a scratch configuration that names only that deck. Neither copy is part of the repository. At the sign-off corners and at ff 125 °C the late copy printed the bench's figures within 0.01 ns and 0.2 mV.
 
-The figures are listed in the table below. Offset and hysteresis are taken without mismatch, the delay and latch flip for INP 1 mV above the threshold with the latch holding a low decision, and the kickback with that input on inputs floating on 200 fF. The row marked 8 ns read is the bench's own print at ss -40 °C and is given only to show the error.
+The figures are listed in the table below. Offset and hysteresis are taken without mismatch, the delay and latch flip for INP 1 mV above the threshold with the latch holding a low decision, and the kickback in the same state with the inputs floating on 200 fF. The row marked 8 ns read is the bench's own print at ss -40 °C and is given only to show the error.
 
 | Case | Offset (mV) | Hysteresis (mV) | CLK to VALID (ns) | CLK to latch flip (ns) | Kickback, differential (mV) | Kickback, common (mV) |
 |---|---|---|---|---|---|---|
 | tt, 27 °C, 1.8 V | 0.03 | 0.05 | 2.93 | 3.16 | 6.2 | 76.3 |
 | ss_hot, 125 °C, 1.62 V | 0.06 | 0.02 | 4.71 | 5.03 | 7.3 | 69.8 |
 | ff_cold, -40 °C, 1.98 V | -0.005 | 0.08 | 1.78 | 1.94 | 5.7 | 83.5 |
-| ss, -40 °C, 1.62 V, decisions read at 40 ns | 0.06 | 0.02 | 6.77 | 7.17 | 5.5 | 54.9 |
+| ss, -40 °C, 1.62 V, decisions read 40 ns after CLK | 0.06 | 0.02 | 6.77 | 7.17 | 5.5 | 54.9 |
 | ss, -40 °C, 1.62 V, 8 ns read (not valid) | -0.14 | 0.80 | 6.27 | 6.66 | 3.5 | 52.8 |
 | ff, 125 °C, 1.62 V | 0.06 | 0.02 | 3.48 | 3.73 | 7.5 | 74.3 |
 
