@@ -381,9 +381,8 @@ The table below lists every finding with its coverage and status.
        scale (step 10).
      - Not built yet. Open in ``signoff/pending`` as
        ``plan:check:device_voltages``, worded with the oxide's 2.03 V at
-       every corner (section 6.3). heida_cmp already fails it at 1.98 V,
-       where a large input leaves the losing side's DP or DN floating
-       above the supply (README section 4.4).
+       every corner (section 6.3). heida_cmp already fails it at 1.98 V
+       (README section 4.4).
    * - 21
      - CI time and the reference clock
      - high in part

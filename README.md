@@ -263,7 +263,7 @@ The figures below are printed by the benches and gate nothing. They were taken w
 | kickback at the inputs floating on 200 fF, differential, INP 1 mV above the threshold | 6.2 mV | 7.3 mV | 5.7 mV |
 | kickback, common mode | 76.3 mV | 69.8 mV | 83.5 mV |
 
-The offset bench settles its thresholds to about 0.06 mV, so the offsets without mismatch above lie within a step of zero. The kickback is taken for one sign of the decision only. With INP 1 mV below the threshold and the latch holding a high decision the comparator kicks more, and the project has not measured that case.
+The offset bench settles its thresholds to about 0.06 mV, so the offsets without mismatch above lie within a step of zero.
 
 ### 4.1 Benches
 
@@ -319,7 +319,7 @@ The known weaknesses of the comparator are listed below.
 - The spread at tt came out at 5.4 % over the first eight runs and 4.9 % over sixteen, close to the 5 % rule, although the fit's error and the pooled spread of all 32 runs (4.1 %) put the bench nearer 4 %.
 - trnoise's ramps between samples lower the noise by about 1.4 % at nt = t/16 by a boxcar estimate, and the figure is not corrected for it.
 - The read time of 2.5 integration times leaves the latch's noise after it out, divided by its gain from the input (100 to 125 on the first layout, not measured again).
-- The kickback of 5.7 to 7.3 mV differential on 200 fF, measured for INP above the threshold only, comes after the decision, during regeneration, and is not yet seen by any ADC bench.
+- The kickback of 5.7 to 7.3 mV differential on 200 fF comes after the decision, during regeneration, and is not yet seen by any ADC bench. It is taken for one sign of the decision only. With INP 1 mV below the threshold and the latch holding a high decision the comparator kicks more, and the project has not measured that case.
 
 ## 5 CDAC
 
